@@ -1,0 +1,29 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK ?= sky130A
+export PDK
+
+CELLS := pumice_latch pumice_srlatch pumice_ladder pumice_clkdrv
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+# xschem needs a writable ~/.xschem, which an empty HOME lacks
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlist clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+$(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym | $(XSCHEM_HOME)/.xschem
+	mkdir -p build/netlist
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+clean:
+	rm -rf build
