@@ -15,7 +15,7 @@ PORTS = [
 BIAS_W, BIAS_L = 2.0, 1.0          # one mirror unit, 10 uA
 PAIR_W, PAIR_L, PAIR_NF = 12.0, 0.15, 4
 TAIL_UNITS = 8                     # sense and threshold tails, 80 uA each
-TRIM_TAIL_UNITS = 4                # trim tail, 40 uA shared by 16 units
+TRIM_TAIL_UNITS = 2                # trim tail, 20 uA shared by 16 units
 SWITCH_W = 4.0
 UNIT_W, UNIT_L = 1.5, 1.5
 STEER_W = 0.42
@@ -25,7 +25,7 @@ INV_NW, INV_PW = 0.42, 0.84
 
 # WIRE LOADS, ESTIMATES (fF)
 WIRE = {"XP": 4, "XN": 4, "LAT_P": 2, "LAT_N": 2, "SENSE_TAIL": 2, "THRESHOLD_TAIL": 2,
-        "TRIM_TAIL": 3, "SENSE_SWITCH": 1, "THRESHOLD_SWITCH": 1, "TRIM_SWITCH": 1}
+        "TRIM_TAIL": 3, "SENSE_SWITCH": 1, "THRESHOLD_SWITCH": 1}
 
 cell = Cell("pumice_latch", PORTS, "gen_latch.py")
 nfet, pfet = cell.nfet, cell.pfet
@@ -36,11 +36,16 @@ nfet("MBIAS", "IBIAS", "IBIAS", "VSS", BIAS_W, BIAS_L, note="mirror unit, long f
 cell.mim("CBIAS", "IBIAS", "VSS", 20, 20, note="keeps tail kickback off the bias line")
 
 # TAILS
-for tail, units in (("SENSE", TAIL_UNITS), ("THRESHOLD", TAIL_UNITS), ("TRIM", TRIM_TAIL_UNITS)):
+for tail in ("SENSE", "THRESHOLD"):
     nfet(f"M{tail}_CLOCK", f"{tail}_TAIL", "CKI", f"{tail}_SWITCH", SWITCH_W, 0.15, 2,
          note="wide switch, small drop")
-    nfet(f"M{tail}_SOURCE", f"{tail}_SWITCH", "IBIAS", "VSS", BIAS_W * units, BIAS_L, units,
-         note=f"{units} mirror units")
+    nfet(f"M{tail}_SOURCE", f"{tail}_SWITCH", "IBIAS", "VSS", BIAS_W * TAIL_UNITS, BIAS_L, TAIL_UNITS,
+         note=f"{TAIL_UNITS} mirror units")
+
+# The trim tail is not clocked. A clocked one took longer to settle than the integration phase, so the units
+# carried almost none of their current when the decision was made.
+nfet("MTRIM_SOURCE", "TRIM_TAIL", "IBIAS", "VSS", BIAS_W * TRIM_TAIL_UNITS, BIAS_L, TRIM_TAIL_UNITS,
+     note=f"{TRIM_TAIL_UNITS} mirror units, runs in precharge too")
 
 # INPUT PAIRS
 pair = dict(w=PAIR_W, l=PAIR_L, nf=PAIR_NF)
@@ -60,21 +65,26 @@ for net in ("LAT_P", "LAT_N", "XP", "XN"):
     pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_W, 0.15)
 
 # TRIM UNITS
-# Side A (XN) raises the trip point, side B (XP) lowers it; each unit is its own instance.
+# Each unit's drain sits on its drain node at every code and the switch is in its source, so a code moves
+# current and never capacitance between XP and XN. Side A (XN) raises the trip point, side B (XP) lowers it.
 for bit in range(4):
     for unit in range(1 << bit):
         for side, node, gate in (("A", "XN", f"TRIM{bit}"), ("B", "XP", f"TRIM{bit}_B")):
             inner = f"UNIT_{side}{bit}_{unit}"
-            nfet(f"MUNIT_{side}{bit}_{unit}", inner, "TRIM_G", "TRIM_TAIL", UNIT_W, UNIT_L,
-                 note="unit current 2.5 uA, area for DNL" if (bit, unit, side) == (0, 0, "A") else "")
-            nfet(f"MSTEER_{side}{bit}_{unit}", node, gate, inner, STEER_W, 0.15)
+            first = (bit, unit, side) == (0, 0, "A")
+            nfet(f"MUNIT_{side}{bit}_{unit}", node, "TRIM_G", inner, UNIT_W, UNIT_L,
+                 note="1.25 uA unit, area for the step error" if first else "")
+            nfet(f"MSTEER_{side}{bit}_{unit}", inner, gate, "TRIM_TAIL", STEER_W, 0.15,
+                 note="source switch, small drop" if first else "")
 
-# CAL unit: always conducts, to XP with CAL high and to VDD with CAL low.
-nfet("MUNIT_CAL", "UNIT_CAL", "TRIM_G", "TRIM_TAIL", UNIT_W, UNIT_L, note="sixteenth unit")
-nfet("MSTEER_CAL", "XP", "CAL", "UNIT_CAL", STEER_W, 0.15)
-nfet("MSTEER_CAL_IDLE", "VDD", "CAL_B", "UNIT_CAL", STEER_W, 0.15)
-nfet("MSTEER_CAL_MIRROR", "XN", "VSS", "UNIT_CAL", STEER_W, 0.15,
-     note="never on; matches MSTEER_CAL on XN")
+# CAL unit: one of MUNIT_CAL and MUNIT_CAL_IDLE conducts, so 16 units draw from the trim tail in every state.
+nfet("MUNIT_CAL", "XP", "TRIM_G", "UNIT_CAL", UNIT_W, UNIT_L, note="sixteenth unit, to XP with CAL high")
+nfet("MSTEER_CAL", "UNIT_CAL", "CAL", "TRIM_TAIL", STEER_W, 0.15)
+nfet("MUNIT_CAL_IDLE", "VDD", "TRIM_G", "UNIT_CAL_IDLE", UNIT_W, UNIT_L, note="to VDD with CAL low")
+nfet("MSTEER_CAL_IDLE", "UNIT_CAL_IDLE", "CAL_B", "TRIM_TAIL", STEER_W, 0.15)
+nfet("MUNIT_CAL_MIRROR", "XN", "TRIM_G", "UNIT_CAL_MIRROR", UNIT_W, UNIT_L,
+     note="never conducts, matches MUNIT_CAL on XN")
+nfet("MSTEER_CAL_MIRROR", "UNIT_CAL_MIRROR", "VSS", "TRIM_TAIL", STEER_W, 0.15)
 
 # CODE INVERTERS
 for net in ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "CAL"):

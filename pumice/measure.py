@@ -1,0 +1,325 @@
+import math
+from collections.abc import Callable, Sequence
+from numbers import Integral, Real
+
+import numpy as np
+
+HIGH_FRACTION = 0.8
+LOW_FRACTION = 0.2
+TRIM_CODES = 16
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# INPUT CHECKS
+
+def _number(name: str, value) -> float:
+    if isinstance(value, np.ndarray) and value.ndim == 0:
+        value = value.item()
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, Real):
+        raise MeasureError(f"{name} is {value!r}, not a number")
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}, not a finite number")
+    return value
+
+
+def _array(name: str, values) -> np.ndarray:
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} holds values that are not numbers") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _waveform(time, values, name: str = "values") -> tuple[np.ndarray, np.ndarray]:
+    time = _array("time", time)
+    values = _array(name, values)
+    if time.size != values.size:
+        raise MeasureError(f"time has {time.size} points and {name} has {values.size}")
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return time, values
+
+
+def _trips(trips) -> np.ndarray:
+    trips = _array("trips", trips)
+    if trips.size != TRIM_CODES:
+        raise MeasureError(f"{trips.size} trip points given, {TRIM_CODES} expected")
+    return trips
+
+
+# WAVEFORMS
+
+def crossing_time(time, values, level, direction, after=0.0) -> float:
+    time, values = _waveform(time, values)
+    level = _number("level", level)
+    after = _number("after", after)
+    if direction == "rise":
+        edges = (values[:-1] < level) & (values[1:] >= level)
+    elif direction == "fall":
+        edges = (values[:-1] > level) & (values[1:] <= level)
+    else:
+        raise MeasureError(f"direction is {direction!r}, not 'rise' or 'fall'")
+
+    for index in np.flatnonzero(edges):
+        if time[index + 1] < after:
+            continue
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        instant = time[index] + fraction * (time[index + 1] - time[index])
+        if instant >= after:
+            return float(instant)
+    raise MeasureError(f"no {direction} crossing of {level:g} at or after {after:g}")
+
+
+def sample(time, values, instant) -> float:
+    time, values = _waveform(time, values)
+    instant = _number("instant", instant)
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"instant {instant:g} lies outside the waveform ({time[0]:g} to {time[-1]:g})")
+    return float(np.interp(instant, time, values))
+
+
+def decisions(time, out, instants, vdd) -> list[int]:
+    time, out = _waveform(time, out, "out")
+    instants = _array("instants", instants)
+    vdd = _number("vdd", vdd)
+    if vdd <= 0:
+        raise MeasureError(f"vdd is {vdd:g}, not positive")
+
+    outside = instants[(instants < time[0]) | (instants > time[-1])]
+    if outside.size:
+        raise MeasureError(f"instant {outside[0]:g} lies outside the waveform ({time[0]:g} to {time[-1]:g})")
+    levels = np.interp(instants, time, out)
+
+    result = []
+    for instant, level in zip(instants, levels):
+        if level > HIGH_FRACTION * vdd:
+            result.append(1)
+        elif level < LOW_FRACTION * vdd:
+            result.append(0)
+        else:
+            raise MeasureError(f"OUT is undecided at {instant:g} ({level:.4g} V with vdd {vdd:g} V)")
+    return result
+
+
+def clock_to_output(time, clock, out, vdd, after, direction) -> float:
+    vdd = _number("vdd", vdd)
+    if vdd <= 0:
+        raise MeasureError(f"vdd is {vdd:g}, not positive")
+    try:
+        edge = crossing_time(time, clock, vdd / 2, "rise", after)
+    except MeasureError as error:
+        raise MeasureError(f"clock: {error}") from None
+    try:
+        response = crossing_time(time, out, vdd / 2, direction, edge)
+    except MeasureError as error:
+        raise MeasureError(f"OUT after the clock edge at {edge:g}: {error}") from None
+    return response - edge
+
+
+def slower_edge(rise_delay, fall_delay) -> float:
+    rise_delay = _number("rise delay", rise_delay)
+    fall_delay = _number("fall delay", fall_delay)
+    if rise_delay < 0 or fall_delay < 0:
+        raise MeasureError(f"negative delay (rise {rise_delay:g}, fall {fall_delay:g})")
+    return max(rise_delay, fall_delay)
+
+
+def average_power(time, current, voltage, start, stop) -> float:
+    time, current = _waveform(time, current, "current")
+    if np.ndim(voltage) == 0:
+        voltage = _number("voltage", voltage)
+    else:
+        time, voltage = _waveform(time, voltage, "voltage")
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} is empty or lies outside the waveform ({time[0]:g} to {time[-1]:g})")
+
+    power = current * voltage
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_power = np.concatenate(
+        ([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
+    return float(np.trapezoid(window_power, window_time) / (stop - start))
+
+
+def ramp_errors(input_mv, threshold_mv, decisions, margin_mv=8.0) -> int:
+    input_mv = _array("input", input_mv)
+    if np.ndim(threshold_mv) == 0:
+        threshold_mv = np.full(input_mv.size, _number("threshold", threshold_mv))
+    else:
+        threshold_mv = _array("threshold", threshold_mv)
+    margin_mv = _number("margin", margin_mv)
+    if margin_mv < 0:
+        raise MeasureError(f"margin is {margin_mv:g}, below zero")
+    if decisions is None:
+        raise MeasureError("decisions are missing")
+    decided = list(decisions)
+    if not len(input_mv) == len(threshold_mv) == len(decided):
+        raise MeasureError(
+            f"{len(input_mv)} inputs, {len(threshold_mv)} thresholds and {len(decided)} decisions differ in length")
+    for index, value in enumerate(decided):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, Integral) or value not in (0, 1):
+            raise MeasureError(f"decision {index} is {value!r}, not 0 or 1")
+
+    difference = input_mv - threshold_mv
+    expected = (difference > 0).astype(int)
+    judged = np.abs(difference) >= margin_mv
+    return int(np.count_nonzero(judged & (np.asarray(decided, dtype=int) != expected)))
+
+
+# NOISE
+
+def integrated_noise(frequency, density, bandwidth) -> float:
+    # Density is integrated as a power law between points, the same law that finds it at the bandwidth,
+    # so a 1/f region on a coarse logarithmic grid is not overestimated as a trapezoid would.
+    frequency, density = _waveform(frequency, density, "density")
+    bandwidth = _number("bandwidth", bandwidth)
+    if frequency[0] <= 0:
+        raise MeasureError(f"frequency starts at {frequency[0]:g}, not above zero")
+    if np.any(density <= 0):
+        raise MeasureError("density holds values that are not positive")
+    if not frequency[0] < bandwidth <= frequency[-1]:
+        raise MeasureError(
+            f"bandwidth {bandwidth:g} lies outside the frequency range ({frequency[0]:g} to {frequency[-1]:g})")
+
+    inside = frequency < bandwidth
+    edge_density = np.exp(np.interp(np.log(bandwidth), np.log(frequency), np.log(density)))
+    band = np.concatenate((frequency[inside], [bandwidth]))
+    power = np.concatenate((density[inside], [edge_density])) ** 2
+
+    ratio = band[1:] / band[:-1]
+    exponent = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    rise = exponent + 1
+    near_inverse = np.abs(rise) < 1e-9
+    safe_rise = np.where(near_inverse, 1.0, rise)
+    segments = np.where(
+        near_inverse,
+        power[:-1] * band[:-1] * np.log(ratio),
+        power[:-1] * band[:-1] * (ratio ** safe_rise - 1) / safe_rise)
+    return float(np.sqrt(np.sum(segments)))
+
+
+def equivalent_bandwidth(t_int) -> float:
+    t_int = _number("integration time", t_int)
+    if t_int <= 0:
+        raise MeasureError(f"integration time is {t_int:g}, not positive")
+    return 1 / (2 * t_int)
+
+
+# TRIM CODES
+
+def trim_steps(trips) -> list[float]:
+    return [float(step) for step in np.diff(_trips(trips))]
+
+
+def lsb(trips) -> float:
+    trips = _trips(trips)
+    step = (trips[-1] - trips[0]) / (TRIM_CODES - 1)
+    if step <= 0:
+        raise MeasureError(f"trip points fall from code 0 to code 15 (LSB {step:g})")
+    return float(step)
+
+
+def dnl_lsb(trips) -> float:
+    unit = lsb(trips)
+    return float(np.max(np.abs(np.asarray(trim_steps(trips)) / unit - 1)))
+
+
+def reaches(trips) -> tuple[float, float]:
+    trips = _trips(trips)
+    return float(-trips[0]), float(trips[-1])
+
+
+def reach(trips) -> float:
+    return min(reaches(trips))
+
+
+def systematic_offset(trip7, trip8) -> float:
+    return (_number("trip 7", trip7) + _number("trip 8", trip8)) / 2
+
+
+def residual_offset(trips: Sequence[float]) -> float:
+    return float(np.max(np.abs(_array("trips", trips))))
+
+
+# TRIP SEARCH
+
+def _decide(decide: Callable[[float], bool], level: float) -> bool:
+    answer = decide(level)
+    if not isinstance(answer, (bool, np.bool_)):
+        raise MeasureError(f"decide({level:g}) returned {answer!r}, not a bool")
+    return bool(answer)
+
+
+def _halve(decide, low: float, high: float, steps: int) -> float:
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if _decide(decide, middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def _steps(steps) -> int:
+    if isinstance(steps, (bool, np.bool_)) or not isinstance(steps, Integral) or steps < 0:
+        raise MeasureError(f"steps is {steps!r}, not a count")
+    return int(steps)
+
+
+def bisect_trip(decide, low, high, steps) -> float:
+    low = _number("low", low)
+    high = _number("high", high)
+    steps = _steps(steps)
+    if not low < high:
+        raise MeasureError(f"low {low:g} is not below high {high:g}")
+    if _decide(decide, low):
+        raise MeasureError(f"OUT is already high at the low end {low:g}")
+    if not _decide(decide, high):
+        raise MeasureError(f"OUT is still low at the high end {high:g}")
+    return _halve(decide, low, high, steps)
+
+
+def bracket_trip(decide, guess, half_width, steps, widen=2) -> float:
+    guess = _number("guess", guess)
+    half_width = _number("half width", half_width)
+    steps = _steps(steps)
+    widen = _steps(widen)
+    if half_width <= 0:
+        raise MeasureError(f"half width is {half_width:g}, not positive")
+
+    low, high = guess - half_width, guess + half_width
+    low_is_high = _decide(decide, low)
+    high_is_high = _decide(decide, high)
+    if low_is_high and not high_is_high:
+        raise MeasureError(f"OUT is high at {low:g} and low at {high:g}, so the decision is reversed")
+
+    widened = 0
+    while low_is_high or not high_is_high:
+        if widened == widen:
+            raise MeasureError(f"no trip point between {low:g} and {high:g} after widening {widen} times")
+        widened += 1
+        if low_is_high:
+            low -= half_width
+            low_is_high = _decide(decide, low)
+        else:
+            high += half_width
+            high_is_high = _decide(decide, high)
+
+    return _halve(decide, low, high, steps)
