@@ -1,0 +1,158 @@
+"""The whole macro in its test fixture, driven through libngspice for the command benches."""
+
+import os
+from pathlib import Path
+
+from pumice import measure
+from pumice.spice import Session
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD_NS = 4.0
+FIRST_EDGE_NS = 2.0
+EDGE_NS = 0.05
+INPUT_CHANGE_NS = 1.5  # before each clock edge, in precharge
+SAMPLE_NS = 0.1        # OUT is read this long before the next edge, as the capturing flop would
+MAX_STEP = "10p"       # 20 ps moved trip points by up to 2 mV
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise SystemExit(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return value
+
+
+def code_bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} is outside 0 to 15")
+    return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+class Macro:
+    """One ngspice session holding one mismatch draw of the macro.
+
+    pattern_mv is an optional per-cycle differential input added to the DC input while the parameter
+    wave is 1; every other setting is a parameter, so a run keeps its draw across alterparam and reset.
+    """
+
+    def __init__(self, pattern_mv=(), save=("out",)):
+        self.vdd = float(environment("VDD"))
+        self.pattern_mv = list(pattern_mv)
+        self.session = Session()
+        self.session.load(self._deck(save))
+        self.settings = {}
+        self.runs = 0
+
+    def _deck(self, save):
+        vdd = self.vdd
+        lines = [
+            "* pumice fixture",
+            f".include {environment('HEADER')}",
+            f".include {environment('NETLIST')}",
+            f".include {ROOT / 'spice' / 'pumice.spice'}",
+            ".param vcm=1.15 sense=0 wave=0 code3=0 code2=1 code1=1 code0=1 cal=0 thr1=0 thr0=0",
+
+            # supplies and references
+            "VDD vdd 0 {vdd}",
+            "VSS vss 0 0",
+            "VREF vref 0 {vref}",
+            "IBIAS vdd ibias {ibias}",
+
+            # clock through a kit buffer
+            f"VCLK clk_source 0 pulse(0 {vdd} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n "
+            f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
+            "XCLKBUF clk_source vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
+
+            # sense taps through 200 ohm
+            "VSNS_P sense_p 0 {vcm + sense * 0.5e-3}",
+            "VSNS_N sense_n 0 {vcm - sense * 0.5e-3}",
+            "RSNS_P wave_p sns_p 200",
+            "RSNS_N wave_n sns_n 200",
+        ]
+        if self.pattern_mv:
+            lines += [f"VWAVE_P wave_p sense_p pwl({self._pwl(0.5)})",
+                      f"VWAVE_N sense_n wave_n pwl({self._pwl(0.5)})"]
+        else:
+            lines += ["VWAVE_P wave_p sense_p 0", "VWAVE_N sense_n wave_n 0"]
+        lines += [
+            # code pins
+            *(f"V{pin} {pin.lower()} 0 {{{pin.lower()} * {vdd}}}"
+              for pin in ("CODE3", "CODE2", "CODE1", "CODE0", "CAL", "THR1", "THR0")),
+
+            "XDUT vdd vss clk sns_p sns_n vref ibias thr1 thr0 code3 code2 code1 code0 cal out pumice",
+
+            # next stage
+            "XFLOP clk out vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
+            "CLOAD out vss 10f",
+            f".save {' '.join(f'v({node})' for node in save)}",
+            ".end",
+        ]
+        return lines
+
+    def _pwl(self, share):
+        points = ["0 0"]
+        for cycle, value in enumerate(self.pattern_mv):
+            start = FIRST_EDGE_NS + cycle * PERIOD_NS - INPUT_CHANGE_NS
+            volts = f"{{wave * {share * value * 1e-3:.6g}}}"
+            points.append(f"{start:.4f}n {volts}")
+            points.append(f"{start + PERIOD_NS - EDGE_NS:.4f}n {volts}")
+        return " ".join(points)
+
+    def set(self, **settings):
+        """vcm (V), sense (mV), wave (0 or 1), code, cal (bool), thr (0 to 3)."""
+        changes = {}
+        for name, value in settings.items():
+            if name == "code":
+                changes.update(zip(("code3", "code2", "code1", "code0"), code_bits(value)))
+            elif name == "thr":
+                if not 0 <= value <= 3:
+                    raise ValueError(f"threshold code {value} is outside 0 to 3")
+                changes.update(thr1=value >> 1, thr0=value & 1)
+            elif name == "cal":
+                changes["cal"] = int(bool(value))
+            elif name in ("vcm", "sense", "wave"):
+                changes[name] = float(value)
+            else:
+                raise ValueError(f"unknown setting {name}")
+        for name, value in changes.items():
+            if self.settings.get(name) != value:
+                self.session.command(f"alterparam {name} = {value:.9g}")
+                self.settings[name] = value
+
+    def run(self, cycles):
+        """Transient of `cycles` clock periods; returns one decision per cycle."""
+        self.session.command("reset")
+        stop = FIRST_EDGE_NS + cycles * PERIOD_NS
+        self.session.run(f"tran {MAX_STEP} {stop}n")
+        self.runs += 1
+        time = self.session.vector("time")
+        out = self.session.vector("out")
+        instants = [(FIRST_EDGE_NS + (cycle + 1) * PERIOD_NS - SAMPLE_NS) * 1e-9 for cycle in range(cycles)]
+        return measure.decisions(time, out, instants, self.vdd)
+
+    def vector(self, name):
+        return self.session.vector(name)
+
+    def above(self, sense_mv):
+        """Decision of the second of two cycles at a DC input, as a trip-point bisection step."""
+        self.set(sense=sense_mv, wave=0)
+        return self.run(2)[-1] == 1
+
+    def trip_mv(self, guess_mv, half_width_mv, steps=6, widen=2):
+        return measure.bracket_trip(self.above, guess_mv, half_width_mv, steps, widen)
+
+
+class Tester:
+    """The production tester of the trim search: shorted taps at the search common mode, THR = 0."""
+
+    def __init__(self, macro, vcm=1.15):
+        self.macro = macro
+        self.vcm = vcm
+
+    def decisions(self, code, cal, settle, count):
+        self.macro.set(vcm=self.vcm, sense=0, wave=0, thr=0, code=code, cal=cal)
+        return self.macro.run(settle + count)[settle:]
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)

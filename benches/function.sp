@@ -1,0 +1,80 @@
+* pumice function: the whole macro at 250 MHz, untrimmed, 20 mV either side of each threshold
+*
+* Untrimmed is code 8 (TRIM = 1000), the code the production search starts from.
+* THR steps through 0, 1, 2 and 3 in blocks of 13 cycles: the first 5 cycles of a block let the
+* threshold string's filter settle after the step and are not judged, the other 8 alternate
+* +20 mV and -20 mV about the block's threshold and are judged, 32 decisions in all.
+* The input and THR change 1.5 ns before a rising clock edge, in precharge; OUT is read 0.1 ns
+* before the next rising edge, as the capturing flop would. Sense taps through 200 ohm, clock
+* through a kit buffer, OUT into a kit flop's D pin and 10 fF.
+* Prints errors (wrong judged decisions) and th_mv (TH_P - TH_N at the end of each block).
+
+.param vcm=1.15
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VREF vref 0 {vref}
+IBIAS vdd ibias {ibias}
+
+* clock: first rising edge at 2 ns, 4 ns period, 50 ps source edges into a kit clock buffer
+VCLK clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+XCLKBUF clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+
+* sense: block threshold (stair) plus +-20 mV alternating every cycle (alt), split about vcm
+VSTAIR stair 0 pwl(0 0 52.5n 0 52.55n 20m 104.5n 20m 104.55n 40m 156.5n 40m 156.55n 60m)
+VALT alt 0 pulse(20m -20m 4.5n 50p 50p 3.95n 8n)
+BSNS_P src_p 0 v = {vcm} + 0.5 * (v(stair) + v(alt))
+BSNS_N src_n 0 v = {vcm} - 0.5 * (v(stair) + v(alt))
+RSNS_P src_p sns_p 200
+RSNS_N src_n sns_n 200
+
+* threshold code: block b has THR = b
+VTHR0 thr0 0 pwl(0 0 52.5n 0 52.55n {vdd} 104.5n {vdd} 104.55n 0 156.5n 0 156.55n {vdd})
+VTHR1 thr1 0 pwl(0 0 104.5n 0 104.55n {vdd})
+
+* untrimmed: code 8, CAL low
+VTRIM3 trim3 0 {vdd}
+VTRIM2 trim2 0 0
+VTRIM1 trim1 0 0
+VTRIM0 trim0 0 0
+VCAL cal 0 0
+
+XDUT vdd vss clk sns_p sns_n vref ibias thr1 thr0 trim3 trim2 trim1 trim0 cal out pumice
+
+* next stage
+XFLOP clk out vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
+CLOAD out vss 10f
+
+.include $ROOT/spice/pumice.spice
+
+.save v(out) v(vdd) v(xdut.th_p) v(xdut.th_n)
+
+.control
+tran 10p 210n
+let errors = 0
+let n = 0
+while n < 52
+  let slot = n - 13 * floor(n / 13)
+  if slot ge 5
+    let t = (2 + 4 * (n + 1) - 0.1) * 1e-9
+    meas tran d_out find v(out) at=$&t
+    meas tran d_vdd find v(vdd) at=$&t
+    let high = d_out gt (d_vdd / 2)
+    let expect = (n - 2 * floor(n / 2)) eq 0
+    if high ne expect
+      let errors = errors + 1
+      echo wrong decision in cycle $&n
+    end
+  end
+  if slot eq 12
+    meas tran th_p find v(xdut.th_p) at=$&t
+    meas tran th_n find v(xdut.th_n) at=$&t
+    let th_mv = (th_p - th_n) * 1e3
+    print th_mv
+  end
+  let n = n + 1
+end
+print errors
+.endc
+
+.end
