@@ -53,7 +53,9 @@ class Macro:
             ".param vcm=1.15 sense=0 wave=0 code3=0 code2=1 code1=1 code0=1 cal=0 thr1=0 thr0=0",
 
             # supplies and references
+            # The bench's kit cells run from their own supply, so VDD carries the macro's current alone.
             "VDD vdd 0 {vdd}",
+            "VDDX vddx 0 {vdd}",
             "VSS vss 0 0",
             "VREF vref 0 {vref}",
             "IBIAS vdd ibias {ibias}",
@@ -61,7 +63,8 @@ class Macro:
             # clock through a kit buffer
             f"VCLK clk_source 0 pulse(0 {vdd} {FIRST_EDGE_NS}n {EDGE_NS}n {EDGE_NS}n "
             f"{PERIOD_NS / 2 - EDGE_NS}n {PERIOD_NS}n)",
-            "XCLKBUF clk_source vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
+            "XCLKBUF clk_source vss vss vddx vddx clk_buffered sky130_fd_sc_hd__clkbuf_4",
+            "VCLK_PIN clk_buffered clk 0",
 
             # sense taps through 200 ohm
             "VSNS_P sense_p 0 {vcm + sense * 0.5e-3}",
@@ -82,9 +85,9 @@ class Macro:
             "XDUT vdd vss clk sns_p sns_n vref ibias thr1 thr0 code3 code2 code1 code0 cal out pumice",
 
             # next stage
-            "XFLOP clk out vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1",
+            "XFLOP clk out vss vss vddx vddx flop_q sky130_fd_sc_hd__dfxtp_1",
             "CLOAD out vss 10f",
-            f".save {' '.join(f'v({node})' for node in save)}",
+            f".save {' '.join(node if '#' in node else f'v({node})' for node in save)}",
             ".end",
         ]
         return lines
@@ -119,11 +122,11 @@ class Macro:
                 self.session.command(f"alterparam {name} = {value:.9g}")
                 self.settings[name] = value
 
-    def run(self, cycles):
+    def run(self, cycles, max_step=MAX_STEP):
         """Transient of `cycles` clock periods; returns one decision per cycle."""
         self.session.command("reset")
         stop = FIRST_EDGE_NS + cycles * PERIOD_NS
-        self.session.run(f"tran {MAX_STEP} {stop}n")
+        self.session.run(f"tran {max_step} {stop}n")
         self.runs += 1
         time = self.session.vector("time")
         out = self.session.vector("out")
@@ -152,6 +155,11 @@ class Tester:
     def decisions(self, code, cal, settle, count):
         self.macro.set(vcm=self.vcm, sense=0, wave=0, thr=0, code=code, cal=cal)
         return self.macro.run(settle + count)[settle:]
+
+
+def common_mode():
+    """The row's sense common mode, 1.15 V where the row names none."""
+    return float(os.environ.get("SIGNOFF_VCM", "1.15"))
 
 
 def report(name, value, digits=4):

@@ -1,14 +1,7 @@
 * pumice function: the whole macro at 250 MHz, untrimmed, 20 mV either side of each threshold
-*
-* Untrimmed is code 8 (TRIM = 1000), the code the production search starts from.
-* THR steps through 0, 1, 2 and 3 in blocks of 13 cycles: the first 5 cycles of a block let the
-* threshold string's filter settle after the step and are not judged, the other 8 alternate
-* +20 mV and -20 mV about the block's threshold and are judged, 32 decisions in all.
-* The input and THR change 1.5 ns before a rising clock edge, in precharge; OUT is read 0.1 ns
-* before the next rising edge, as the capturing flop would. Sense taps through 200 ohm, clock
-* through a kit buffer, OUT into a kit flop's D pin and 10 fF.
-* Prints errors (wrong judged decisions) and th_mv (TH_P - TH_N at the end of each block).
 
+* Code 8 is untrimmed. Each THR block is 13 cycles, and its first 5 are not judged because the
+* threshold filter is still settling after the step.
 .param vcm=1.15
 
 VDD vdd 0 {vdd}
@@ -67,8 +60,9 @@ while n < 52
     end
   end
   if slot eq 12
-    meas tran th_p find v(xdut.th_p) at=$&t
-    meas tran th_n find v(xdut.th_n) at=$&t
+    let edge = (2 + 4 * n) * 1e-9
+    meas tran th_p find v(xdut.th_p) at=$&edge
+    meas tran th_n find v(xdut.th_n) at=$&edge
     let th_mv = (th_p - th_n) * 1e3
     print th_mv
   end

@@ -13,7 +13,7 @@ PORTS = [
 
 # SIZES
 BIAS_W, BIAS_L = 2.0, 1.0          # one mirror unit, 10 uA
-PAIR_W, PAIR_L, PAIR_NF = 12.0, 0.15, 4
+PAIR_W, PAIR_L, PAIR_NF = 6.0, 0.3, 2
 TAIL_UNITS = 8                     # sense and threshold tails, 80 uA each
 TRIM_TAIL_UNITS = 2                # trim tail, 20 uA shared by 16 units
 SWITCH_W = 4.0

@@ -1,0 +1,104 @@
+* pumice noise: input-referred rms noise of the integration phase, from .noise and a transient for t_int
+
+.param vcm=1.15
+
+* KLU breaks .noise, so the solver is named.
+.options sparse
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VREF vref 0 {vref}
+IBIAS vdd ibias {ibias}
+
+* CLOCK
+* The transient starts from the pulse (low), but the operating point of .noise takes the dc value, which
+* holds CKI high and the tails on.
+VCLK clk_src 0 dc {vdd} pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+XCLKBUF clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+
+* SENSE INPUT
+VDIFF diff 0 dc 0 ac 1
+BSNS_P src_p 0 v = {vcm} + 0.5 * v(diff)
+BSNS_N src_n 0 v = {vcm} - 0.5 * v(diff)
+RSNS_P src_p sns_p 200
+RSNS_N src_n sns_n 200
+
+* THRESHOLD 0, CODE 8, CAL LOW
+VTHR1 thr1 0 0
+VTHR0 thr0 0 0
+VTRIM3 trim3 0 {vdd}
+VTRIM2 trim2 0 0
+VTRIM1 trim1 0 0
+VTRIM0 trim0 0 0
+VCAL cal 0 0
+
+XDUT vdd vss clk sns_p sns_n vref ibias thr1 thr0 trim3 trim2 trim1 trim0 cal out pumice
+
+* NEXT STAGE
+XFLOP clk out vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
+CLOAD out vss 10f
+
+* DRAIN BIAS
+* The 1e6 H inductors hold the drain nodes at DC and are open across the noise band. Their series
+* resistors are 1e15 ohm (open) for the transient and 1 ohm for .noise, and noisy=0 keeps them silent.
+VXP xp_bias 0 {vdd}
+LXP xp_bias xp_hold 1e6
+RXP xp_hold xdut.xlatch.xp 1e15 noisy=0
+VXN xn_bias 0 {vdd}
+LXN xn_bias xn_hold 1e6
+RXN xn_hold xdut.xlatch.xn 1e15 noisy=0
+
+.include $ROOT/spice/pumice.spice
+
+.control
+
+* INTEGRATION TIME
+* t_int runs from CKI crossing half VDD to the drain common mode falling one NMOS threshold (0.45 V)
+* below VDD, where the cross-coupled pair takes over.
+save xdut.cki xdut.xlatch.xp xdut.xlatch.xn vdd
+tran 5p 4n
+let half = v(vdd)[0] / 2
+let take = v(vdd)[0] - 0.45
+let common = (v(xdut.xlatch.xp) + v(xdut.xlatch.xn)) / 2
+meas tran t_clock when v(xdut.cki)=$&half rise=1
+meas tran t_take when common=$&take fall=1
+let t_int = t_take - t_clock
+let t_middle = t_clock + t_int / 2
+meas tran v_xp find v(xdut.xlatch.xp) at=$&t_middle
+meas tran v_xn find v(xdut.xlatch.xn) at=$&t_middle
+let t_int_ns = 1e9 * t_int
+let f_band = 1 / (2 * t_int)
+set f_band = "$&f_band"
+print t_int_ns
+
+* NOISE AT MID-INTEGRATION
+* The band runs from 1 kHz to the equivalent bandwidth 1/(2 t_int), so flicker noise slower than 1 kHz
+* counts as offset drift. One point per summary keeps each device's share for the string check.
+alter vxp dc = $&v_xp
+alter vxn dc = $&v_xn
+alter rxp = 1
+alter rxn = 1
+save all
+noise v(xdut.xlatch.xp, xdut.xlatch.xn) vdiff dec 10 1k $f_band 1
+let vn_mv = 1e3 * inoise_total
+
+* STRING CHECK
+* Silent poly resistors would read exactly zero here.
+let string = inoise_total_r.xdut.xladder.xrtrim.rbody^2 + inoise_total_r.xdut.xladder.xrtrim.rhead^2
+let unit = 1
+while unit le 60
+  set index = "$&unit"
+  let string = string + inoise_total_r.xdut.xladder.xrstring{$index}.rbody^2
+  let string = string + inoise_total_r.xdut.xladder.xrstring{$index}.rhead^2
+  let unit = unit + 1
+end
+let vn_string_uv = 1e6 * sqrt(string)
+print vn_string_uv
+if vn_string_uv > 0 and vn_mv > 0
+  print vn_mv
+else
+  echo no vn_mv: the string made no noise or the noise analysis returned nothing
+end
+.endc
+
+.end

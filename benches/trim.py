@@ -1,0 +1,32 @@
+"""Production trim search at 1.15 V with its end check, then the trimmed trip point at 0.9, 1.15 and 1.4 V."""
+
+from fixture import Macro, Tester, report
+
+from pumice import measure, trim
+
+SEARCH_VCM = 1.15
+COMMON_MODES = (0.9, 1.15, 1.4)
+BRACKET_MV = 5.0
+
+
+def main():
+    macro = Macro()
+    result = trim.search(Tester(macro, vcm=SEARCH_VCM))
+    report("code", result.code)
+    report("rejected", int(not result.accepted))
+    report("search_cycles", result.cycles)
+    if not result.accepted:
+        print(f"# the part is rejected: {result.reason}")
+
+    macro.set(code=result.code, cal=0, thr=0)
+    trips = []
+    for vcm in COMMON_MODES:
+        macro.set(vcm=vcm)
+        trip = macro.trip_mv(0.0, BRACKET_MV, widen=3)
+        report(f"offset_vcm{round(vcm * 100):03d}_mv", trip)
+        trips.append(trip)
+    report("offset_mv", measure.residual_offset(trips))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,61 @@
+"""Trim range before trim, with no mismatch: both reaches, the LSB, the systematic offset,
+the CAL step and the threshold errors, each from bisected trip points of the whole macro."""
+
+from fixture import Macro, report
+
+from pumice import measure
+
+FIRST_GUESS_LSB_MV = 5.0
+THRESHOLD_STEP_MV = 20.0
+CODES = (0, 7, 15)
+
+
+def main():
+    macro = Macro()
+
+    # END CODES
+    macro.set(thr=0, cal=0, code=0)
+    low = macro.trip_mv(-7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV)
+    macro.set(code=15)
+    high = macro.trip_mv(7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV)
+    lsb = (high - low) / 15
+
+    def predicted(code):
+        return low + code * lsb
+
+    # MIDDLE CODES
+    trips = {0: low, 15: high}
+    for code in (7, 8):
+        macro.set(code=code)
+        trips[code] = macro.trip_mv(predicted(code), lsb)
+
+    reach_low, reach_high = -low, high
+    report("reach_mv", min(reach_low, reach_high))
+    report("reach_low_mv", reach_low)
+    report("reach_high_mv", reach_high)
+    report("lsb_mv", lsb)
+    report("offset_systematic_mv", measure.systematic_offset(trips[7], trips[8]))
+
+    # CAL STEP
+    for code in CODES:
+        macro.set(code=code, cal=1)
+        with_cal = macro.trip_mv(trips[code] - lsb / 2, lsb / 2)
+        report(f"cal_step_lsb_code{code}", (trips[code] - with_cal) / lsb)
+    macro.set(cal=0)
+
+    # THRESHOLD ERRORS
+    worst = 0.0
+    for code in CODES:
+        macro.set(code=code)
+        for threshold in (1, 2, 3):
+            macro.set(thr=threshold)
+            nominal = trips[code] + threshold * THRESHOLD_STEP_MV
+            error = macro.trip_mv(nominal, lsb, widen=3) - nominal
+            report(f"thr_error_mv_thr{threshold}_code{code}", error)
+            worst = max(worst, abs(error))
+        macro.set(thr=0)
+    report("thr_error_mv", worst)
+
+
+if __name__ == "__main__":
+    main()
