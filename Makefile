@@ -11,9 +11,24 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist clean
+.PHONY: all netlist setup test typical clean
+
+PYTHON ?= python3
+BENCHES := function trim_range trim trim_dnl delay ramp noise power
 
 all: netlist
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Every bench once at tt, without mismatch; the results are in build/signoff/pumice.sim.BENCH/spec.
+typical: setup netlist
+	for bench in $(BENCHES); do \
+		signoff sim signoff/pumice.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
 
 netlist: $(NETLISTS)
 

@@ -2,7 +2,7 @@
 
 .param vcm=1.15
 
-* KLU breaks .noise, so the solver is named.
+* The solver is named because KLU breaks .noise.
 .options sparse
 
 VDD vdd 0 {vdd}
@@ -23,18 +23,8 @@ BSNS_N src_n 0 v = {vcm} - 0.5 * v(diff)
 RSNS_P src_p sns_p 200
 RSNS_N src_n sns_n 200
 
-* THRESHOLD 0, CODE 8, CAL LOW
-VTHR1 thr1 0 0
-VTHR0 thr0 0 0
-VTRIM3 trim3 0 {vdd}
-VTRIM2 trim2 0 0
-VTRIM1 trim1 0 0
-VTRIM0 trim0 0 0
-VCAL cal 0 0
-
-XDUT vdd vss clk sns_p sns_n vref ibias thr1 thr0 trim3 trim2 trim1 trim0 cal out pumice
-
-* NEXT STAGE
+* MACRO AT THR 0, CODE 8, CAL LOW, WITH ITS LOAD
+XDUT vdd vss clk sns_p sns_n vref ibias vss vss vdd vss vss vss vss out pumice
 XFLOP clk out vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
 CLOAD out vss 10f
 
@@ -88,8 +78,7 @@ let string = inoise_total_r.xdut.xladder.xrtrim.rbody^2 + inoise_total_r.xdut.xl
 let unit = 1
 while unit le 60
   set index = "$&unit"
-  let string = string + inoise_total_r.xdut.xladder.xrstring{$index}.rbody^2
-  let string = string + inoise_total_r.xdut.xladder.xrstring{$index}.rhead^2
+  let string = string + inoise_total_r.xdut.xladder.xrstring{$index}.rbody^2 + inoise_total_r.xdut.xladder.xrstring{$index}.rhead^2
   let unit = unit + 1
 end
 let vn_string_uv = 1e6 * sqrt(string)

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had only the specification and the plan.
+They worked concrete cases by hand and reported the faults below, each with its failing case. A
+second reading of the plan added two cases (C1 and C2). The table keeps each fault, the fix that is
+now in the design, and the test or run that covers it. A run named here is one of
+``signoff run signoff/pumice.toml`` or ``signoff sim signoff/pumice.toml BENCH``, and its figures
+come from the schematic until the latch and SR latch are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With the CAL unit on the side that raises the trip point, a part with +1.0 mV of offset and
+       an LSB of 4.3 mV ends the search at code 6 and keeps -5.45 mV.
+     - serious
+     - The CAL unit sits on XP, the side that lowers the trip point, by half an LSB.
+     - ``test_small_positive_offset_lands_on_code_7`` and
+       ``test_small_negative_offset_lands_on_code_8`` in tests/test_trim.py, then the trim bench.
+   * - R2
+     - A CAL unit added under a fixed trim tail changes how the tail divides, so its step runs from
+       0.40 to 0.58 LSB between codes 0 and 15.
+     - serious
+     - The CAL unit always conducts, steered to XP or to VDD, so 16 units conduct in every state.
+     - trim_range prints ``cal_step_lsb_code0``, ``_code7`` and ``_code15``.
+   * - R3
+     - Trim units on the threshold pair's tail either amplify the threshold (60 mV trips at 72 to
+       79 mV) or lose current when THR moves.
+     - serious
+     - The trim units have a third tail of their own with every gate on TRIM_G. The sense and
+       threshold pairs are the same device with equal tails.
+     - trim_range prints ``thr_error_mv`` and each ``thr_error_mv_thrT_codeK`` at codes 0, 7 and 15.
+       Then the ramp and ramp_mismatch rows.
+   * - R4
+     - At a fixed unit current the LSB grows about 1.6 times from -40 C to 125 C, so no single LSB
+       meets both the trim range and the trimmed offset.
+     - serious
+     - Unit current mirrored from IBIAS, never from VDD. LSB budgeted per corner, with a trim
+       current that falls with temperature as the fallback.
+     - trim_range prints ``lsb_mv`` beside ``reach_mv`` at every corner. Then offset_trimmed at
+       ff_hot.
+   * - R5
+     - A device on one drain node alone (the idle CAL unit) gives 1.7 to 3.3 mV of systematic
+       offset, taken straight off one reach.
+     - serious
+     - Every device on XP has its mirror on XN, the CAL steering included. Trim units keep their
+       drains on their own node at every code and switch in their sources.
+     - trim_range prints ``reach_low_mv``, ``reach_high_mv`` and ``offset_systematic_mv`` (codes 7
+       and 8).
+   * - R6
+     - The end check at code 15 could not tell a part at -33 mV from one at -40 mV.
+     - serious
+     - Code 0 is checked with CAL set and rejected on a low majority. Code 15 is checked with CAL
+       clear and rejected on a high majority.
+     - ``test_end_within_reach_is_accepted``, ``test_end_beyond_reach_is_rejected`` and
+       ``test_end_check_uses_cal_set_at_code_0_and_clear_at_code_15``. The case at code 0 and the
+       reach plus 2 mV is a listed miss (see the design notes).
+   * - R7
+     - The noise budget held at tt alone and reaches about 1.43 mV at ff_hot.
+     - serious
+     - The budget is set at ff_hot (1.11 mV).
+     - The noise bench, run at ff_hot while designing and in CI at every corner.
+   * - R8
+     - Timing one OUT edge misses the slower polarity, about 0.1 ns at ss_cold.
+     - moderate
+     - The delay bench applies 2 mV on both sides, each after the opposite decision, and reports the
+       slower edge.
+     - The delay bench. ``test_slower_edge_picks_the_larger_either_way`` and
+       ``test_clock_to_output_rise_and_fall`` in tests/test_measure.py.
+   * - R9
+     - Pricing extracted rows at the schematic rate and 30 cycles per trip point put CI at about
+       230 CPU minutes.
+     - moderate
+     - Trip points are bracketed one LSB either side of a prediction and bisected in 6 steps of 2
+       cycles. The ramp runs at 0.9 and 1.4 V only, and the long benches set ``minutes``.
+     - The CPU table in the design notes, from one timed CI run in a clean clone.
+   * - C1
+     - A trim found at the zero threshold may not hold at 60 mV, where the sense pair carries the
+       threshold and the trim offset together and compresses. The locked ramp row runs without
+       mismatch, so it trims to code 7 or 8.
+     - serious
+     - The input pairs were lengthened (6/0.3 in place of 12/0.15) for more overdrive and linear
+       range. The project's row ``ramp_mismatch`` runs the ramp on three fixed-seed mismatch samples
+       at ss_cold and 0.9 V.
+     - The ramp_mismatch row, and the threshold errors that trim_range prints at codes 0 and 15.
+   * - C2
+     - Offset, DNL and delay could pass on the schematic although the specification holds them on
+       extracted transistors.
+     - serious
+     - Once the latch and SR latch are drawn, the trim, trim_dnl and delay benches build the macro
+       with their extracted netlists from the same run and fail when either is missing. The rule is
+       written beside those benches in signoff/pumice.toml.
+     - Not built yet: pending rows ``layout-latch``, ``layout-srlatch`` and ``extracted-rows``.
+
+Also found sound by the reviewers: the budget sums, the 76-cycle search, keeping a bit on a high
+majority, the string current at the hot, low-resistance corner, the SR latch holding with the clock
+stopped, precharge leaving no memory after a large step, and the absence of stability and start-up
+rows (the tails are biased from IBIAS and nothing is self-biased).
+
+Not checked by the reviewers and left to simulation: regeneration time, tail headroom at 0.9 V, the
+drift of the trimmed offset with common mode, kickback, flicker noise, the majority vote under
+noise, the model's accuracy and the layout.
