@@ -6,12 +6,27 @@ from fixture import Macro, report
 from pumice import measure
 
 FIRST_GUESS_LSB_MV = 5.0
+KICK_MV = 20.0  # the cycle before a memory trip, either side
 THRESHOLD_STEP_MV = 20.0
 CODES = (0, 7, 15)
 
 
+def trip_after_mv(macro, previous, guess, half_width):
+    """Trip point of a cycle that follows a decision of the given sign, made at KICK_MV."""
+    def above(level):
+        macro.set(sense=level, wave=previous)
+        first, second = macro.run(2)
+        if first != (previous > 0):
+            raise SystemExit(f"the kick cycle decided {first} at {previous * KICK_MV:+g} mV")
+        return second == 1
+
+    trip = measure.bracket_trip(above, guess, half_width, 6, 3)
+    macro.set(wave=0)
+    return trip
+
+
 def main():
-    macro = Macro()
+    macro = Macro(pattern_mv=[KICK_MV, 0.0])
 
     # END CODES
     macro.set(thr=0, cal=0, code=0)
@@ -35,6 +50,12 @@ def main():
     report("reach_high_mv", reach_high)
     report("lsb_mv", lsb)
     report("offset_systematic_mv", measure.systematic_offset(trips[7], trips[8]))
+
+    # MEMORY OF THE LAST DECISION
+    macro.set(code=7)
+    after_high = trip_after_mv(macro, 1, trips[7], lsb)
+    after_low = trip_after_mv(macro, -1, trips[7], lsb)
+    report("memory_mv", after_low - after_high)
 
     # CAL STEP
     for code in CODES:

@@ -13,14 +13,15 @@ PORTS = [
 
 # SIZES
 BIAS_W, BIAS_L = 2.0, 1.0          # one mirror unit, 10 uA
-PAIR_W, PAIR_L, PAIR_NF = 6.0, 0.3, 2
+PAIR_W, PAIR_L, PAIR_NF = 12.0, 0.15, 4  # low threshold, for tail headroom at 0.9 V
 TAIL_UNITS = 8                     # sense and threshold tails, 80 uA each
-TRIM_TAIL_UNITS = 2                # trim tail, 20 uA shared by 16 units
+TRIM_TAIL_UNITS = 4                # trim tail, 40 uA shared by 16 units
 SWITCH_W = 4.0
 UNIT_W, UNIT_L = 1.5, 1.5
 STEER_W = 0.42
 LATCH_NW, LATCH_PW = 2.0, 2.0
 PRECHARGE_W = 1.0
+PRECHARGE_X_W = 2.0               # XP and XN must forget the last decision within the reset phase
 INV_NW, INV_PW = 0.42, 0.84
 
 # WIRE LOADS, ESTIMATES (fF)
@@ -48,7 +49,7 @@ nfet("MTRIM_SOURCE", "TRIM_TAIL", "IBIAS", "VSS", BIAS_W * TRIM_TAIL_UNITS, BIAS
      note=f"{TRIM_TAIL_UNITS} mirror units, runs in precharge too")
 
 # INPUT PAIRS
-pair = dict(w=PAIR_W, l=PAIR_L, nf=PAIR_NF)
+pair = dict(w=PAIR_W, l=PAIR_L, nf=PAIR_NF, model="nfet_01v8_lvt")
 nfet("MSENSE_P", "XP", "SNS_P", "SENSE_TAIL", note="offset sigma against area", **pair)
 nfet("MSENSE_N", "XN", "SNS_N", "SENSE_TAIL", note="same as MSENSE_P", **pair)
 nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="same device as the sense pair", **pair)
@@ -61,8 +62,10 @@ pfet("MLATCH_PP", "LAT_N", "LAT_P", "VDD", LATCH_PW, 0.15)
 pfet("MLATCH_PN", "LAT_P", "LAT_N", "VDD", LATCH_PW, 0.15)
 
 # PRECHARGE
-for net in ("LAT_P", "LAT_N", "XP", "XN"):
+for net in ("LAT_P", "LAT_N"):
     pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_W, 0.15)
+for net in ("XP", "XN"):
+    pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_X_W, 0.15)
 
 # TRIM UNITS
 # Each unit's drain sits on its drain node at every code and the switch is in its source, so a code moves
@@ -73,7 +76,7 @@ for bit in range(4):
             inner = f"UNIT_{side}{bit}_{unit}"
             first = (bit, unit, side) == (0, 0, "A")
             nfet(f"MUNIT_{side}{bit}_{unit}", node, "TRIM_G", inner, UNIT_W, UNIT_L,
-                 note="1.25 uA unit, area for the step error" if first else "")
+                 note="2.5 uA unit, area for the step error" if first else "")
             nfet(f"MSTEER_{side}{bit}_{unit}", inner, gate, "TRIM_TAIL", STEER_W, 0.15,
                  note="source switch, small drop" if first else "")
 

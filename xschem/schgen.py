@@ -9,6 +9,7 @@ XSCHEM_SHARE = Path("/usr/local/share/xschem/xschem_library")
 VERSION = "v {xschem version=3.4.5 file_version=1.2}"
 SYMBOLS = {
     "nfet_01v8": "sky130_fd_pr/nfet_01v8.sym",
+    "nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym",
     "pfet_01v8": "sky130_fd_pr/pfet_01v8.sym",
     "cap_mim_m3_1": "sky130_fd_pr/cap_mim_m3_1.sym",
     "res_high_po": "sky130_fd_pr/res_high_po.sym",
@@ -46,8 +47,8 @@ class Cell:
     def add(self, name, kind, attributes, pins, note=""):
         self.devices.append((name, kind, attributes, pins, note))
 
-    def nfet(self, name, d, g, s, w, l, nf=1, note="", body="VSS"):
-        self._mos("nfet_01v8", name, d, g, s, body, w, l, nf, note)
+    def nfet(self, name, d, g, s, w, l, nf=1, note="", body="VSS", model="nfet_01v8"):
+        self._mos(model, name, d, g, s, body, w, l, nf, note)
 
     def pfet(self, name, d, g, s, w, l, nf=1, note="", body="VDD"):
         self._mos("pfet_01v8", name, d, g, s, body, w, l, nf, note)
