@@ -24,21 +24,9 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every bench once at tt, without mismatch; the results are in build/signoff/pumice.sim.BENCH/spec.
+# Every testbench at tt, with two mismatch samples where a row has samples.
 typical: setup netlist
-	for bench in $(BENCHES); do \
-		signoff sim signoff/pumice.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
-
-netlist: $(NETLISTS)
-
-$(XSCHEM_HOME)/.xschem:
-	mkdir -p $@
-
-build/netlist/%.spice: xschem/%.sch xschem/%.sym | $(XSCHEM_HOME)/.xschem
-	mkdir -p build/netlist
-	$(XSCHEM) -o build/netlist -N $*.spice $<
-	grep -q '^\.subckt $* ' $@
+	signoff sim signoff/pumice.toml $(BENCHES) --corner tt --samples 2
 
 clean:
 	rm -rf build

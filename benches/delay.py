@@ -11,15 +11,15 @@ MAX_STEP = "5p"  # edges are timed to a few ps
 
 def main():
     pattern = [-OVERDRIVE_MV, OVERDRIVE_MV] * PAIRS + [-OVERDRIVE_MV]
-    macro = Macro(pattern_mv=pattern, save=("out", "clk"))
-    macro.set(vcm=common_mode(), thr=0, cal=0, code=8, wave=0)
+    macro = Macro(patterns={"overdrive": pattern}, save=("out", "clk"))
+    macro.set(vcm=common_mode(), thr=0, cal=0, code=8)
 
     # TRIP POINT
     trip = macro.trip_mv(0.0, 8.0)
     report("trip_mv", trip)
 
     # ALTERNATING OVERDRIVE
-    macro.set(sense=trip, wave=1)
+    macro.set(sense=trip, overdrive=1)
     decided = macro.run(len(pattern), max_step=MAX_STEP)
     expected = [int(value > 0) for value in pattern]
     if decided != expected:

@@ -31,13 +31,14 @@ def code_bits(code):
 class Macro:
     """One ngspice session holding one mismatch draw of the macro.
 
-    pattern_mv is an optional per-cycle differential input added to the DC input while the parameter
-    wave is 1; every other setting is a parameter, so a run keeps its draw across alterparam and reset.
+    Each named pattern is a per-cycle differential input in mV, added to the DC input times its own
+    scale (set with the pattern's name, 0 by default). Every setting is a parameter, so a run keeps
+    its draw across alterparam and reset.
     """
 
-    def __init__(self, pattern_mv=(), save=("out",)):
+    def __init__(self, patterns=None, save=("out",)):
         self.vdd = float(environment("VDD"))
-        self.pattern_mv = list(pattern_mv)
+        self.patterns = {name: list(values) for name, values in (patterns or {}).items()}
         self.session = Session()
         self.session.load(self._deck(save))
         self.settings = {}
@@ -50,7 +51,8 @@ class Macro:
             f".include {environment('HEADER')}",
             f".include {environment('NETLIST')}",
             f".include {ROOT / 'spice' / 'pumice.spice'}",
-            ".param vcm=1.15 sense=0 wave=0 code3=0 code2=1 code1=1 code0=1 cal=0 thr1=0 thr0=0",
+            ".param vcm=1.15 sense=0 code3=0 code2=1 code1=1 code0=1 cal=0 thr1=0 thr0=0",
+            *(f".param wave_{name}=0" for name in self.patterns),
 
             # supplies and references
             # The bench's kit cells run from their own supply, so VDD carries the macro's current alone.
@@ -72,11 +74,14 @@ class Macro:
             "RSNS_P wave_p sns_p 200",
             "RSNS_N wave_n sns_n 200",
         ]
-        if self.pattern_mv:
-            lines += [f"VWAVE_P wave_p sense_p pwl({self._pwl(0.5)})",
-                      f"VWAVE_N sense_n wave_n pwl({self._pwl(0.5)})"]
-        else:
-            lines += ["VWAVE_P wave_p sense_p 0", "VWAVE_N sense_n wave_n 0"]
+        # pattern sources in series, half of each on either tap
+        chain_p, chain_n = "sense_p", "sense_n"
+        for index, name in enumerate(self.patterns):
+            next_p, next_n = f"pattern_p{index}", f"pattern_n{index}"
+            lines += [f"VWAVE_{name.upper()}_P {next_p} {chain_p} pwl({self._pwl(name, 0.5)})",
+                      f"VWAVE_{name.upper()}_N {chain_n} {next_n} pwl({self._pwl(name, 0.5)})"]
+            chain_p, chain_n = next_p, next_n
+        lines += [f"VWAVE_P wave_p {chain_p} 0", f"VWAVE_N {chain_n} wave_n 0"]
         lines += [
             # code pins
             *(f"V{pin} {pin.lower()} 0 {{{pin.lower()} * {vdd}}}"
@@ -92,17 +97,17 @@ class Macro:
         ]
         return lines
 
-    def _pwl(self, share):
+    def _pwl(self, name, share):
         points = ["0 0"]
-        for cycle, value in enumerate(self.pattern_mv):
+        for cycle, value in enumerate(self.patterns[name]):
             start = FIRST_EDGE_NS + cycle * PERIOD_NS - INPUT_CHANGE_NS
-            volts = f"{{wave * {share * value * 1e-3:.6g}}}"
+            volts = f"{{wave_{name} * {share * value * 1e-3:.6g}}}"
             points.append(f"{start:.4f}n {volts}")
             points.append(f"{start + PERIOD_NS - EDGE_NS:.4f}n {volts}")
         return " ".join(points)
 
     def set(self, **settings):
-        """vcm (V), sense (mV), wave (0 or 1), code, cal (bool), thr (0 to 3)."""
+        """vcm (V), sense (mV), code, cal (bool), thr (0 to 3), and a scale for each pattern."""
         changes = {}
         for name, value in settings.items():
             if name == "code":
@@ -113,8 +118,10 @@ class Macro:
                 changes.update(thr1=value >> 1, thr0=value & 1)
             elif name == "cal":
                 changes["cal"] = int(bool(value))
-            elif name in ("vcm", "sense", "wave"):
+            elif name in ("vcm", "sense"):
                 changes[name] = float(value)
+            elif name in self.patterns:
+                changes[f"wave_{name}"] = float(value)
             else:
                 raise ValueError(f"unknown setting {name}")
         for name, value in changes.items():
@@ -136,13 +143,44 @@ class Macro:
     def vector(self, name):
         return self.session.vector(name)
 
+    def quiet(self):
+        """Every pattern off."""
+        self.set(**{name: 0 for name in self.patterns})
+
     def above(self, sense_mv):
         """Decision of the second of two cycles at a DC input, as a trip-point bisection step."""
-        self.set(sense=sense_mv, wave=0)
+        self.quiet()
+        self.set(sense=sense_mv)
         return self.run(2)[-1] == 1
+
+    def ramp_trip_mv(self, name, centre_mv, warmup, attempts=3):
+        """Trip point on the rising ramp of pattern `name` about centre_mv, after `warmup` cycles at its foot.
+
+        A ramp that never crosses the trip point is moved by its span and run again.
+        """
+        pattern = self.patterns[name]
+        span = max(pattern) - min(pattern)
+        for _ in range(attempts):
+            self.quiet()
+            self.set(sense=centre_mv, **{name: 1})
+            decided = self.run(len(pattern))[warmup:]
+            if all(decided):
+                centre_mv -= span
+            elif not any(decided):
+                centre_mv += span
+            else:
+                self.quiet()
+                return measure.ramp_trip([centre_mv + value for value in pattern[warmup:]], decided)
+        raise measure.MeasureError(f"no trip point on the ramp after {attempts} runs, last centred at {centre_mv:g} mV")
 
     def trip_mv(self, guess_mv, half_width_mv, steps=6, widen=2):
         return measure.bracket_trip(self.above, guess_mv, half_width_mv, steps, widen)
+
+
+def rising_ramp(span_mv, step_mv, warmup):
+    """Warm-up cycles at -span_mv, then a rising staircase to +span_mv."""
+    steps = round(2 * span_mv / step_mv)
+    return [-span_mv] * warmup + [-span_mv + index * step_mv for index in range(steps + 1)]
 
 
 class Tester:
@@ -153,7 +191,8 @@ class Tester:
         self.vcm = vcm
 
     def decisions(self, code, cal, settle, count):
-        self.macro.set(vcm=self.vcm, sense=0, wave=0, thr=0, code=code, cal=cal)
+        self.macro.quiet()
+        self.macro.set(vcm=self.vcm, sense=0, thr=0, code=code, cal=cal)
         return self.macro.run(settle + count)[settle:]
 
 

@@ -12,8 +12,8 @@ SWING_MV = 20.0
 
 def main():
     pattern = [SWING_MV if cycle % 2 else -SWING_MV for cycle in range(SETTLE + CYCLES + 1)]
-    macro = Macro(pattern_mv=pattern, save=("out", "vdd#branch", "vref#branch", "vclk_pin#branch"))
-    macro.set(vcm=1.15, thr=0, cal=0, code=8, wave=1)
+    macro = Macro(patterns={"swing": pattern}, save=("out", "vdd#branch", "vref#branch", "vclk_pin#branch"))
+    macro.set(vcm=1.15, thr=0, cal=0, code=8, swing=1)
     decided = macro.run(len(pattern))
     changes = sum(1 for before, after in zip(decided[SETTLE:-1], decided[SETTLE + 1:]) if before != after)
     if changes != CYCLES:

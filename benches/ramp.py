@@ -7,7 +7,7 @@ from pumice import measure, trim
 SEARCH_VCM = 1.15
 THRESHOLD_STEP_MV = 20.0
 SPAN_MV = 16
-SETTLE = 5  # cycles at the ramp's foot, judged too
+SETTLE = 16  # cycles at the ramp's foot, judged too, while kickback settles
 
 
 def triangle():
@@ -17,12 +17,12 @@ def triangle():
 
 def main():
     pattern = triangle()
-    macro = Macro(pattern_mv=pattern)
+    macro = Macro(patterns={"triangle": pattern})
     result = trim.search(Tester(macro, vcm=SEARCH_VCM))
     report("code", result.code)
     report("rejected", int(not result.accepted))
 
-    macro.set(vcm=common_mode(), code=result.code, cal=0, wave=1)
+    macro.set(vcm=common_mode(), code=result.code, cal=0, triangle=1)
     total = 0
     for threshold in (1, 2, 3):
         centre = threshold * THRESHOLD_STEP_MV

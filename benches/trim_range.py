@@ -1,12 +1,19 @@
 """Trim range before trim, with no mismatch: both reaches, the LSB, the systematic offset,
 the CAL step and the threshold errors, each from bisected trip points of the whole macro."""
 
-from fixture import Macro, report
+from fixture import Macro, report, rising_ramp
 
 from pumice import measure
 
 FIRST_GUESS_LSB_MV = 5.0
 KICK_MV = 20.0  # the cycle before a memory trip, either side
+
+# Kickback pumps TH_P, TH_N, TRIM_G and IBIAS for about 15 cycles after the operating point, and at a
+# nonzero threshold TH_P and TH_N settle apart. A threshold trip point is therefore taken on a slow
+# ramp in one transient, after a warm-up, and not by bisection from the operating point.
+WARMUP = 16
+RAMP_SPAN_MV = 6.0
+RAMP_STEP_MV = 0.5
 THRESHOLD_STEP_MV = 20.0
 CODES = (0, 7, 15)
 
@@ -14,19 +21,19 @@ CODES = (0, 7, 15)
 def trip_after_mv(macro, previous, guess, half_width):
     """Trip point of a cycle that follows a decision of the given sign, made at KICK_MV."""
     def above(level):
-        macro.set(sense=level, wave=previous)
+        macro.set(sense=level, kick=previous)
         first, second = macro.run(2)
         if first != (previous > 0):
             raise SystemExit(f"the kick cycle decided {first} at {previous * KICK_MV:+g} mV")
         return second == 1
 
     trip = measure.bracket_trip(above, guess, half_width, 6, 3)
-    macro.set(wave=0)
+    macro.quiet()
     return trip
 
 
 def main():
-    macro = Macro(pattern_mv=[KICK_MV, 0.0])
+    macro = Macro(patterns={"kick": [KICK_MV, 0.0], "ramp": rising_ramp(RAMP_SPAN_MV, RAMP_STEP_MV, WARMUP)})
 
     # END CODES
     macro.set(thr=0, cal=0, code=0)
@@ -71,7 +78,7 @@ def main():
         for threshold in (1, 2, 3):
             macro.set(thr=threshold)
             nominal = trips[code] + threshold * THRESHOLD_STEP_MV
-            error = macro.trip_mv(nominal, lsb, widen=3) - nominal
+            error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=6) - nominal
             report(f"thr_error_mv_thr{threshold}_code{code}", error)
             worst = max(worst, abs(error))
         macro.set(thr=0)

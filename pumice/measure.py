@@ -183,6 +183,30 @@ def ramp_errors(input_mv, threshold_mv, decisions, margin_mv=8.0) -> int:
     return int(np.count_nonzero(judged & (np.asarray(decided, dtype=int) != expected)))
 
 
+def ramp_trip(input_mv, decisions) -> float:
+    """Trip point of a rising ramp: halfway between the last low decision and the first high one."""
+    input_mv = _array("input", input_mv)
+    if decisions is None:
+        raise MeasureError("decisions are missing")
+    decided = list(decisions)
+    if len(decided) != input_mv.size:
+        raise MeasureError(f"{input_mv.size} inputs and {len(decided)} decisions differ in length")
+    for index, value in enumerate(decided):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, Integral) or value not in (0, 1):
+            raise MeasureError(f"decision {index} is {value!r}, not 0 or 1")
+    if input_mv.size < 2 or np.any(np.diff(input_mv) <= 0):
+        raise MeasureError("the input is not a rising ramp")
+
+    changes = np.flatnonzero(np.diff(decided))
+    if changes.size == 0:
+        level = "high" if decided[0] else "low"
+        raise MeasureError(f"OUT stays {level} from {input_mv[0]:g} to {input_mv[-1]:g}")
+    if changes.size > 1 or decided[0] == 1:
+        raise MeasureError(f"OUT does not rise once along the ramp: {''.join(map(str, decided))}")
+    last_low = changes[0]
+    return float((input_mv[last_low] + input_mv[last_low + 1]) / 2)
+
+
 # NOISE
 
 def integrated_noise(frequency, density, bandwidth) -> float:

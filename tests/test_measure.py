@@ -451,3 +451,33 @@ def test_residual_offset_picks_the_largest_magnitude():
     for trips in ([], None, [1.0, NAN]):
         with pytest.raises(MeasureError):
             measure.residual_offset(trips)
+
+
+# RAMP TRIP POINT
+
+def test_ramp_trip_halfway_between_decisions():
+    inputs = [-2.0, -1.5, -1.0, -0.5, 0.0, 0.5]
+    assert measure.ramp_trip(inputs, [0, 0, 0, 1, 1, 1]) == pytest.approx(-0.75)
+    assert measure.ramp_trip(inputs, [0, 0, 0, 0, 0, 1]) == pytest.approx(0.25)
+
+
+def test_ramp_trip_scales_with_the_input():
+    inputs = [10.0, 12.0, 14.0, 16.0]
+    assert measure.ramp_trip(inputs, [0, 1, 1, 1]) == pytest.approx(11.0)
+    assert measure.ramp_trip([2 * value for value in inputs], [0, 1, 1, 1]) == pytest.approx(22.0)
+
+
+@pytest.mark.parametrize("inputs, decided", [
+    ([0.0, 1.0, 2.0], [0, 0, 0]),            # never rises
+    ([0.0, 1.0, 2.0], [1, 1, 1]),            # never low
+    ([0.0, 1.0, 2.0], [1, 0, 0]),            # falls
+    ([0.0, 1.0, 2.0, 3.0], [0, 1, 0, 1]),    # rises twice
+    ([0.0, 2.0, 1.0], [0, 1, 1]),            # not rising
+    ([0.0, 1.0], [0, 1, 1]),                 # lengths differ
+    ([0.0, 1.0], [0, 0.5]),                  # not a decision
+    ([0.0, 1.0], None),                      # missing
+    ([0.0, float("nan")], [0, 1]),           # garbled input
+])
+def test_ramp_trip_bad_input_raises(inputs, decided):
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_trip(inputs, decided)
