@@ -35,8 +35,32 @@ LSB of the whole macro
    against the specification's 30 mV. Its CAL step also ran from 0.37 to 0.66 LSB between codes.
    Pairs of 6/0.3 um raised the LSB to 4.80 mV and brought the CAL step to 0.48 to 0.52 LSB, but
    the noise estimate at ff_hot rose from 0.86 to 1.24 mV (``sim noise ff_hot``) and the tail
-   headroom at 0.9 V fell. The pairs are now nfet_01v8_lvt, 12/0.15 um, for headroom, with a 30 uA
-   trim tail for the LSB.
+   headroom at 0.9 V fell. The pairs are now nfet_01v8_lvt, 12/0.15 um, for headroom, with a 40 uA
+   trim tail for the LSB. trim_range then gives an LSB of 5.08, 5.48 and 6.41 mV and a reach of
+   38.1, 41.1 and 48.1 mV at ss_cold, tt and ff_hot (``sim trim_range`` at the three corners), with
+   the CAL step between 0.48 and 0.62 LSB.
+
+Decision memory
+   The trip point followed the previous decision by 2.8 mV at tt (code 7, bisection after a cycle at
+   +20 mV against one at -20 mV, fixture run), more than half an LSB. Two causes were found in the
+   waveforms. The NAND gates of the SR latch load LAT_P and LAT_N by a capacitance that depends on
+   the state they hold, so the clock edge kicked the two latch outputs apart by about 1 mV in the
+   direction of the last decision. And the 1 um precharge devices left 1.5 mV of the last decision on
+   XP and XN at the next edge. Two equal inverters now buffer each latch output inside
+   pumice_srlatch, and the XP and XN precharge devices are 2 um wide. The memory fell to 0.07 mV
+   (same fixture run), and trim_range now prints it as ``memory_mv``. The buffers add about 0.14 ns
+   of delay at ss_cold. Trip points measured before this fix, including the first threshold-error
+   table, carried up to 2.8 mV of this memory.
+
+Bias nodes settle over about 15 cycles
+   Kickback pumps TRIM_G (by +48 mV), IBIAS (by -8 mV) and, at a nonzero threshold, TH_N, for about
+   15 cycles after the operating point (fixture run at tt, THR = 3, 1.4 V). During that time TH_P -
+   TH_N reads up to 67 mV at THR = 3, and it settles to 59.6 mV. A trip point bisected in 2-cycle
+   runs from the operating point is therefore wrong at a nonzero threshold by up to about 5 mV. At
+   THR = 0 both TH nodes hang from one tap and the trim and tail currents come from the same
+   IBIAS, so there the bisection holds. Threshold trip points are now taken on a slow ramp of
+   0.5 mV a cycle after 16 cycles of warm-up, and the ramp bench dwells 16 cycles at the foot of
+   each triangle.
 
 Threshold gain follows the sense common mode
    The plan takes the threshold gain as one because each pair has a fixed tail current. In the
@@ -46,16 +70,24 @@ Threshold gain follows the sense common mode
    at 1.4 V, 0.38 V for the threshold pair at 1.14 V, from a fixture run at tt). That charge is
    comparable with the integration charge on XP and XN, and the pair carries it while its gm is
    high, so a pair's gain grows with its common mode. At 0.9 V the threshold is amplified, and at
-   1.4 V it is slightly reduced. The same effect scales the trim current referred to the input, so
-   the trimmed offset moves with common mode.
+   1.4 V it is reduced. The same effect scales the trim current referred to the input, so the
+   trimmed offset moves with common mode.
 
-   Trip error at THR = 3 (60 mV), code 8, no mismatch, fixture runs at tt:
+   With the present latch (low-threshold pairs of 12/0.15 um, 40 uA trim tail, buffered SR latch)
+   the steady-state trip error at THR = 3 (60 mV), code 7, no mismatch, is +10.8 mV at 0.9 V,
+   -1.3 mV at 1.15 V and -6.3 mV at 1.4 V (slow-ramp fixture runs at tt). The ramp row needs the
+   error and the trim residual together to stay under 8 mV, and it fails at 1.4 V by 2 decisions.
+
+   Three attempts at the cause were made (low-threshold pairs, more drain capacitance, the switch
+   below the mirror), each compared with the standard-threshold pairs by fixture runs at tt with
+   2-cycle bisection from the operating point. They ran before the memory fix and before the
+   settling above was known, so each figure carries up to about 5 mV of both:
 
    .. list-table::
       :header-rows: 1
 
       * - Latch
-        - 0.9 V
+        - error at 0.9 V
         - 1.15 V
         - 1.4 V
         - LSB, mV
@@ -74,22 +106,26 @@ Threshold gain follows the sense common mode
         - +4.8 mV
         - +1.6 mV
         - 4.65
-      * - pairs 12/0.15, low threshold, 30 uA trim tail
-        - +22.8 mV
-        - +3.7 mV
-        - -2.7 mV
-        - 4.55
-      * - same, clocked switch below the mirror
+      * - pairs 12/0.15, low threshold, 30 uA trim tail, clocked switch below the mirror
         - +10.2 mV
         - +4.2 mV
         - -0.1 mV
         - beyond 6 mV
 
-   These are three attempts at the cause (low-threshold pairs, more drain capacitance, the switch
-   below the mirror), and none closes the ramp row at 0.9 V, which needs the error well under
-   8 mV. The fix has to keep the charge that a tail carries at turn-on independent of the pair's
-   common mode, or give the threshold pair the sense common mode. It is the first item of the next
-   round of design work. Until then the ramp, ramp_mismatch and offset_trimmed rows are pending.
+   A fourth try switched the tail devices at their gates, between VSS and IBIAS, so that no node
+   between a switch and a current source empties in reset. Its first cut gave no consistent trip
+   point at 60 mV and 0.9 V within six ramp positions, and it was not pursued further here.
+   None of these closes the ramp row. The fix has to keep the charge that a tail carries at turn-on
+   independent of the pair's common mode, or give the threshold pair the sense common mode. It is
+   the first item of the next round of design work. Until then the ramp, ramp_mismatch and
+   offset_trimmed rows are pending.
+
+Sense pair compression with a large trim offset
+   The trim current is balanced by the sense pair alone, so at a nonzero threshold the sense pair
+   carries the threshold and the trim offset together while the threshold pair carries the
+   threshold only. At code 15 (41 mV of trim at tt) the trip error is +3.8 mV at THR = 1, and at
+   THR = 2 and 3 it grows past the bracket of a first trim_range run (+18 mV at THR = 2, ff_hot).
+   This is the mechanism of the second review's first case, and the ramp_mismatch row covers it.
 
 Testbenches
 -----------

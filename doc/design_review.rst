@@ -86,9 +86,10 @@ come from the schematic until the latch and SR latch are drawn.
        threshold and the trim offset together and compresses. The locked ramp row runs without
        mismatch, so it trims to code 7 or 8.
      - serious
-     - The input pairs were lengthened (6/0.3 in place of 12/0.15) for more overdrive and linear
-       range. The project's row ``ramp_mismatch`` runs the ramp on three fixed-seed mismatch samples
-       at ss_cold and 0.9 V.
+     - Still open. The case holds and is worse than stated, because the threshold gain also follows
+       the sense common mode (see the design notes). The project's row ``ramp_mismatch`` runs the
+       ramp on three fixed-seed mismatch samples at ss_cold and 0.9 V, and it stands on the pending
+       list with ramp and offset_trimmed.
      - The ramp_mismatch row, and the threshold errors that trim_range prints at codes 0 and 15.
    * - C2
      - Offset, DNL and delay could pass on the schematic although the specification holds them on
