@@ -11,12 +11,26 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist setup test typical clean
+.PHONY: all netlist schematics setup test typical clean
 
 PYTHON ?= python3
 BENCHES := function trim_range trim trim_dnl delay ramp noise power
 
 all: netlist
+
+netlist: $(NETLISTS)
+
+$(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym | $(XSCHEM_HOME)/.xschem
+	mkdir -p build/netlist
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+# The leaf schematics and symbols are typed out by their generators and committed.
+schematics:
+	cd xschem && for generator in gen_*.py; do $(PYTHON) $$generator || exit 1; done
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
