@@ -72,18 +72,26 @@ def main():
     macro.set(cal=0)
 
     # THRESHOLD ERRORS
+    # Where the sense pair carries a large trim offset and the threshold together it compresses, and
+    # OUT can toggle along the ramp. Such a point has no trip point and is counted, not guessed.
     worst = 0.0
+    undecided = 0
     for code in CODES:
         macro.set(code=code)
         for threshold in (1, 2, 3):
             macro.set(thr=threshold)
             nominal = trips[code] + threshold * THRESHOLD_STEP_MV
-            error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=6) - nominal
+            try:
+                error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=6) - nominal
+            except measure.MeasureError as problem:
+                print(f"# THR {threshold}, code {code}: {problem}", flush=True)
+                undecided += 1
+                continue
             report(f"thr_error_mv_thr{threshold}_code{code}", error)
             worst = max(worst, abs(error))
         macro.set(thr=0)
     report("thr_error_mv", worst)
-
+    report("thr_undecided", undecided)
 
 if __name__ == "__main__":
     main()

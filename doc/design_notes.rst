@@ -123,9 +123,21 @@ Threshold gain follows the sense common mode
 Sense pair compression with a large trim offset
    The trim current is balanced by the sense pair alone, so at a nonzero threshold the sense pair
    carries the threshold and the trim offset together while the threshold pair carries the
-   threshold only. At code 15 (41 mV of trim at tt) the trip error is +3.8 mV at THR = 1, and at
-   THR = 2 and 3 it grows past the bracket of a first trim_range run (+18 mV at THR = 2, ff_hot).
-   This is the mechanism of the second review's first case, and the ramp_mismatch row covers it.
+   threshold only. At code 15 (41 mV of trim at tt) the steady-state trip error is +3.8 mV at
+   THR = 1 and +14.8 mV at THR = 2, and at THR = 3 OUT toggles along the ramp, so that point has no
+   trip point (``sim trim_range`` at tt, which counts it in ``thr_undecided``). At ss_cold THR = 2
+   and 3 at code 15 both toggle, and at ff_hot the error at THR = 3 is +19.3 mV. At code 7 every
+   threshold error stays within 2.3 mV at every corner. This is the mechanism of the second review's
+   first case, and the ramp_mismatch row covers it.
+
+Noise estimate
+   The noise testbench holds XP and XN at their mid-integration voltages through large inductors,
+   runs .noise from the sense input to XP - XN, and integrates from 1 kHz to 1/(2 t_int), with t_int
+   from a transient at the same corner (0.17 ns at ff_hot). It gives 0.72, 0.55 and 1.00 mV at tt,
+   ss_cold and ff_hot (first CI run). The input pairs give most of it, and flicker noise slower than
+   1 kHz is taken as offset drift. At mid-integration the cross-coupled devices are off, so their
+   noise and the reset kT/C noise are not in the figure, which is therefore optimistic. The pairs of
+   6/0.3 um tried earlier gave 1.24 mV at ff_hot, over the limit.
 
 Testbenches
 -----------
@@ -141,6 +153,93 @@ Threshold readout in the function bench
 Power window
    The power bench's averaging window ended on the last time point, and floating-point rounding put
    it outside the waveform. The run is now one cycle longer than the window.
+
+Run time
+--------
+
+The first whole run of ``.ci/run`` in a clean clone (24 December 2026) took 18.5 minutes on 8
+cores and 133 CPU minutes. Each run below is one ngspice process on one core, so its wall time,
+read from the times of its files, stands for its CPU time. The plan's column is the estimate of the
+architecture's verification table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run, tt
+     - ss_cold
+     - ff_hot
+     - CPU minutes
+     - Plan, CPU minutes
+   * - function
+     - 3
+     - 34
+     - 32
+     - 33
+     - 1.6
+     - 2
+   * - trim_range
+     - 3
+     - 449
+     - 374
+     - 416
+     - 20.6
+     - 2
+   * - trim
+     - 24
+     - 82
+     - 84
+     - 86
+     - 33.6
+     - 52
+   * - trim_dnl
+     - 12
+     - 209
+     - 233
+     - 237
+     - 45.2
+     - 38
+   * - delay
+     - 9
+     - 22
+     - 23
+     - 20
+     - 3.2
+     - 3
+   * - ramp and ramp_mismatch
+     - 9
+     - 192
+     - 182
+     - 194
+     - 28.0
+     - 29
+   * - noise
+     - 3
+     - 2
+     - 3
+     - 3
+     - 0.2
+     - 3
+   * - power
+     - 1
+     - 63
+     -
+     -
+     - 1.0
+     - 2
+
+The total is close to the plan's 131 CPU minutes without the model, but the split is not.
+trim_range is ten times the plan, because it now also measures the memory, the CAL step and nine
+threshold trip points, each on a slow ramp after a warm-up. trim is faster than planned. Its search
+and three trip points take about 140 cycles, at about 0.6 s of CPU a cycle for the whole macro. trim_dnl is slower
+because each of its 16 trip points is bracketed one LSB either side of a straight-line prediction
+and needs 8 runs of 2 cycles from the operating point. The model bench is not built yet. The
+longest single run (trim_range at tt, 449 s) sets a floor of about 8 minutes on any number of cores.
+
+Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
+rather than decks, because the delay bench needs a trip search first and both use the tested
+measurements of the ``pumice`` package.
 
 Listed misses
 -------------

@@ -29,7 +29,28 @@ the same load in every state.
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads, in the sign-off run of
+`.ci/run` in a clean clone on 24 December 2026 (`signoff run signoff/pumice.toml`, corners tt,
+ss_cold and ff_hot). Nothing is drawn or extracted yet, so no figure comes from a layout.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Function, untrimmed, 20 mV either side of each threshold | 0 wrong decisions | 0 | every corner | met |
+| Offset after trim, 0.9 to 1.4 V, 8 mismatch samples | 5 mV or less | 4.61 mV | ss_cold, sample 7 | met on the schematic, extraction pending |
+| Trim range, lesser reach of codes 0 and 15 | 30 mV or more | 38.1 mV | ss_cold | met |
+| Trim DNL, 4 mismatch samples | 0.75 LSB or less | 0.31 LSB | ss_cold, sample 1 | met on the schematic, extraction pending |
+| Clock to output at 2 mV, slower edge | 1.8 ns or less | 1.50 ns | ss_cold, 0.9 V | met on the schematic, extraction pending |
+| Ramp after trim, 8 mV or more from the threshold | 0 wrong decisions | 17 | ss_cold, 0.9 V | missed, pending |
+| Ramp after trim, 3 mismatch samples (project row) | 0 wrong decisions | 34 | ss_cold, 0.9 V, sample 3 | missed, pending |
+| Input-referred noise, estimate from .noise | 1.2 mV rms or less | 1.00 mV | ff_hot | met |
+| Power at 250 MHz | 350 uW or less | 327 uW | tt | met |
+| Model against transistors | 1 mV or less | | | model not built, pending |
+| Offset after trim, stretch | 3 mV or less | 4.61 mV | ss_cold, sample 7 | missed (stretch) |
+| Delay at tt, stretch | 1.0 ns or less | 1.11 ns | tt, 0.9 V | missed (stretch) |
+
+The LSB is 5.08, 5.48 and 6.41 mV at ss_cold, tt and ff_hot. The ramp misses because the threshold
+gain follows the sense common mode, which doc/design_notes.rst explains with the attempts made so
+far. signoff/pending lists every row and part that is not met or not built.
 
 Pins
 ----
