@@ -1,5 +1,3 @@
-"""Clock to output at 2 mV past the trip point, each side after the opposite decision; the slower OUT edge."""
-
 from fixture import FIRST_EDGE_NS, PERIOD_NS, Macro, common_mode, report
 
 from pumice import measure

@@ -1,5 +1,3 @@
-"""The whole macro in its test fixture, driven through libngspice for the command benches."""
-
 import os
 from pathlib import Path
 

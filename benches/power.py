@@ -1,5 +1,3 @@
-"""Power from VDD, VREF and IBIAS at 250 MHz with the decision changing every cycle."""
-
 import numpy as np
 from fixture import FIRST_EDGE_NS, PERIOD_NS, Macro, environment, report
 

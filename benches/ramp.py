@@ -1,5 +1,3 @@
-"""Trim at 1.15 V, then a triangular sense ramp of 1 mV a cycle through each nonzero threshold."""
-
 from fixture import Macro, Tester, common_mode, report
 
 from pumice import measure, trim

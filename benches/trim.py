@@ -1,5 +1,3 @@
-"""Production trim search at 1.15 V with its end check, then the trimmed trip point at 0.9, 1.15 and 1.4 V."""
-
 from fixture import Macro, Tester, report
 
 from pumice import measure, trim

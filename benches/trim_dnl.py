@@ -1,5 +1,3 @@
-"""Trip points at all 16 trim codes at 1.15 V: DNL and monotonicity."""
-
 from fixture import Macro, report
 
 from pumice import measure

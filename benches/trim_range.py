@@ -1,6 +1,3 @@
-"""Trim range before trim, with no mismatch: both reaches, the LSB, the systematic offset,
-the CAL step and the threshold errors, each from bisected trip points of the whole macro."""
-
 from fixture import Macro, report, rising_ramp
 
 from pumice import measure

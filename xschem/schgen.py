@@ -1,5 +1,3 @@
-"""Writes xschem schematics and symbols from device tables, for the cell generators beside it."""
-
 import os
 import re
 from pathlib import Path
