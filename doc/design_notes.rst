@@ -160,7 +160,8 @@ Run time
 The first whole run of ``.ci/run`` in a clean clone (24 December 2026) took 18.5 minutes on 8
 cores and 133 CPU minutes. Each run below is one ngspice process on one core, so its wall time,
 read from the times of its files, stands for its CPU time. The plan's column is the estimate of the
-architecture's verification table.
+architecture's verification table. A second whole run, after trim_range learned to count threshold
+points with no single trip point, took 20.0 minutes and 141 CPU minutes and ended SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1

@@ -67,8 +67,9 @@ Pins
 | CAL | input | VDD logic | lowers the trip point by half an LSB, during the trim search only |
 | OUT | output | VDD logic | high when SNS_P - SNS_N exceeds the threshold |
 
-The threshold string is filtered by MIM capacitors. After a THR change, allow 5 cycles before
-relying on a decision (the function testbench leaves exactly that).
+The threshold string is filtered by MIM capacitors. After the clock starts, kickback takes about 15
+cycles to settle the bias and threshold nodes. After a THR change, 5 cycles are enough for
+decisions 20 mV from the threshold, which is what the function testbench leaves.
 
 Trim procedure
 --------------
