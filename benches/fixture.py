@@ -40,7 +40,6 @@ class Macro:
         self.session = Session()
         self.session.load(self._deck(save))
         self.settings = {}
-        self.runs = 0
 
     def _deck(self, save):
         vdd = self.vdd
@@ -132,7 +131,6 @@ class Macro:
         self.session.command("reset")
         stop = FIRST_EDGE_NS + cycles * PERIOD_NS
         self.session.run(f"tran {max_step} {stop}n")
-        self.runs += 1
         time = self.session.vector("time")
         out = self.session.vector("out")
         instants = [(FIRST_EDGE_NS + (cycle + 1) * PERIOD_NS - SAMPLE_NS) * 1e-9 for cycle in range(cycles)]

@@ -11,7 +11,7 @@ def main():
     trips = {0: macro.trip_mv(-7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV, widen=3)}
     macro.set(code=15)
     trips[15] = macro.trip_mv(7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV, widen=3)
-    lsb = (trips[15] - trips[0]) / 15
+    lsb = measure.end_lsb(trips[0], trips[15])
 
     # Each code is bracketed about its straight-line prediction, never about its neighbour.
     for code in range(1, 15):

@@ -37,7 +37,7 @@ def main():
     low = macro.trip_mv(-7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV)
     macro.set(code=15)
     high = macro.trip_mv(7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV)
-    lsb = (high - low) / 15
+    lsb = measure.end_lsb(low, high)
 
     def predicted(code):
         return low + code * lsb
@@ -48,8 +48,8 @@ def main():
         macro.set(code=code)
         trips[code] = macro.trip_mv(predicted(code), lsb)
 
-    reach_low, reach_high = -low, high
-    report("reach_mv", min(reach_low, reach_high))
+    reach_low, reach_high = measure.reaches(low, high)
+    report("reach_mv", measure.reach(low, high))
     report("reach_low_mv", reach_low)
     report("reach_high_mv", reach_high)
     report("lsb_mv", lsb)
@@ -89,6 +89,7 @@ def main():
         macro.set(thr=0)
     report("thr_error_mv", worst)
     report("thr_undecided", undecided)
+
 
 if __name__ == "__main__":
     main()

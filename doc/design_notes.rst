@@ -5,7 +5,9 @@ These notes keep each design failure met so far, with its cause and its fix, and
 decided it. Every figure here comes from the schematic, with estimated wire loads, and names the
 run that made it. ``sim BENCH CORNER`` stands for ``signoff sim signoff/pumice.toml BENCH --corner
 CORNER``, and ``fixture run`` for a scratch script on the command benches' fixture
-(benches/fixture.py) with the same header and cells as a ``sim`` run.
+(benches/fixture.py) with the same header and cells as a ``sim`` run. ``latch block run`` is a
+transient of pumice_latch alone at tt with ideal clock edges, run while its first cut was drawn. That
+bench was a scratch deck and is not kept, so its figures cannot be rerun from the project.
 
 Latch
 -----
@@ -20,21 +22,22 @@ Tail switch below the mirror
 Trim switch in the drain
    With the code switch in series with each unit's drain, a code moved the units' drain
    capacitance from one side to the other. The trip point ran from +21 to -24 mV across the codes
-   with no trim current at all. Each unit's drain now sits on XP or XN at every code, and its
+   with no trim current at all (latch block run). Each unit's drain now sits on XP or XN at every code, and its
    switch is in its source, so a code moves current and never capacitance.
 
 Clocked trim tail
    A trim tail switched by CKI did not settle within the integration phase (about 0.3 ns), and the
-   units carried almost none of their current when the decision was made. The trim tail is not
+   units carried almost none of their current when the decision was made (latch block run). The trim tail is not
    clocked. Its current runs through the precharge devices in reset, which lowers XP and XN by
    about 60 mV before each decision.
 
 LSB of the whole macro
    The first latch (pairs 12/0.15 um, standard threshold, 20 uA trim tail) gave an LSB of 5.1 mV
-   in its block bench but 3.42 mV in the whole macro (``sim trim_range tt``), a reach of 25.5 mV
+   in the latch block run but 3.42 mV in the whole macro (``sim trim_range tt``), a reach of 25.5 mV
    against the specification's 30 mV. Its CAL step also ran from 0.37 to 0.66 LSB between codes.
    Pairs of 6/0.3 um raised the LSB to 4.80 mV and brought the CAL step to 0.48 to 0.52 LSB, but
-   the noise estimate at ff_hot rose from 0.86 to 1.24 mV (``sim noise ff_hot``) and the tail
+   the noise estimate at ff_hot rose from 0.86 mV (a scratch run of the noise deck with the
+   first latch) to 1.24 mV (``sim noise ff_hot``) and the tail
    headroom at 0.9 V fell. The pairs are now nfet_01v8_lvt, 12/0.15 um, for headroom, with a 40 uA
    trim tail for the LSB. trim_range then gives an LSB of 5.08, 5.48 and 6.41 mV and a reach of
    38.1, 41.1 and 48.1 mV at ss_cold, tt and ff_hot (``sim trim_range`` at the three corners), with
@@ -48,8 +51,9 @@ Decision memory
    direction of the last decision. And the 1 um precharge devices left 1.5 mV of the last decision on
    XP and XN at the next edge. Two equal inverters now buffer each latch output inside
    pumice_srlatch, and the XP and XN precharge devices are 2 um wide. The memory fell to 0.07 mV
-   (same fixture run), and trim_range now prints it as ``memory_mv``. The buffers add about 0.14 ns
-   of delay at ss_cold. Trip points measured before this fix, including the first threshold-error
+   (same fixture run), and trim_range now prints it as ``memory_mv``. The delay at ss_cold and 0.9 V
+   went from 1.36 to 1.50 ns (``sim delay ss_cold``), with the trim tail raised to 40 uA in the same
+   step. Trip points measured before this fix, including the first threshold-error
    table, carried up to 2.8 mV of this memory.
 
 Bias nodes settle over about 15 cycles
@@ -126,7 +130,7 @@ Sense pair compression with a large trim offset
    threshold only. At code 15 (41 mV of trim at tt) the steady-state trip error is +3.8 mV at
    THR = 1 and +14.8 mV at THR = 2, and at THR = 3 OUT toggles along the ramp, so that point has no
    trip point (``sim trim_range`` at tt, which counts it in ``thr_undecided``). At ss_cold THR = 2
-   and 3 at code 15 both toggle, and at ff_hot the error at THR = 3 is +19.3 mV. At code 7 every
+   and 3 at code 15 both toggle, and at ff_hot the error at THR = 3 is +19.3 mV (both CI runs). At code 7 every
    threshold error stays within 2.3 mV at every corner. This is the mechanism of the second review's
    first case, and the ramp_mismatch row covers it.
 
@@ -143,7 +147,7 @@ Testbenches
 -----------
 
 Transient step
-   A maximum step of 20 ps moved trip points by up to 2 mV. Decisions use 10 ps and the delay
+   A maximum step of 20 ps moved trip points by up to 2 mV against 10 ps (latch block run). Decisions use 10 ps and the delay
    bench 5 ps.
 
 Threshold readout in the function bench

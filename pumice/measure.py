@@ -84,14 +84,6 @@ def crossing_time(time, values, level, direction, after=0.0) -> float:
     raise MeasureError(f"no {direction} crossing of {level:g} at or after {after:g}")
 
 
-def sample(time, values, instant) -> float:
-    time, values = _waveform(time, values)
-    instant = _number("instant", instant)
-    if not time[0] <= instant <= time[-1]:
-        raise MeasureError(f"instant {instant:g} lies outside the waveform ({time[0]:g} to {time[-1]:g})")
-    return float(np.interp(instant, time, values))
-
-
 def decisions(time, out, instants, vdd) -> list[int]:
     time, out = _waveform(time, out, "out")
     instants = _array("instants", instants)
@@ -207,57 +199,23 @@ def ramp_trip(input_mv, decisions) -> float:
     return float((input_mv[last_low] + input_mv[last_low + 1]) / 2)
 
 
-# NOISE
-
-def integrated_noise(frequency, density, bandwidth) -> float:
-    # Density is integrated as a power law between points, the same law that finds it at the bandwidth,
-    # so a 1/f region on a coarse logarithmic grid is not overestimated as a trapezoid would.
-    frequency, density = _waveform(frequency, density, "density")
-    bandwidth = _number("bandwidth", bandwidth)
-    if frequency[0] <= 0:
-        raise MeasureError(f"frequency starts at {frequency[0]:g}, not above zero")
-    if np.any(density <= 0):
-        raise MeasureError("density holds values that are not positive")
-    if not frequency[0] < bandwidth <= frequency[-1]:
-        raise MeasureError(
-            f"bandwidth {bandwidth:g} lies outside the frequency range ({frequency[0]:g} to {frequency[-1]:g})")
-
-    inside = frequency < bandwidth
-    edge_density = np.exp(np.interp(np.log(bandwidth), np.log(frequency), np.log(density)))
-    band = np.concatenate((frequency[inside], [bandwidth]))
-    power = np.concatenate((density[inside], [edge_density])) ** 2
-
-    ratio = band[1:] / band[:-1]
-    exponent = np.log(power[1:] / power[:-1]) / np.log(ratio)
-    rise = exponent + 1
-    near_inverse = np.abs(rise) < 1e-9
-    safe_rise = np.where(near_inverse, 1.0, rise)
-    segments = np.where(
-        near_inverse,
-        power[:-1] * band[:-1] * np.log(ratio),
-        power[:-1] * band[:-1] * (ratio ** safe_rise - 1) / safe_rise)
-    return float(np.sqrt(np.sum(segments)))
-
-
-def equivalent_bandwidth(t_int) -> float:
-    t_int = _number("integration time", t_int)
-    if t_int <= 0:
-        raise MeasureError(f"integration time is {t_int:g}, not positive")
-    return 1 / (2 * t_int)
-
-
 # TRIM CODES
 
 def trim_steps(trips) -> list[float]:
     return [float(step) for step in np.diff(_trips(trips))]
 
 
-def lsb(trips) -> float:
-    trips = _trips(trips)
-    step = (trips[-1] - trips[0]) / (TRIM_CODES - 1)
+def end_lsb(trip_0, trip_15) -> float:
+    """The LSB of a straight line through the trip points at codes 0 and 15."""
+    step = (_number("trip 15", trip_15) - _number("trip 0", trip_0)) / (TRIM_CODES - 1)
     if step <= 0:
         raise MeasureError(f"trip points fall from code 0 to code 15 (LSB {step:g})")
     return float(step)
+
+
+def lsb(trips) -> float:
+    trips = _trips(trips)
+    return end_lsb(trips[0], trips[-1])
 
 
 def dnl_lsb(trips) -> float:
@@ -265,13 +223,13 @@ def dnl_lsb(trips) -> float:
     return float(np.max(np.abs(np.asarray(trim_steps(trips)) / unit - 1)))
 
 
-def reaches(trips) -> tuple[float, float]:
-    trips = _trips(trips)
-    return float(-trips[0]), float(trips[-1])
+def reaches(trip_0, trip_15) -> tuple[float, float]:
+    """How far codes 0 and 15 move the trip point below and above zero."""
+    return -_number("trip 0", trip_0), _number("trip 15", trip_15)
 
 
-def reach(trips) -> float:
-    return min(reaches(trips))
+def reach(trip_0, trip_15) -> float:
+    return min(reaches(trip_0, trip_15))
 
 
 def systematic_offset(trip7, trip8) -> float:
@@ -305,19 +263,6 @@ def _steps(steps) -> int:
     if isinstance(steps, (bool, np.bool_)) or not isinstance(steps, Integral) or steps < 0:
         raise MeasureError(f"steps is {steps!r}, not a count")
     return int(steps)
-
-
-def bisect_trip(decide, low, high, steps) -> float:
-    low = _number("low", low)
-    high = _number("high", high)
-    steps = _steps(steps)
-    if not low < high:
-        raise MeasureError(f"low {low:g} is not below high {high:g}")
-    if _decide(decide, low):
-        raise MeasureError(f"OUT is already high at the low end {low:g}")
-    if not _decide(decide, high):
-        raise MeasureError(f"OUT is still low at the high end {high:g}")
-    return _halve(decide, low, high, steps)
 
 
 def bracket_trip(decide, guess, half_width, steps, widen=2) -> float:

@@ -39,13 +39,9 @@ def test_garbled_waveform_raises(time, values):
     with pytest.raises(MeasureError):
         measure.crossing_time(time, values, 0.5, "rise")
     with pytest.raises(MeasureError):
-        measure.sample(time, values, 0.5)
-    with pytest.raises(MeasureError):
         measure.decisions(time, values, [0.5], 1.8)
     with pytest.raises(MeasureError):
         measure.average_power(time, values, 1.0, 0.0, 1.0)
-    with pytest.raises(MeasureError):
-        measure.integrated_noise(time, values, 1.5)
 
 
 # CROSSING TIME
@@ -86,22 +82,6 @@ def test_crossing_missing_raises():
         measure.crossing_time([0.0, 1.0], [0.0, 1.0], NAN, "rise")
 
 
-# SAMPLE
-
-def test_sample_interpolates():
-    time, values = [0.0, 1.0, 2.0], [0.0, 10.0, 30.0]
-    assert measure.sample(time, values, 1.5) == pytest.approx(20.0)
-    assert measure.sample(time, values, 0.25) == pytest.approx(2.5)
-    assert measure.sample(time, values, 2.0) == pytest.approx(30.0)
-    assert measure.sample(time, values, 0.0) == pytest.approx(0.0)
-
-
-@pytest.mark.parametrize("instant", [-0.1, 2.1, NAN, None])
-def test_sample_outside_raises(instant):
-    with pytest.raises(MeasureError):
-        measure.sample([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], instant)
-
-
 # DECISIONS
 
 OUT_TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
@@ -123,45 +103,6 @@ def test_decisions_undecided_raises(instant):
 def test_decisions_bad_input_raises(instants, vdd):
     with pytest.raises(MeasureError):
         measure.decisions(OUT_TIME, OUT_LEVELS, instants, vdd)
-
-
-# BISECTION
-
-def test_bisect_exact_midpoints():
-    calls = []
-    assert measure.bisect_trip(counted(0.3, calls), 0.0, 1.0, 0) == 0.5
-    assert measure.bisect_trip(counted(0.3, calls), 0.0, 1.0, 1) == 0.25
-    assert measure.bisect_trip(counted(0.3, calls), 0.0, 1.0, 2) == 0.375
-    assert measure.bisect_trip(counted(0.3, calls), 0.0, 1.0, 3) == 0.3125
-
-
-@pytest.mark.parametrize("trip", [-0.7, 0.3])
-def test_bisect_converges_and_counts_calls(trip):
-    calls = []
-    found = measure.bisect_trip(counted(trip, calls), -1.0, 1.0, 20)
-    assert abs(found - trip) <= 2.0 / 2 ** 20
-    assert len(calls) == 22
-    assert calls[:2] == [-1.0, 1.0]
-
-
-def test_bisect_requires_a_bracket():
-    with pytest.raises(MeasureError, match="low end"):
-        measure.bisect_trip(counted(-2.0, []), -1.0, 1.0, 5)
-    with pytest.raises(MeasureError, match="high end"):
-        measure.bisect_trip(counted(2.0, []), -1.0, 1.0, 5)
-    with pytest.raises(MeasureError, match="low end"):
-        measure.bisect_trip(lambda level: level < 0.3, -1.0, 1.0, 5)
-    with pytest.raises(MeasureError):
-        measure.bisect_trip(counted(0.3, []), 1.0, -1.0, 5)
-    with pytest.raises(MeasureError):
-        measure.bisect_trip(counted(0.3, []), -1.0, 1.0, -1)
-
-
-def test_bisect_refuses_non_bool_answer():
-    with pytest.raises(MeasureError, match="not a bool"):
-        measure.bisect_trip(lambda level: None, -1.0, 1.0, 5)
-    with pytest.raises(MeasureError, match="not a bool"):
-        measure.bisect_trip(lambda level: 1 if level > 0 else 0, -1.0, 1.0, 5)
 
 
 # BRACKET
@@ -334,54 +275,6 @@ def test_average_power_bad_input_raises(voltage, start, stop):
         measure.average_power([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], voltage, start, stop)
 
 
-# NOISE
-
-FREQUENCY = np.logspace(0, 8, 81)
-
-
-def test_integrated_noise_white():
-    density = np.full(FREQUENCY.size, 10e-9)
-    expected = 10e-9 * math.sqrt(1e6 - 1.0)
-    assert measure.integrated_noise(FREQUENCY, density, 1e6) == pytest.approx(expected, rel=1e-9)
-
-
-def test_integrated_noise_flicker_between_points():
-    coefficient = 1e-12
-    density = np.sqrt(coefficient / FREQUENCY)
-    bandwidth = 3.7e4
-    expected = math.sqrt(coefficient * math.log(bandwidth))
-    assert measure.integrated_noise(FREQUENCY, density, bandwidth) == pytest.approx(expected, rel=1e-9)
-
-
-def test_integrated_noise_two_slopes():
-    frequency = [1.0, 10.0, 100.0]
-    density = [1e-6, 1e-7, 1e-7]
-    expected = math.sqrt(1e-12 * (1.0 - 0.1) + 1e-14 * (50.0 - 10.0))
-    assert measure.integrated_noise(frequency, density, 50.0) == pytest.approx(expected, rel=1e-9)
-
-
-@pytest.mark.parametrize("frequency, density, bandwidth", [
-    (FREQUENCY, np.full(81, 1e-8), 2e8),
-    (FREQUENCY, np.full(81, 1e-8), 0.5),
-    (FREQUENCY, np.full(81, 1e-8), 1.0),
-    (FREQUENCY, np.full(81, 1e-8), NAN),
-    (FREQUENCY, -np.full(81, 1e-8), 1e3),
-    (FREQUENCY, np.zeros(81), 1e3),
-    (np.linspace(0.0, 1e3, 81), np.full(81, 1e-8), 1e2),
-])
-def test_integrated_noise_bad_input_raises(frequency, density, bandwidth):
-    with pytest.raises(MeasureError):
-        measure.integrated_noise(frequency, density, bandwidth)
-
-
-def test_equivalent_bandwidth():
-    assert measure.equivalent_bandwidth(1e-9) == pytest.approx(5e8)
-    assert measure.equivalent_bandwidth(2e-9) == pytest.approx(2.5e8)
-    for t_int in (0.0, -1e-9, NAN, None):
-        with pytest.raises(MeasureError):
-            measure.equivalent_bandwidth(t_int)
-
-
 # TRIM CODES
 
 def steps_to_trips(steps, first=-30.0):
@@ -398,8 +291,7 @@ def test_trim_steps_and_lsb():
     assert measure.lsb(uneven) == pytest.approx(2.0)
 
 
-@pytest.mark.parametrize("function", [measure.trim_steps, measure.lsb, measure.dnl_lsb, measure.reaches,
-                                      measure.reach])
+@pytest.mark.parametrize("function", [measure.trim_steps, measure.lsb, measure.dnl_lsb])
 @pytest.mark.parametrize("trips", [list(range(15)), list(range(17)), [], None,
                                    [0.0] * 15 + [NAN], [[0.0] * 16]])
 def test_trim_code_bad_input_raises(function, trips):
@@ -431,8 +323,22 @@ def test_dnl_even_and_reversed():
 @pytest.mark.parametrize("offset, low, high", [(0.0, 32.25, 32.25), (2.0, 30.25, 34.25), (-2.0, 34.25, 30.25)])
 def test_reaches(offset, low, high):
     trips = linear_trips(offset, 4.3)
-    assert measure.reaches(trips) == pytest.approx((low, high))
-    assert measure.reach(trips) == pytest.approx(min(low, high))
+    assert measure.reaches(trips[0], trips[-1]) == pytest.approx((low, high))
+    assert measure.reach(trips[0], trips[-1]) == pytest.approx(min(low, high))
+
+
+def test_end_lsb():
+    assert measure.end_lsb(-32.25, 32.25) == pytest.approx(4.3)
+    assert measure.end_lsb(-30.0, 60.0) == pytest.approx(6.0)
+    with pytest.raises(MeasureError, match="fall"):
+        measure.end_lsb(30.0, -30.0)
+
+
+@pytest.mark.parametrize("function", [measure.reaches, measure.reach, measure.end_lsb])
+@pytest.mark.parametrize("trip_0, trip_15", [(NAN, 30.0), (-30.0, None), ("-30", 30.0)])
+def test_end_trips_bad_input_raises(function, trip_0, trip_15):
+    with pytest.raises(MeasureError):
+        function(trip_0, trip_15)
 
 
 def test_systematic_offset():
