@@ -161,11 +161,14 @@ Power window
 Run time
 --------
 
-The first whole run of ``.ci/run`` in a clean clone (24 December 2026) took 18.5 minutes on 8
-cores and 133 CPU minutes. Each run below is one ngspice process on one core, so its wall time,
-read from the times of its files, stands for its CPU time. The plan's column is the estimate of the
+The first whole run of ``.ci/run`` in a clean clone (24 December 2026) took 18.5 minutes on 8 cores
+and 133 CPU minutes. Each run below is one ngspice process on one core, so its wall time, read from
+the times of its files, stands for its CPU time. The plan's column is the estimate of the
 architecture's verification table. A second whole run, after trim_range learned to count threshold
-points with no single trip point, took 20.0 minutes and 141 CPU minutes and ended SIGNOFF OPEN.
+points with no single trip point, took 20.0 minutes and 141 CPU minutes and ended SIGNOFF OPEN. The
+third, of commit 8748e56 on 25 December 2026, took 18.8 minutes and 135 CPU minutes, ended SIGNOFF
+OPEN with the same figures, and is the run that the README's results name. The table holds the
+per-run times of the first run.
 
 .. list-table::
    :header-rows: 1
