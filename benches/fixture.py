@@ -11,6 +11,8 @@ EDGE_NS = 0.05
 INPUT_CHANGE_NS = 1.5  # before each clock edge, in precharge
 SAMPLE_NS = 0.1        # OUT is read this long before the next edge, as the capturing flop would
 MAX_STEP = "10p"       # 20 ps moved trip points by up to 2 mV
+SEARCH_VCM = 1.15      # the production tester's common mode for the trim search
+FIRST_GUESS_LSB_MV = 5.0  # brackets the end codes; a bracket widens where the LSB is larger
 
 
 def environment(name):
@@ -172,6 +174,14 @@ class Macro:
     def trip_mv(self, guess_mv, half_width_mv, steps=6, widen=2):
         return measure.bracket_trip(self.above, guess_mv, half_width_mv, steps, widen)
 
+    def end_trips_mv(self):
+        """Trip points at codes 0 and 15, with the code left at 15."""
+        trips = []
+        for code, sign in ((0, -1), (15, 1)):
+            self.set(code=code)
+            trips.append(self.trip_mv(sign * 7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV, widen=3))
+        return trips
+
 
 def rising_ramp(span_mv, step_mv, warmup):
     """Warm-up cycles at -span_mv, then a rising staircase to +span_mv."""
@@ -182,7 +192,7 @@ def rising_ramp(span_mv, step_mv, warmup):
 class Tester:
     """The production tester of the trim search: shorted taps at the search common mode, THR = 0."""
 
-    def __init__(self, macro, vcm=1.15):
+    def __init__(self, macro, vcm=SEARCH_VCM):
         self.macro = macro
         self.vcm = vcm
 

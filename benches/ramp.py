@@ -2,7 +2,6 @@ from fixture import Macro, Tester, common_mode, report
 
 from pumice import measure, trim
 
-SEARCH_VCM = 1.15
 THRESHOLD_STEP_MV = 20.0
 SPAN_MV = 16
 SETTLE = 16  # cycles at the ramp's foot, judged too, while kickback settles
@@ -16,7 +15,7 @@ def triangle():
 def main():
     pattern = triangle()
     macro = Macro(patterns={"triangle": pattern})
-    result = trim.search(Tester(macro, vcm=SEARCH_VCM))
+    result = trim.search(Tester(macro))
     report("code", result.code)
     report("rejected", int(not result.accepted))
 

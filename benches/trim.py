@@ -2,14 +2,13 @@ from fixture import Macro, Tester, report
 
 from pumice import measure, trim
 
-SEARCH_VCM = 1.15
 COMMON_MODES = (0.9, 1.15, 1.4)
 BRACKET_MV = 5.0
 
 
 def main():
     macro = Macro()
-    result = trim.search(Tester(macro, vcm=SEARCH_VCM))
+    result = trim.search(Tester(macro))
     report("code", result.code)
     report("rejected", int(not result.accepted))
     report("search_cycles", result.cycles)

@@ -2,15 +2,11 @@ from fixture import Macro, report
 
 from pumice import measure
 
-FIRST_GUESS_LSB_MV = 5.0
-
 
 def main():
     macro = Macro()
-    macro.set(vcm=1.15, thr=0, cal=0, code=0)
-    trips = {0: macro.trip_mv(-7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV, widen=3)}
-    macro.set(code=15)
-    trips[15] = macro.trip_mv(7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV, widen=3)
+    macro.set(vcm=1.15, thr=0, cal=0)
+    trips = dict(zip((0, 15), macro.end_trips_mv()))
     lsb = measure.end_lsb(trips[0], trips[15])
 
     # Each code is bracketed about its straight-line prediction, never about its neighbour.

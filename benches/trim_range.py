@@ -2,7 +2,6 @@ from fixture import Macro, report, rising_ramp
 
 from pumice import measure
 
-FIRST_GUESS_LSB_MV = 5.0
 KICK_MV = 20.0  # the cycle before a memory trip, either side
 
 # Kickback pumps TH_P, TH_N, TRIM_G and IBIAS for about 15 cycles after the operating point, and at a
@@ -33,10 +32,8 @@ def main():
     macro = Macro(patterns={"kick": [KICK_MV, 0.0], "ramp": rising_ramp(RAMP_SPAN_MV, RAMP_STEP_MV, WARMUP)})
 
     # END CODES
-    macro.set(thr=0, cal=0, code=0)
-    low = macro.trip_mv(-7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV)
-    macro.set(code=15)
-    high = macro.trip_mv(7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV)
+    macro.set(thr=0, cal=0)
+    low, high = macro.end_trips_mv()
     lsb = measure.end_lsb(low, high)
 
     def predicted(code):

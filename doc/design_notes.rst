@@ -80,7 +80,8 @@ Threshold gain follows the sense common mode
    With the present latch (low-threshold pairs of 12/0.15 um, 40 uA trim tail, buffered SR latch)
    the steady-state trip error at THR = 3 (60 mV), code 7, no mismatch, is +10.8 mV at 0.9 V,
    -1.3 mV at 1.15 V and -6.3 mV at 1.4 V (slow-ramp fixture runs at tt). The ramp row needs the
-   error and the trim residual together to stay under 8 mV, and it fails at 1.4 V by 2 decisions.
+   error and the trim residual together to stay under 8 mV. In the third CI run it fails at tt and
+   1.4 V by 2 decisions, and its worst is 17 decisions at ss_cold and 0.9 V.
 
    Three attempts at the cause were made (low-threshold pairs, more drain capacitance, the switch
    below the mirror), each compared with the standard-threshold pairs by fixture runs at tt with

@@ -54,6 +54,16 @@ def _waveform(time, values, name: str = "values") -> tuple[np.ndarray, np.ndarra
     return time, values
 
 
+def _decisions(decisions) -> list[int]:
+    if decisions is None:
+        raise MeasureError("decisions are missing")
+    decided = list(decisions)
+    for index, value in enumerate(decided):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, Integral) or value not in (0, 1):
+            raise MeasureError(f"decision {index} is {value!r}, not 0 or 1")
+    return decided
+
+
 def _trips(trips) -> np.ndarray:
     trips = _array("trips", trips)
     if trips.size != TRIM_CODES:
@@ -159,15 +169,10 @@ def ramp_errors(input_mv, threshold_mv, decisions, margin_mv=8.0) -> int:
     margin_mv = _number("margin", margin_mv)
     if margin_mv < 0:
         raise MeasureError(f"margin is {margin_mv:g}, below zero")
-    if decisions is None:
-        raise MeasureError("decisions are missing")
-    decided = list(decisions)
+    decided = _decisions(decisions)
     if not len(input_mv) == len(threshold_mv) == len(decided):
         raise MeasureError(
             f"{len(input_mv)} inputs, {len(threshold_mv)} thresholds and {len(decided)} decisions differ in length")
-    for index, value in enumerate(decided):
-        if isinstance(value, (bool, np.bool_)) or not isinstance(value, Integral) or value not in (0, 1):
-            raise MeasureError(f"decision {index} is {value!r}, not 0 or 1")
 
     difference = input_mv - threshold_mv
     expected = (difference > 0).astype(int)
@@ -178,14 +183,9 @@ def ramp_errors(input_mv, threshold_mv, decisions, margin_mv=8.0) -> int:
 def ramp_trip(input_mv, decisions) -> float:
     """Trip point of a rising ramp: halfway between the last low decision and the first high one."""
     input_mv = _array("input", input_mv)
-    if decisions is None:
-        raise MeasureError("decisions are missing")
-    decided = list(decisions)
+    decided = _decisions(decisions)
     if len(decided) != input_mv.size:
         raise MeasureError(f"{input_mv.size} inputs and {len(decided)} decisions differ in length")
-    for index, value in enumerate(decided):
-        if isinstance(value, (bool, np.bool_)) or not isinstance(value, Integral) or value not in (0, 1):
-            raise MeasureError(f"decision {index} is {value!r}, not 0 or 1")
     if input_mv.size < 2 or np.any(np.diff(input_mv) <= 0):
         raise MeasureError("the input is not a rising ramp")
 
