@@ -122,8 +122,9 @@ Threshold gain follows the sense common mode
    point at 60 mV and 0.9 V within six ramp positions, and it was not pursued further here.
    None of these closes the ramp row. The fix has to keep the charge that a tail carries at turn-on
    independent of the pair's common mode, or give the threshold pair the sense common mode. It is
-   the first item of the next round of design work. Until then the ramp, ramp_mismatch and
-   offset_trimmed rows are pending.
+   the first item of the next round of design work. Until then the ramp and ramp_mismatch rows are
+   pending. The offset_trimmed row, which is taken at the zero threshold, is met on the schematic at
+   0.9, 1.15 and 1.4 V (4.61 mV at worst, third CI run).
 
 Sense pair compression with a large trim offset
    The trim current is balanced by the sense pair alone, so at a nonzero threshold the sense pair

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was read before any design work by reviewers who had only the specification and the plan.
-They worked concrete cases by hand and reported the faults below, each with its failing case. A
+They worked concrete cases by hand and reported the faults below, each with its failing case; the
+figures in that column are their hand calculations on the plan, not simulation results. A
 second reading of the plan added two cases (C1 and C2). The table keeps each fault, the fix that is
 now in the design, and the test or run that covers it. A run named here is one of
 ``signoff run signoff/pumice.toml`` or ``signoff sim signoff/pumice.toml BENCH``, and its figures
@@ -89,7 +90,7 @@ come from the schematic until the latch and SR latch are drawn.
      - Still open. The case holds and is worse than stated, because the threshold gain also follows
        the sense common mode (see the design notes). The project's row ``ramp_mismatch`` runs the
        ramp on three fixed-seed mismatch samples at ss_cold and 0.9 V, and it stands on the pending
-       list with ramp and offset_trimmed.
+       list with ramp.
      - The ramp_mismatch row, and the threshold errors that trim_range prints at codes 0 and 15.
    * - C2
      - Offset, DNL and delay could pass on the schematic although the specification holds them on
