@@ -168,9 +168,11 @@ and 133 CPU minutes. Each run below is one ngspice process on one core, so its w
 the times of its files, stands for its CPU time. The plan's column is the estimate of the
 architecture's verification table. A second whole run, after trim_range learned to count threshold
 points with no single trip point, took 20.0 minutes and 141 CPU minutes and ended SIGNOFF OPEN. The
-third, of commit 8748e56 on 25 December 2026, took 18.8 minutes and 135 CPU minutes, ended SIGNOFF
-OPEN with the same figures, and is the run that the README's results name. The table holds the
-per-run times of the first run.
+third, of commit 8748e56 on 25 December 2026, took 18.8 minutes and 135 CPU minutes and ended SIGNOFF
+OPEN with the same figures. The fourth, of commit 6a5a260 on 25 December 2026 after the testbenches
+took their end-code trip points from one place in the fixture, took 19.2 minutes and 138 CPU
+minutes, ended SIGNOFF OPEN with the same figures again, and is the run that the README's results
+name. The table holds the per-run times of the first run.
 
 .. list-table::
    :header-rows: 1

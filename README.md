@@ -30,8 +30,8 @@ Results
 -------
 
 Every figure below comes from the schematic, with estimated wire loads, in the sign-off run of
-`.ci/run` in a clean clone of commit 8748e56 on 25 December 2026 (`signoff run
-signoff/pumice.toml`, corners tt, ss_cold and ff_hot); the two earlier whole runs gave the same
+`.ci/run` in a clean clone of commit 6a5a260 on 25 December 2026 (`signoff run
+signoff/pumice.toml`, corners tt, ss_cold and ff_hot); the three earlier whole runs gave the same
 figures. Nothing is drawn or extracted yet, so no figure comes from a layout.
 
 | Row | Limit | Worst | Where | Status |
