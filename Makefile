@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist schematics setup test typical clean
+.PHONY: all netlist layout layout-png schematics setup test typical clean
 
 PYTHON ?= python3
 BENCHES := function trim_range trim trim_dnl delay ramp noise power
@@ -28,6 +28,23 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym | $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
 
+# LAYOUT
+# Each drawn cell is one Magic script, run from the project root, that writes build/gds/CELL.gds.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
+	test -s $@
+
+layout-png: doc/pumice_srlatch.png
+
+doc/pumice_srlatch.png: build/gds/pumice_srlatch.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
 # The leaf schematics and symbols are typed out by their generators and committed.
 schematics:
 	cd xschem && for generator in gen_*.py; do $(PYTHON) $$generator || exit 1; done
@@ -39,7 +56,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every testbench at tt, with two mismatch samples where a row has samples.
-typical: setup netlist
+typical: setup netlist layout
 	signoff sim signoff/pumice.toml $(BENCHES) --corner tt --samples 2
 
 clean:

@@ -12,10 +12,6 @@ PULL_UP_W = 1.0
 LENGTH = 0.15
 BUFFER_NW, BUFFER_PW = 0.42, 0.84
 
-# WIRE LOADS, ESTIMATES (fF)
-WIRE = {"Q": 2, "QB": 2, "STACK_Q": 0.5, "STACK_QB": 0.5, "LAT_P_B": 0.5, "LAT_N_B": 0.5,
-        "SET_P": 0.5, "SET_N": 0.5}
-
 cell = Cell("pumice_srlatch", PORTS, "gen_srlatch.py")
 
 
@@ -41,9 +37,5 @@ for output, latch, feedback in (("Q", "SET_P", "QB"), ("QB", "SET_N", "Q")):
     cell.pfet(f"MP_{output}_LAT", output, latch, "VDD", PULL_UP_W, LENGTH,
               note="rise into inv_2 and the other gate" if first else "")
     cell.pfet(f"MP_{output}_FB", output, feedback, "VDD", PULL_UP_W, LENGTH)
-
-# WIRE LOADS
-for net, femto in WIRE.items():
-    cell.wire(net, femto)
 
 cell.write(Path(__file__).resolve().parent)

@@ -97,8 +97,8 @@ make test       # the tests of the trim procedure, the measurements and the ngsp
 ```
 
 `make typical` prints each figure and leaves its decks and logs under build/signoff/. The whole
-sign-off over corners and mismatch is `.ci/run`, which builds the netlists, runs `make test` and
-then `signoff run signoff/pumice.toml`.
+sign-off over corners and mismatch is `.ci/run`, which builds the netlists and layouts, runs
+`make test`, then `signoff run` on signoff/pumice_srlatch.toml and signoff/pumice.toml.
 
 Layout
 ------
@@ -106,6 +106,7 @@ Layout
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, typed out by the `gen_*.py` generators beside them (schgen.py) |
+| layout/ | Magic scripts of the drawn cells (`make layout`), and the KLayout script of their pictures (`make layout-png`) |
 | spice/pumice.spice | the top level, hand-written |
 | benches/ | the testbenches: plain decks and the command testbenches on benches/fixture.py |
 | pumice/ | trim procedure, measurements and the ngspice binding |
