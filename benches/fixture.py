@@ -1,6 +1,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 from pumice import measure
 from pumice.spice import Session
 
@@ -38,7 +40,8 @@ class Macro:
 
     def __init__(self, patterns=None, save=("out",)):
         self.vdd = float(environment("VDD"))
-        self.patterns = {name: list(values) for name, values in (patterns or {}).items()}
+        self.patterns = {name: values if isinstance(values, Corners) else list(values)
+                         for name, values in (patterns or {}).items()}
         self.session = Session()
         self.session.load(self._deck(save))
         self.settings = {}
@@ -50,7 +53,7 @@ class Macro:
             f".include {environment('HEADER')}",
             f".include {environment('NETLIST')}",
             f".include {ROOT / 'spice' / 'pumice.spice'}",
-            ".param vcm=1.15 sense=0 code3=0 code2=1 code1=1 code0=1 cal=0 thr1=0 thr0=0",
+            ".param vcm=1.15 sense=0 offset=0 code3=0 code2=1 code1=1 code0=1 cal=0 thr1=0 thr0=0",
             *(f".param wave_{name}=0" for name in self.patterns),
 
             # supplies and references
@@ -67,9 +70,9 @@ class Macro:
             "XCLKBUF clk_source vss vss vddx vddx clk_buffered sky130_fd_sc_hd__clkbuf_4",
             "VCLK_PIN clk_buffered clk 0",
 
-            # sense taps through 200 ohm
-            "VSNS_P sense_p 0 {vcm + sense * 0.5e-3}",
-            "VSNS_N sense_n 0 {vcm - sense * 0.5e-3}",
+            # sense taps through 200 ohm, with the part's own offset in series
+            "VSNS_P sense_p 0 {vcm + (sense + offset) * 0.5e-3}",
+            "VSNS_N sense_n 0 {vcm - (sense + offset) * 0.5e-3}",
             "RSNS_P wave_p sns_p 200",
             "RSNS_N wave_n sns_n 200",
         ]
@@ -97,6 +100,9 @@ class Macro:
         return lines
 
     def _pwl(self, name, share):
+        pattern = self.patterns[name]
+        if isinstance(pattern, Corners):
+            return pattern.pwl(f"wave_{name}", share)
         points = ["0 0"]
         for cycle, value in enumerate(self.patterns[name]):
             start = FIRST_EDGE_NS + cycle * PERIOD_NS - INPUT_CHANGE_NS
@@ -106,7 +112,7 @@ class Macro:
         return " ".join(points)
 
     def set(self, **settings):
-        """vcm (V), sense (mV), code, cal (bool), thr (0 to 3), and a scale for each pattern."""
+        """vcm (V), sense and offset (mV), code, cal (bool), thr (0 to 3), and a scale for each pattern."""
         changes = {}
         for name, value in settings.items():
             if name == "code":
@@ -117,7 +123,7 @@ class Macro:
                 changes.update(thr1=value >> 1, thr0=value & 1)
             elif name == "cal":
                 changes["cal"] = int(bool(value))
-            elif name in ("vcm", "sense"):
+            elif name in ("vcm", "sense", "offset"):
                 changes[name] = float(value)
             elif name in self.patterns:
                 changes[f"wave_{name}"] = float(value)
@@ -181,6 +187,38 @@ class Macro:
             self.set(code=code)
             trips.append(self.trip_mv(sign * 7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV, widen=3))
         return trips
+
+
+class Corners:
+    """A continuous input through its corner points (cycle, mV), straight between them.
+
+    Cycle c is the clock edge of decision c, so the input keeps moving while the latch decides.
+    """
+
+    def __init__(self, points):
+        cycles, values = zip(*points)
+        if cycles[0] != 0 or any(later <= earlier for earlier, later in zip(cycles, cycles[1:])):
+            raise ValueError(f"corner cycles {cycles} must start at 0 and rise")
+        self.cycles = np.array(cycles, dtype=float)
+        self.values = np.array(values, dtype=float)
+
+    def __len__(self):
+        return int(self.cycles[-1]) + 1
+
+    def __iter__(self):
+        return iter(float(value) for value in np.interp(np.arange(len(self)), self.cycles, self.values))
+
+    def pwl(self, scale, share):
+        points = [f"0 {{{scale} * {share * self.values[0] * 1e-3:.6g}}}"]
+        for cycle, value in zip(self.cycles, self.values):
+            points.append(f"{FIRST_EDGE_NS + cycle * PERIOD_NS:.4f}n {{{scale} * {share * value * 1e-3:.6g}}}")
+        return " ".join(points)
+
+
+def triangle(span_mv, rate_mv, settle):
+    """Settle cycles at -span_mv, then up to +span_mv and back at rate_mv a cycle."""
+    half = round(2 * span_mv / rate_mv)
+    return Corners([(0, -span_mv), (settle, -span_mv), (settle + half, span_mv), (settle + 2 * half, -span_mv)])
 
 
 def rising_ramp(span_mv, step_mv, warmup):

@@ -44,14 +44,24 @@ CLOAD out vss 10f
 
 .control
 tran 10p 210n
+
+* A failed meas keeps the last value, so each one starts from a level that no waveform reaches, and the
+* figure is not printed at all when one fails.
 let errors = 0
+let failed = 0
 let n = 0
 while n < 52
   let slot = n - 13 * floor(n / 13)
   if slot ge 5
     let t = (2 + 4 * (n + 1) - 0.1) * 1e-9
+    let d_out = -100
+    let d_vdd = -100
     meas tran d_out find v(out) at=$&t
     meas tran d_vdd find v(vdd) at=$&t
+    if (d_out lt -10) | (d_vdd lt -10)
+      let failed = failed + 1
+      echo no level of OUT or VDD in cycle $&n
+    end
     let high = d_out gt (d_vdd / 2)
     let expect = (n - 2 * floor(n / 2)) eq 0
     if high ne expect
@@ -61,14 +71,23 @@ while n < 52
   end
   if slot eq 12
     let edge = (2 + 4 * n) * 1e-9
+    let th_p = -100
+    let th_n = -100
     meas tran th_p find v(xdut.th_p) at=$&edge
     meas tran th_n find v(xdut.th_n) at=$&edge
+    if (th_p lt -10) | (th_n lt -10)
+      let failed = failed + 1
+      echo no threshold level in cycle $&n
+    end
     let th_mv = (th_p - th_n) * 1e3
     print th_mv
   end
   let n = n + 1
 end
-print errors
+print failed
+if failed eq 0
+  print errors
+end
 .endc
 
 .end

@@ -1,32 +1,36 @@
-from fixture import Macro, Tester, common_mode, report
+import os
+
+from fixture import Macro, Tester, common_mode, report, triangle
 
 from pumice import measure, trim
 
 THRESHOLD_STEP_MV = 20.0
-SPAN_MV = 16
-SETTLE = 16  # cycles at the ramp's foot, judged too, while kickback settles
+SPAN_MV = 16.0
+RATE_MV = 1.0  # a cycle, as an inductor current ramps
+SETTLE = 16    # cycles at the foot, judged too, while kickback settles
 
 
-def triangle():
-    rising = list(range(-SPAN_MV, SPAN_MV + 1))
-    return [-SPAN_MV] * SETTLE + rising + rising[-2::-1]
+def part_offset_mv():
+    """An offset added in series with the sense source, as a part far from the middle code would have."""
+    return float(os.environ.get("SIGNOFF_OFFSET_MV", "0"))
 
 
 def main():
-    pattern = triangle()
+    pattern = triangle(SPAN_MV, RATE_MV, SETTLE)
     macro = Macro(patterns={"triangle": pattern})
+    macro.set(offset=part_offset_mv())
     result = trim.search(Tester(macro))
     report("code", result.code)
     report("rejected", int(not result.accepted))
 
     macro.set(vcm=common_mode(), code=result.code, cal=0, triangle=1)
+    inputs = list(pattern)
     total = 0
     for threshold in (1, 2, 3):
         centre = threshold * THRESHOLD_STEP_MV
         macro.set(thr=threshold, sense=centre)
         decided = macro.run(len(pattern))
-        inputs = [centre + value for value in pattern]
-        wrong = measure.ramp_errors(inputs, centre, decided)
+        wrong = measure.ramp_errors([centre + value for value in inputs], centre, decided)
         report(f"errors_thr{threshold}", wrong)
         total += wrong
     report("errors", total)

@@ -1,16 +1,8 @@
-from fixture import Macro, report, rising_ramp
+from fixture import Macro, report
 
 from pumice import measure
 
 KICK_MV = 20.0  # the cycle before a memory trip, either side
-
-# Kickback pumps TH_P, TH_N, TRIM_G and IBIAS for about 15 cycles after the operating point, and at a
-# nonzero threshold TH_P and TH_N settle apart. A threshold trip point is therefore taken on a slow
-# ramp in one transient, after a warm-up, and not by bisection from the operating point.
-WARMUP = 16
-RAMP_SPAN_MV = 6.0
-RAMP_STEP_MV = 0.5
-THRESHOLD_STEP_MV = 20.0
 CODES = (0, 7, 15)
 
 
@@ -29,7 +21,7 @@ def trip_after_mv(macro, previous, guess, half_width):
 
 
 def main():
-    macro = Macro(patterns={"kick": [KICK_MV, 0.0], "ramp": rising_ramp(RAMP_SPAN_MV, RAMP_STEP_MV, WARMUP)})
+    macro = Macro(patterns={"kick": [KICK_MV, 0.0]})
 
     # END CODES
     macro.set(thr=0, cal=0)
@@ -64,28 +56,6 @@ def main():
         with_cal = macro.trip_mv(trips[code] - lsb / 2, lsb / 2)
         report(f"cal_step_lsb_code{code}", (trips[code] - with_cal) / lsb)
     macro.set(cal=0)
-
-    # THRESHOLD ERRORS
-    # Where the sense pair carries a large trim offset and the threshold together it compresses, and
-    # OUT can toggle along the ramp. Such a point has no trip point and is counted, not guessed.
-    worst = 0.0
-    undecided = 0
-    for code in CODES:
-        macro.set(code=code)
-        for threshold in (1, 2, 3):
-            macro.set(thr=threshold)
-            nominal = trips[code] + threshold * THRESHOLD_STEP_MV
-            try:
-                error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=6) - nominal
-            except measure.MeasureError as problem:
-                print(f"# THR {threshold}, code {code}: {problem}", flush=True)
-                undecided += 1
-                continue
-            report(f"thr_error_mv_thr{threshold}_code{code}", error)
-            worst = max(worst, abs(error))
-        macro.set(thr=0)
-    report("thr_error_mv", worst)
-    report("thr_undecided", undecided)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,54 @@
+from fixture import Macro, report, rising_ramp
+
+from pumice import measure
+
+COMMON_MODES = (0.9, 1.4)
+CODES = (0, 7, 15)
+THRESHOLD_STEP_MV = 20.0
+
+# Kickback moves the threshold and bias nodes for several cycles after the operating point, and at a
+# nonzero threshold TH_P and TH_N settle apart. A threshold trip point is therefore taken on a slow
+# ramp in one transient after a warm-up, not by bisection from the operating point.
+WARMUP = 16
+RAMP_SPAN_MV = 5.0
+RAMP_STEP_MV = 0.5
+
+
+def main():
+    macro = Macro(patterns={"ramp": rising_ramp(RAMP_SPAN_MV, RAMP_STEP_MV, WARMUP)})
+    worst = 0.0
+    undecided = 0
+    for vcm in COMMON_MODES:
+        label = f"vcm{round(vcm * 100):03d}"
+        macro.set(vcm=vcm, thr=0, cal=0)
+
+        # ZERO THRESHOLD
+        low, high = macro.end_trips_mv()
+        lsb = measure.end_lsb(low, high)
+        trips = {0: low, 15: high}
+        macro.set(code=7)
+        trips[7] = macro.trip_mv(low + 7 * lsb, lsb)
+
+        # THRESHOLD STEPS
+        # A point where OUT toggles along the ramp has no single trip point. It is counted, not guessed.
+        for code in CODES:
+            macro.set(code=code)
+            for threshold in (1, 2, 3):
+                macro.set(thr=threshold)
+                nominal = trips[code] + threshold * THRESHOLD_STEP_MV
+                try:
+                    error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=6) - nominal
+                except measure.MeasureError as problem:
+                    print(f"# {label}, THR {threshold}, code {code}: {problem}", flush=True)
+                    undecided += 1
+                    continue
+                report(f"thr_error_mv_{label}_thr{threshold}_code{code}", error)
+                worst = max(worst, abs(error))
+            macro.set(thr=0)
+
+    report("thr_error_mv", worst)
+    report("thr_undecided", undecided)
+
+
+if __name__ == "__main__":
+    main()
