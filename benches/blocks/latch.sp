@@ -51,7 +51,8 @@ tran 5p 42n
 * Cycles 0 to 3 let the threshold nodes settle from the operating point. A positive input pulls XP
 * down first, so LAT_N falls. The resolve time is taken on the falling output alone, and a wrong or
 * late decision is counted from the levels 1.5 ns after the clock edge.
-let half = {vdd} / 2
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
 let errors = 0
 let worst = 0
 let n = 4
@@ -62,7 +63,7 @@ while n < 10
   let late = t_edge + 1.5e-9
   meas tran lp find v(lat_p) at=$&late
   meas tran ln find v(lat_n) at=$&late
-  if (n - 2 * floor(n / 2)) eq 1
+  if (n - 2 * floor(n / 2)) eq 0
     meas tran t_fall when v(lat_n)=$&half fall=1 td=$&t_edge
     if (ln gt half) | (lp lt half)
       let errors = errors + 1
