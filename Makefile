@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout layout-png schematics setup test typical clean
+.PHONY: all netlist layout layout-png schematics setup test typical crossings clean
 
 PYTHON ?= python3
 BENCHES := function trim_range trim trim_dnl delay ramp noise power
@@ -35,14 +35,16 @@ LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
 layout: $(LAYOUTS)
 
+# Magic exits 0 after a Tcl error, so the old GDS goes first and a missing one fails the rule.
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
+	rm -f $@
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
 	test -s $@
 
-layout-png: doc/pumice_srlatch.png
+layout-png: doc/pumice_srlatch.png doc/pumice_latch.png
 
-doc/pumice_srlatch.png: build/gds/pumice_srlatch.gds layout/png.py
+doc/%.png: build/gds/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # The leaf schematics and symbols are typed out by their generators and committed.
@@ -58,6 +60,10 @@ test: setup
 # Every testbench at tt, with two mismatch samples where a row has samples.
 typical: setup netlist layout
 	signoff sim signoff/pumice.toml $(BENCHES) --corner tt --samples 2
+
+# The crossings of the specification's ranges, once, outside CI (about 10 minutes on 8 cores).
+crossings: setup netlist layout
+	signoff run crossings/pumice_crossings.toml
 
 clean:
 	rm -rf build

@@ -185,7 +185,7 @@ class Macro:
         trips = []
         for code, sign in ((0, -1), (15, 1)):
             self.set(code=code)
-            trips.append(self.trip_mv(sign * 7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV, widen=3))
+            trips.append(self.trip_mv(sign * 7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV, widen=6))
         return trips
 
 

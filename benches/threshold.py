@@ -10,7 +10,7 @@ THRESHOLD_STEP_MV = 20.0
 # nonzero threshold TH_P and TH_N settle apart. A threshold trip point is therefore taken on a slow
 # ramp in one transient after a warm-up, not by bisection from the operating point.
 WARMUP = 16
-RAMP_SPAN_MV = 5.0
+RAMP_SPAN_MV = 3.0  # a point outside it moves the ramp by its span and runs again
 RAMP_STEP_MV = 0.5
 
 

@@ -2,15 +2,19 @@ Design notes
 ============
 
 These notes keep each design failure met so far, with its cause and its fix, and the figures that
-decided it. Every figure here comes from the schematic, with estimated wire loads, and names the
-run that made it. ``sim BENCH CORNER`` stands for ``signoff sim signoff/pumice.toml BENCH --corner
+decided it. Each figure names the run that made it and says whether it comes from the schematic
+(with estimated wire loads where the cell is not drawn) or from an extracted layout. ``sim BENCH CORNER`` stands for ``signoff sim signoff/pumice.toml BENCH --corner
 CORNER``, and ``fixture run`` for a scratch script on the command benches' fixture
 (benches/fixture.py) with the same header and cells as a ``sim`` run. ``latch block run`` is a
 transient of pumice_latch alone at tt with ideal clock edges, run while its first cut was drawn. That
 bench was a scratch deck and is not kept, so its figures cannot be rerun from the project.
 
-Latch
------
+First latch
+-----------
+
+The first latch had clocked tails and trim by current injection from a third tail. It was replaced
+by the second latch below, and these notes are kept for the failures they record. Every figure in
+this section comes from the schematic.
 
 Tail switch below the mirror
    With the clocked switch between the tail mirror and VSS, every clock edge kicked the mirror's
@@ -145,6 +149,155 @@ Noise estimate
    noise and the reset kT/C noise are not in the figure, which is therefore optimistic. The pairs of
    6/0.3 um tried earlier gave 1.24 mV at ff_hot, over the limit.
 
+Second latch
+------------
+
+The second latch has tails that are never switched and switched-width trim on the threshold side.
+Its sizes were chosen in three rounds. Unless a line says otherwise, a figure here comes from
+``sim BENCH CORNER`` run in a scratch copy of the project that held the generator named, on the
+schematic with estimated wire loads on XP and XN (8 fF) and the SR latch as then extracted.
+
+Two tail schemes
+   Both were built in parallel from the first latch. Variant A has plain mirrors of 60 uA that
+   conduct through the precharge devices in reset. Variant B has a keeper of about 12 % on each tail
+   and main mirrors switched at their gates by CKI, so that 80 uA flows only while the latch
+   integrates.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - A, tails never switched
+        - B, keeper and switched mains
+      * - LSB at ss_cold, tt, ff_hot (1.15 V), mV
+        - 5.92, 7.28, above 9 (no end trip within 67.5 mV)
+        - 4.63, 6.48, 8.77
+      * - worst threshold error at tt, mV
+        - 5.75, no undecided point
+        - 9.25, 6 undecided points
+      * - delay at ss_cold, 0.9 / 1.15 / 1.4 V, ns
+        - 1.59 / 1.59 / 1.73
+        - 2.13 / 2.14 / 2.36
+      * - power at tt, uW
+        - 327
+        - 408
+      * - noise at ff_hot, mV
+        - 1.06
+        - 0.73
+
+   B failed on two counts. The gate charge of its switched mains, dumped to VSS every cycle, was
+   larger than IBIAS could supply, so the main line needed its own fed mirror (about 110 uW), and the
+   main gate still settled about 0.3 ns after CKI. Its decision memory also grew to 0.6 to 1.4 mV,
+   larger than the 0.5 mV ramp step of the threshold bench, so many threshold points had no single
+   trip point. A was kept.
+
+   A's sizing showed three mechanisms. With the pairs' bodies on the substrate, the sense pair's gm
+   followed its common mode through the body effect (3.6 mV at 60 mV between 0.9 and 1.4 V in a DC
+   scratch deck of the pairs alone), so each pair sits in an isolated p-well tied to its own tail
+   node. The lvt cross-coupled nfets regenerate before XP has fallen a whole standard threshold,
+   which took 0.5 ns off the delay at ss_cold. And the XP and XN precharge devices must be 3 um,
+   because at 2 um XP and XN were not back at their reset level at the next edge at ss_cold and
+   1.4 V, and the decisions stuck on one side.
+
+LSB against the threshold side and the sense pair
+   The input-referred LSB is the unit's current step over the sense pair's gm, so it falls with a
+   wider threshold side and with a stronger sense pair.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Threshold devices, sense pair, tail units
+        - LSB at ss_cold, mV
+        - reach at ss_cold, mV
+        - worst threshold error at ss_cold, 0.9 V, codes 0 and 7, mV
+      * - 11 um, 7.5/0.5 um, 8/4 um (A)
+        - 5.92
+        - 44.4
+        - 4.25 (1.15 V), 3 undecided points at 0.9 V
+      * - 17 um, 10/0.5 um, 8/4 um
+        - 3.91
+        - 29.4
+        - not run at ss_cold (3.25 at tt)
+      * - 13 um, 8.8/0.5 um, 8/4 um
+        - 4.75
+        - 35.5
+        - 6.75
+      * - 13 um, 8.0/0.5 um, 8/4 um
+        - 4.95
+        - 37.2
+        - 9.75
+      * - 13 um, 17.6/1 um, 8/4 um
+        - 4.66
+        - 34.8
+        - 4.75
+      * - 13 um, 9.5/0.5 um, 16/4 um
+        - 4.58
+        - 34.3
+        - 4.25
+      * - 12 um, 11/0.5 um, 16/4 um (chosen)
+        - 4.64
+        - 34.8
+        - 4.75, at code 15 (0.75 at code 0, 1.25 at code 7)
+
+   The threshold error at ss_cold and 0.9 V grew with the threshold at codes 0 and 7 (a threshold
+   gain above one), and it grew as the sense pair was made weaker. The sense tail had about 0.24 V
+   across it there (DC scratch), below what its 8/4 um units need, so its current fell at the low
+   common mode. Units of 16/4 um saturate at about 0.14 V, and the sense pair was made stronger
+   until the gain came back to one. A sense pair at L = 1 um, the threshold side's own length,
+   matched its curvature best but resolved 2 mV in 1.22 ns at ss_cold and 1.4 V against 0.87 ns at
+   L = 0.5 um (latch block testbench, schematic), because its gate-source capacitance holds the
+   sense tail node at the high common mode. The sense pair is therefore at L = 0.5 um.
+
+LSB against temperature
+   The LSB rises by about 1.5 times from ss_cold to ff_hot (4.64, 5.56 and 6.81 mV at ss_cold, tt and ff_hot for the chosen sizes, ``sim trim_range``), against
+   the 1.28 of the architecture's window, because it follows the pairs' gm/Id at a fixed tail
+   current. The window holds only for weak or strong inversion with a tail current that falls with
+   temperature, which IBIAS does not give. The chosen sizes put the LSB just above 4.3 mV at ss_cold,
+   so that the reach holds, and accept an LSB of 6.8 mV at ff_hot, where the half-LSB residual
+   is largest. The offset row is held on its mismatch samples at every corner.
+
+Step sigma
+   A unit's current error is its threshold mismatch times gm/Id, and 30 units switch between codes 7
+   and 8. With 1 um2 units the step sigma is about 0.2 LSB by that estimate (not simulated), against
+   the 0.1 LSB budget, which would need units of about 6 um2. At the threshold side's length of 1 um
+   such units would double XP and XN, and the delay row could not be met. The DNL and offset rows
+   are held on their samples instead.
+
+Drawn latch
+   The first drawing of variant A was 94 x 125 um. Its two lines of 17 trim units put about 48 fF of
+   wiring on XP and XN and 14.5 fF on LAT_P and LAT_N (extracted, C only), against 8 and 2 fF
+   estimated. The extracted latch resolved 2 mV in 1.86 ns at tt against 0.50 ns on the schematic
+   (``signoff run signoff/pumice_latch.toml``), and did not resolve in the cycle at ss_cold. A
+   latch block run with 20 fF on XP and XN and 6 fF on LAT put the resolve time at ss_cold and 1.4 V
+   at 1.05 ns against 0.86 ns with the estimates. The latch was redrawn around its drain nodes, with
+   the trim units in a 4 x 9 common-centroid array and XP and XN on metal2 straps over each row
+   with two short metal3 trunks. That drawing is 60.5 x 160.3 um and carries 30.5 and 30.6 fF on XP
+   and XN and 9.5 and 9.3 fF on LAT_P and LAT_N. Its extracted latch resolves 2 mV in 1.29 ns at tt,
+   1.11 ns at ff_hot and 1.74 ns at ss_cold (``signoff run signoff/pumice_latch.toml`` on that
+   drawing), where a schematic with the same capacitance lumped to ground gives 1.07 ns at tt, so
+   the coupling between the regenerating nodes costs about as much again. At ss_cold the latch does
+   not finish a 2 mV decision within the evaluation phase, and the macro's delay bench there finds
+   wrong decisions at 2 mV.
+
+SR latch edges
+   At ss_cold the latch outputs fall slowly in their last half, because the discharge is limited by
+   the tail currents through XP and XN, and the SR latch's equal buffers switched late on that
+   edge. In the whole macro (schematic, ss_cold, 0.9 V) CKI to the falling latch output took 0.70 ns
+   and the latch output to Q 0.59 ns on the slower edge. The first buffer is now skewed to trip high
+   and the second to trip low, with the NAND devices widened. The delay at ss_cold and 1.4 V fell
+   from 1.71 to 1.60 ns (all blocks schematic), and the SR latch's own row fell from 0.456 to 0.369 ns
+   at ss_cold (extracted).
+
+Source resistance at TH_P and TH_N
+   TH_N takes the zero tap through one transmission gate and TH_P takes the selected tap through
+   another, so TH_P's source resistance fell from 4.87 to 4.47 kOhm between THR 0 and 3 (ladder block
+   testbench at tt): the string's own resistance at the upper taps is lower, and the gates are
+   stronger at 1.2 V than at 1.14 V. A series res_high_po in each upper tap's path brings all four to
+   4.87 kOhm at tt, and three gates held off on TH_N give it the load of TH_P's unselected gates. The
+   gates' resistance moves with the corner, so at ss_cold TH_P reads 7.01 to 6.30 kOhm against 7.60
+   for TH_N, and at ff_hot 3.86 to 4.04 against 3.74 (scratch copies of the ladder testbench with the
+   corner's models and voltages).
+
 Testbenches
 -----------
 
@@ -155,6 +308,25 @@ Transient step
 Threshold readout in the function bench
    The function bench first read TH_P - TH_N at the sample instant of each block's last cycle,
    which is after the next block's THR change. It now reads it at the clock edge of that cycle.
+
+Ramp as a continuous triangle
+   The ramp bench first stepped its input once a cycle, in precharge, so the latch never saw the
+   input move while it decided. It now drives a PWL with only the triangle's corners, at 1 mV a
+   cycle, and judges each decision against the input at its clock edge.
+
+Failed measures in the function bench
+   A failed ``meas`` in ngspice keeps the value of the last cycle, so a cycle with no waveform could
+   be judged on the one before. Each measure now starts from a level that no waveform reaches, and
+   the bench prints no ``errors`` at all when one fails.
+
+End-code bracket
+   The end trip points were bracketed at 7.5 LSB of 5 mV, widened three times by 7.5 mV, so an LSB
+   above 9 mV at ff_hot gave no trip point and the run failed instead of reporting a large LSB. The
+   bracket now widens six times.
+
+Threshold bench
+   The threshold errors moved from trim_range to a bench of their own, which takes them at 0.9 and
+   1.4 V, where the sense pair's gain moves most, on the same slow ramp after a warm-up.
 
 Power window
    The power bench's averaging window ended on the last time point, and floating-point rounding put

@@ -4,7 +4,8 @@ Design review
 The plan was read before any design work by reviewers who had only the specification and the plan.
 They worked concrete cases by hand and reported the faults below, each with its failing case; the
 figures in that column are their hand calculations on the plan, not simulation results. A
-second reading of the plan added two cases (C1 and C2). The table keeps each fault, the fix that is
+second reading of the plan added two cases (C1 and C2). After the first circuit, the latch and its
+trim were changed, and the changed plan was read again in the same way (S1 to S5, below). The table keeps each fault, the fix that is
 now in the design, and the test or run that covers it. A run named here is one of
 ``signoff run signoff/pumice.toml`` or ``signoff sim signoff/pumice.toml BENCH``, and its figures
 come from the schematic until the latch and SR latch are drawn.
@@ -99,7 +100,75 @@ come from the schematic until the latch and SR latch are drawn.
      - Once the latch and SR latch are drawn, the trim, trim_dnl and delay benches build the macro
        with their extracted netlists from the same run and fail when either is missing. The rule is
        written beside those benches in signoff/pumice.toml.
-     - Not built yet: pending rows ``layout-latch``, ``layout-srlatch`` and ``extracted-rows``.
+     - The layout keys of pumice_latch and pumice_srlatch in signoff/pumice.toml. Every bench of the
+       macro then simulates both as extracted, and a missing layout fails the run.
+
+Second reading, after the first circuit
+---------------------------------------
+
+S1 and S2 were found in the first circuit's waveforms and in scratch edits of its netlist at tt.
+S3 to S5 come from a reading of the changed plan by hand. The column "Held" says what the runs named
+there showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Held
+   * - S1
+     - Clocked tails emptied the node under the switch in reset, and the pair refilled it at turn-on
+       with a charge that grows with its common mode. At tt, code 7 and 60 mV the trip point was 66,
+       56 and 52 mV at 0.9, 1.15 and 1.4 V.
+     - serious
+     - The tails are never switched. They conduct through the precharge devices in reset, so the
+       common-source nodes stay at their operating points.
+     - threshold_error at 0.9 and 1.4 V, the ramp row at 0.9 and 1.4 V.
+     - HELD_S1
+   * - S2
+     - Trim current balanced by the sense pair alone put the threshold and the trim offset on the
+       sense pair together, past its linear range. At tt, code 15 and 60 mV the trip point was 142
+       instead of about 100 mV, and at ss_cold two points had no trip point.
+     - serious
+     - Switched-width trim on the threshold pair. The units have the threshold devices' type and
+       length, with their gates on TH_P or TH_N and their switches in their sources, so at the trip
+       point both pairs carry the same differential.
+     - threshold_error at codes 0, 7 and 15, ramp_offset with 28 mV of each sign, ramp_mismatch.
+     - HELD_S2
+   * - S3
+     - Trim units of 0.8 x 0.15 um match poorly, so the step between codes 7 and 8 is wide where most
+       parts end. Two short low-threshold pairs also gave an untrimmed sigma near 13 mV.
+     - serious
+     - Units of 1 um2 of gate, by length (1 x 1 um). The threshold side, on quiet nodes, carries the
+       area that the untrimmed sigma needs. A step sigma of 0.1 LSB would need about 6 um2 units,
+       which the delay does not allow, so the DNL and offset rows are held on their samples instead.
+     - trim and trim_dnl on their mismatch samples at every corner.
+     - HELD_S3
+   * - S4
+     - Offsets that arise as current on XP and XN, a tail-mirror ratio error and unequal source
+       resistance at TH_P and TH_N return in part at the upper thresholds, and no bench with mismatch
+       looked there.
+     - serious
+     - Tail mirrors drawn as one common-centroid group of equal units. Series resistors in the TH_P
+       path give TH_P the source resistance of TH_N at every tap. The threshold bench runs on
+       mismatch samples too.
+     - threshold_error_mismatch and threshold_undecided_mismatch on three fixed-seed samples at every
+       corner, at 0.9 and 1.4 V.
+     - HELD_S4
+   * - S5
+     - Unclocked tails at about 55 uA and a larger threshold side on XP and XN leave the delay line
+       without support.
+     - serious
+     - Tails of 60 uA, the threshold side at L = 1 um with 1 um units to keep XP and XN small, a
+       compact layout around the drain nodes, and SR latch buffers skewed to switch early on the
+       latch's falling edge.
+     - delay at every corner on the extracted latch and SR latch, latch_resolve in the latch's own
+       configuration.
+     - HELD_S5
 
 Also found sound by the reviewers: the budget sums, the 76-cycle search, keeping a bit on a high
 majority, the string current at the hot, low-resistance corner, the SR latch holding with the clock

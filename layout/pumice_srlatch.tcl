@@ -37,64 +37,71 @@ set row2 0.80
 set row3 1.20
 
 # DIFFUSION
-# NAND gates share the VDD and VSS contacts on the axis, the buffers share theirs at x = -2.1
-both ndiff -1.145 -1.0 0 0
-both pdiff -1.145 1.55 0 2.55
+# NAND gates share the VDD and VSS contacts on the axis. Each buffer pair shares a diffusion that
+# steps in width between its two gates. Its supply contact is moved 25 nm toward the wider device,
+# which then encloses the contact over its full width.
+both ndiff -1.145 -1.5 0 0
+both pdiff -1.145 1.55 0 3.55
 both ndiff -2.745 -0.42 -1.455 0
-both pdiff -2.745 1.55 -1.455 2.39
+both ndiff -2.2 -1.0 -1.455 0
+both pdiff -2.745 1.55 -1.455 1.97
+both pdiff -2.745 1.55 -2.0 3.23
 
 # GATES
-foreach x {-2.35 -1.85} {
-    both poly [expr {$x - 0.075}] -0.55 [expr {$x + 0.075}] 2.52
-}
+both poly -2.425 -0.55 -2.275 3.36
+both poly -1.925 -1.13 -1.775 2.10
 foreach x {-0.75 -0.25} {
-    both poly [expr {$x - 0.075}] -1.13 [expr {$x + 0.075}] 2.68
+    both poly [expr {$x - 0.075}] -1.63 [expr {$x + 0.075}] 3.68
 }
 
 # DIFFUSION CONTACTS
-foreach x {-2.6 -2.1 -1.6} {
-    both ndc [expr {$x - 0.085}] -0.36 [expr {$x + 0.085}] -0.06
-    both pdc [expr {$x - 0.085}] 1.61 [expr {$x + 0.085}] 2.33
-}
+both ndc -2.685 -0.36 -2.515 -0.06
+both pdc -2.685 1.61 -2.515 3.17
+both ndc -2.16 -0.94 -1.99 -0.06
+both pdc -2.21 1.61 -2.04 3.17
+both ndc -1.685 -0.94 -1.515 -0.06
+both pdc -1.685 1.61 -1.515 1.91
 foreach x {-1.0 0} {
-    both ndc [expr {$x - 0.085}] -0.94 [expr {$x + 0.085}] -0.06
+    both ndc [expr {$x - 0.085}] -1.44 [expr {$x + 0.085}] -0.06
 }
 foreach x {-1.0 -0.5 0} {
-    both pdc [expr {$x - 0.085}] 1.61 [expr {$x + 0.085}] 2.49
+    both pdc [expr {$x - 0.085}] 1.61 [expr {$x + 0.085}] 3.49
 }
 
 # NWELL AND ITS TAP
-rect nwell -2.925 1.37 2.925 3.47
-rect nsd -2.6 2.95 2.6 3.29
-rect nsc -2.48 3.035 2.48 3.205
-rect li -2.6 2.95 2.6 3.29
-rect m1 -2.6 2.95 2.6 3.29
-rect mcon -2.4 3.035 2.4 3.205
+rect nwell -2.925 1.37 2.925 4.47
+rect nsd -2.6 3.95 2.6 4.29
+rect nsc -2.48 4.035 2.48 4.205
+rect li -2.6 3.95 2.6 4.29
+rect m1 -2.6 3.95 2.6 4.29
+rect mcon -2.4 4.035 2.4 4.205
 
 # GUARD RING
-foreach {x1 y1 x2 y2} {-3.61 -1.84 3.61 -1.5  -3.61 3.81 3.61 4.15
-                       -3.61 -1.5 -3.27 3.81  3.27 -1.5 3.61 3.81} {
+foreach {x1 y1 x2 y2} {-3.61 -2.34 3.61 -2.0  -3.61 4.81 3.61 5.15
+                       -3.61 -2.0 -3.27 4.81  3.27 -2.0 3.61 4.81} {
     rect psd $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
 }
-rect psc -3.44 -1.755 3.44 -1.585
-rect psc -3.44 3.895 3.44 4.065
-both psc -3.525 -1.37 -3.355 3.68
-rect m1 -3.61 -1.84 3.61 -1.5
-rect mcon -3.4 -1.755 3.4 -1.585
+rect psc -3.44 -2.255 3.44 -2.085
+rect psc -3.44 4.895 3.44 5.065
+both psc -3.525 -1.87 -3.355 4.68
+rect m1 -3.61 -2.34 3.61 -2.0
+rect mcon -3.4 -2.255 3.4 -2.085
 
 # SUPPLY STRAPS
-foreach x {-2.1 0} {
-    both li [expr {$x - 0.085}] -1.5 [expr {$x + 0.085}] 0.02
-}
-foreach x {-2.1 -1.0 0} {
-    both li [expr {$x - 0.085}] 1.53 [expr {$x + 0.085}] 2.95
+both li -2.16 -2.0 -1.99 0.02
+both li -0.085 -2.0 0.085 0.02
+both li -2.21 1.53 -2.04 3.95
+foreach x {-1.0 0} {
+    both li [expr {$x - 0.085}] 1.53 [expr {$x + 0.085}] 3.95
 }
 
 # BUFFER OUTPUTS
+both li -2.685 -0.44 -2.515 0.02
+both li -2.685 1.53 -2.515 3.25
+both li -1.685 -1.02 -1.515 0.02
+both li -1.685 1.53 -1.515 2.14
 foreach x {-2.6 -1.6} {
-    both li [expr {$x - 0.085}] -0.44 [expr {$x + 0.085}] 0.02
-    both li [expr {$x - 0.085}] 1.53 [expr {$x + 0.085}] 2.41
     both m1 [expr {$x - 0.115}] -0.355 [expr {$x + 0.115}] 2.115
     foreach y {-0.21 1.97} {
         via $x $y
@@ -130,8 +137,8 @@ via 1.6 $row1
 # NAND OUTPUTS
 # Each output leaves its pull-down at x = -1.0 and its pull-ups at x = -0.5 on metal1, and its jog
 # takes a different track on each side so that the two cross-coupling wires can pass each other.
-both li -1.085 -1.02 -0.915 0.02
-both li -0.585 1.53 -0.415 2.57
+both li -1.085 -1.52 -0.915 0.02
+both li -0.585 1.53 -0.415 3.57
 foreach x {-1.0 1.0} {
     via $x -0.5
 }
@@ -154,8 +161,8 @@ rect li -0.415 [expr {$row3 - 0.085}] 0.585 [expr {$row3 + 0.085}]
 via 0.5 $row3
 
 # PORTS
-pin VDD m1 -2.6 2.95 2.6 3.29
-pin VSS m1 -3.61 -1.84 3.61 -1.5
+pin VDD m1 -2.6 3.95 2.6 4.29
+pin VSS m1 -3.61 -2.34 3.61 -2.0
 pin LAT_P m1 -2.265 0.2 -2.035 0.6
 pin LAT_N m1 2.035 0.2 2.265 0.6
 pin Q m1 -1.115 -0.645 -0.885 0.685

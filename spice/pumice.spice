@@ -7,10 +7,10 @@
 xclkdrv VDD VSS CLK CKI pumice_clkdrv
 
 * THRESHOLD STRING
-xladder VDD VSS VREF THR1 THR0 TH_P TH_N TRIM_G pumice_ladder
+xladder VDD VSS VREF THR1 THR0 TH_P TH_N pumice_ladder
 
 * LATCH
-xlatch VDD VSS CKI SNS_P SNS_N TH_P TH_N TRIM_G TRIM3 TRIM2 TRIM1 TRIM0 CAL IBIAS LAT_P LAT_N
+xlatch VDD VSS CKI SNS_P SNS_N TH_P TH_N TRIM3 TRIM2 TRIM1 TRIM0 CAL IBIAS LAT_P LAT_N
 + pumice_latch
 
 * OUTPUT STAGE
@@ -21,7 +21,6 @@ xinv Q VSS VSS VDD VDD OUT sky130_fd_sc_hd__inv_2
 CWIRE_CKI CKI VSS 10f
 CWIRE_TH_P TH_P VSS 5f
 CWIRE_TH_N TH_N VSS 5f
-CWIRE_TRIM_G TRIM_G VSS 5f
 CWIRE_LAT_P LAT_P VSS 3f
 CWIRE_LAT_N LAT_N VSS 3f
 CWIRE_Q Q VSS 2f

@@ -6,15 +6,13 @@ from schgen import Cell
 PORTS = [
     ("VDD", "iopin"), ("VSS", "iopin"), ("VREF", "iopin"),
     ("THR1", "ipin"), ("THR0", "ipin"),
-    ("TH_P", "opin"), ("TH_N", "opin"), ("TRIM_G", "opin"),
+    ("TH_P", "opin"), ("TH_N", "opin"),
 ]
 
 # SIZES
 UNITS = 60                         # 20 mV a unit at VREF = 1.2 V
 UNIT_W, UNIT_L = 1.41, 3.13        # about 1 kOhm, so 20 uA typical
-ISOLATION_W, ISOLATION_L = 0.69, 20.0
 DECAP_W, DECAP_L = 30.0, 30.0
-TRIM_DECAP_W, TRIM_DECAP_L = 20.0, 20.0
 GATE_NW, GATE_PW = 1.0, 6.0
 INV_NW, INV_PW = 0.42, 0.84
 NAND_NW, NAND_PW = 0.84, 0.42
@@ -23,8 +21,15 @@ NAND_NW, NAND_PW = 0.84, 0.42
 # The code 3 tap is VREF itself, so the zero tap lies three units down at 57/60 of VREF (1.14 V).
 TAPS = {3: "VREF", 2: "TAP2", 1: "TAP1", 0: "TAP0"}
 
+# Each upper tap gets a series resistor that brings TH_P's source resistance, tap and gate together,
+# up to TH_N's, so the threshold side's kickback stays common mode at every THR. The gates are
+# weaker at 1.14 V than at 1.2 V, so the lengths cover that too. They were set at tt with
+# R = 278 + 230 L ohm (L in um, W = 1.41 um) and the ladder block testbench's probes.
+EQUALIZER_L = {3: 12.88, 2: 8.13, 1: 3.44}
+
 # WIRE LOADS, ESTIMATES (fF)
 WIRE = {"TAP0": 3, "TAP1": 2, "TAP2": 2, "THR1_B": 1, "THR0_B": 1}
+WIRE.update({f"SERIES{code}": 1 for code in EQUALIZER_L})
 WIRE.update({f"SEL{code}": 2 for code in TAPS})
 WIRE.update({f"SEL{code}_B": 2 for code in TAPS})
 WIRE.update({f"STACK{code}": 0.5 for code in TAPS})
@@ -53,24 +58,30 @@ for index in range(1, UNITS + 1):
                   UNIT_W, UNIT_L, note="1 kOhm, 1.41 um for matching" if index == 1 else "")
 
 # TH_N PATH
+# Three gates held off beside the one that carries TAP0 give TH_N the load that TH_P sees.
 transmission_gate("TH_N", "TAP0", "TH_N", "VDD", "VSS",
                   note="carries the tap, 4.5 kOhm at ss_cold 1.14 V")
+for index in range(3):
+    transmission_gate(f"TH_N_OFF{index}", "TAP0", "TH_N", "VSS", "VDD")
 
 # TH_P PATH
-# Every select gate matches the TH_N gate, so both outputs see the same series resistance at code 0.
+# Every select gate matches the TH_N gate, so both outputs see the same series resistance at every tap.
 for code, tap in TAPS.items():
-    transmission_gate(str(code), tap, "TH_P", f"SEL{code}", f"SEL{code}_B")
-
-# TRIM_G PATH
-cell.resistor("RTRIM", "TAP0", "TRIM_G", ISOLATION_W, ISOLATION_L,
-              note="10 kOhm, filters trim kickback before the tap")
+    source = tap
+    if code in EQUALIZER_L:
+        source = f"SERIES{code}"
+        cell.resistor(f"REQUAL{code}", tap, source, UNIT_W, EQUALIZER_L[code],
+                      note="equal source resistance" if code == 3 else "")
+    transmission_gate(str(code), source, "TH_P", f"SEL{code}", f"SEL{code}_B")
 
 # DECAPS
-# 20 fC of kickback moves either output by about 11 mV, equally on both, so it stays common mode.
-cell.mim("CTH_P", "TH_P", "VSS", DECAP_W, DECAP_L, note="1.8 pF, 30 um is the largest plate")
-cell.mim("CTH_N", "TH_N", "VSS", DECAP_W, DECAP_L, note="same as CTH_P")
-cell.mim("CTRIM", "TRIM_G", "VSS", TRIM_DECAP_W, TRIM_DECAP_L,
-         note="0.8 pF beside about 0.5 pF of trim gates")
+# The threshold side's kickback ripple is not common mode at the end codes, where one side of it is
+# twice as wide as the other. Two plates on each node instead of one cut the threshold error at
+# code 15 from -4.75 to -3.25 mV at ss_cold and 0.9 V.
+for index in range(2):
+    cell.mim(f"CTH_P{index}", "TH_P", "VSS", DECAP_W, DECAP_L,
+             note="1.8 pF, 30 um is the largest plate" if index == 0 else "")
+    cell.mim(f"CTH_N{index}", "TH_N", "VSS", DECAP_W, DECAP_L)
 
 # CODE INVERTERS
 for net in ("THR1", "THR0"):

@@ -22,12 +22,14 @@ RSNS_P src_p sns_p 200
 RSNS_N src_n sns_n 200
 
 * THRESHOLD NODES
-* The zero threshold as the string gives it: 1.14 V behind about 4.9 kOhm and 1.8 pF on each node.
+* The zero threshold as the string gives it: 1.14 V behind about 4.9 kOhm and 3.6 pF on each node.
 VTH th 0 1.14
 XRTH_P th th_p vss sky130_fd_pr__res_high_po W=1.41 L=20 mult=1
 XRTH_N th th_n vss sky130_fd_pr__res_high_po W=1.41 L=20 mult=1
-XCTH_P th_p vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
-XCTH_N th_n vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCTH_P0 th_p vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCTH_P1 th_p vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCTH_N0 th_n vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+XCTH_N1 th_n vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 
 * CODE
 VTRIM3 trim3 0 {vdd}

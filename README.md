@@ -20,11 +20,15 @@ in the `pumice` package.
         └───────────────┘
 ```
 
-The latch is a StrongARM latch with two identical input pairs on its drain nodes, one for the sense
-taps and one for the threshold, each on its own tail mirrored from IBIAS. Binary-weighted trim units
-on a third tail sit on both drain nodes. Side A carries the code and side B its complement, so 16
-units conduct at every code and CAL state. The SR latch is buffered so that both latch outputs see
-the same load in every state.
+The latch is a StrongARM latch with two input pairs on its drain nodes, one for the sense taps and
+one for the threshold, each on its own tail mirrored from IBIAS. The tails are never switched, so
+their common-source nodes hold their operating points in reset. The trim is switched width on the
+threshold side: binary-weighted units of the threshold devices' type and length sit in parallel with
+each side of the threshold pair and are switched in their sources, side A by the code and side B by
+its complement, so 16 units conduct at every code and CAL state. The sense pair carries no trim
+device. The SR latch is buffered so that both latch outputs see the same load in every state, with
+each buffer stage skewed to switch early on the edge of a decision. pumice_latch and pumice_srlatch
+are drawn in Magic, and every bench of the macro simulates them as extracted.
 
 Results
 -------
