@@ -298,6 +298,60 @@ Source resistance at TH_P and TH_N
    for TH_N, and at ff_hot 3.86 to 4.04 against 3.74 (scratch copies of the ladder testbench with the
    corner's models and voltages).
 
+Crossings
+---------
+
+``make crossings`` runs crossings/pumice_crossings.toml once, outside CI, on the schematics of every
+block (the latch and SR latch are not taken from their layouts there): the function testbench, the
+trim range and the delay at 0.9 and 1.4 V, at the corners of the specification's ranges that the
+locked corners do not reach. The run of commit 0bfea01 on 25 December 2026 ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - function, errors
+     - reach, mV
+     - LSB, mV
+     - delay at 0.9 / 1.4 V, ns
+   * - ss, 1.62 V, -40 C, passives high (ss_cold)
+     - 0
+     - 33.6
+     - 4.50
+     - 1.316 / 1.549
+   * - ff, 1.62 V, 125 C
+     - 0
+     - 52.3
+     - 6.98
+     - 1.051 / 1.238
+   * - ff, 1.8 V, 27 C, passives high
+     - 0
+     - 43.2
+     - 5.77
+     - 0.878 / 0.931
+   * - ss, 1.8 V, 27 C, passives low
+     - 0
+     - 40.2
+     - 5.38
+     - 1.078 / 1.165
+   * - ss, 1.62 V, 125 C
+     - 0
+     - 49.9
+     - 6.65
+     - 1.380 / 1.677
+   * - ff, 1.98 V, -40 C
+     - 0
+     - 37.6
+     - 5.03
+     - 0.815 / 0.816
+
+No block stopped working and no row was missed. Two results bear on the locked corners. The slowest
+delay is at ss, 1.62 V and 125 C, 0.13 ns above ss_cold at 1.4 V, because the tails' gm/Id and the
+SR latch both lose more to temperature than they gain from the lower thresholds. And the LSB at ff
+and 1.62 V, 125 C is 6.98 mV, above ff_hot's 6.8 mV, which is the case where the half-LSB residual is
+largest. Neither corner is in CI. The delay figures here come from the schematic, so on the drawn
+latch the first is a miss as well (see Drawn latch above).
+
 Testbenches
 -----------
 

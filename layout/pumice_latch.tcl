@@ -9,7 +9,7 @@ set tail_units 6
 set pair_l 1.0
 set sense_w 11.0
 set sense_l 0.5
-set sense_nf 2
+set sense_nf 4                              ;# drawn fingers, two in the schematic
 set threshold_w 12.0
 set threshold_nf 4
 set unit_w 1.0
@@ -78,7 +78,8 @@ proc mirror {island} {
 
 # DEVICE ISLANDS
 # An island is {kind w l tokens}, kind nfet, nfetlvt, pfet, ptap or ntap. A contact token NET/d or NET/u
-# routes down or up, NET/- is wired by hand. Gates route to the row's gate side.
+# routes down or up, NET/s goes to a strap over the row, NET/- is wired by hand. Gates route to the
+# row's gate side, and a gate NET/t joins its own trunk at the pad.
 proc pitch {l gap} { expr {$l + 2 * $gap + 0.17} }
 
 proc island_width {island gap} {
@@ -133,7 +134,8 @@ proc island {x0 y island row gap gates well} {
             rect $fet [expr {$x - $l / 2.0}] $y [expr {$x + $l / 2.0}] [expr {$y + $w}]
             if {[lindex $parts 1] ne "-"} {
                 rect pc [expr {$x - 0.085}] [expr {$pad - 0.085}] [expr {$x + 0.085}] [expr {$pad + 0.085}]
-                lappend columns [list $row gate $net $gates $x $pad $pad]
+                set route [expr {[lindex $parts 1] eq "t" ? "t" : $gates}]
+                lappend columns [list $row gate $net $route $x $pad $pad]
             }
         }
     }
@@ -145,7 +147,7 @@ proc island {x0 y island row gap gates well} {
 # the last row's upper channel.
 set cursor 0.0
 set rows {}
-set track_pitch 0.5
+set track_pitch 0.45
 
 proc row_nets {islands gates side} {
     set nets {}
@@ -157,7 +159,7 @@ proc row_nets {islands gates side} {
             if {$kind in {ptap ntap} || $index % 2 == 0} {
                 set route [lindex $parts 1]
             } else {
-                set route $gates
+                set route [expr {[lindex $parts 1] eq "t" ? "t" : $gates}]
             }
             if {$route eq $side && $net ni $nets} { lappend nets $net }
         }
@@ -166,29 +168,9 @@ proc row_nets {islands gates side} {
 }
 
 # Pair nets keep an empty track either side, which halves their coupling to the next wire, except
-# next to a tail, which both nets of the pair see alike. In the latch channels every other net goes
-# between LAT_P and LAT_N, because the outputs must see the same load and the same clock kick. With
-# CKI and VDD on the LAT_P side the latch came out offset by more than 2 mV.
+# next to a tail, which both nets of the pair see alike.
 proc sequence {nets} {
     global order
-    if {"LAT_P" in $nets} {
-        set centre {}
-        foreach net $order {
-            if {$net in $nets && [partner $net] eq $net} { lappend centre $net }
-        }
-        set slots {}
-        foreach net $order {
-            if {$net ni $nets || [partner $net] eq $net} continue
-            if {[lsearch -exact $order $net] < [lsearch -exact $order [partner $net]]} { lappend slots $net GAP }
-        }
-        if {$centre ne {}} { set slots [concat $slots $centre GAP] }
-        foreach net [lreverse $order] {
-            if {$net ni $nets || [partner $net] eq $net} continue
-            if {[lsearch -exact $order $net] > [lsearch -exact $order [partner $net]]} { lappend right $net }
-        }
-        foreach net [lreverse $right] { lappend slots $net GAP }
-        return [lrange $slots 0 end-1]
-    }
     set slots {}
     foreach net $order {
         if {$net ni $nets} continue
@@ -247,32 +229,22 @@ proc row {row islands gates well {xs {}} {extra 0.0} {gap 0.09} {shared {}} {res
 
 proc dummy {kind w l net} { list $kind $w $l [list $net/u $net $net/u] }
 
-# Pairs of fingers in ABBA order. Four fingers a side put sources at the ends, where the dummies join
-# on the source contact. Two fingers a side take two rows, crossed, with the drains at the ends.
-# Dummies in an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a well that
-# sits at the tail voltage would be a forward-biased diode at the upper common modes.
-proc pair_rows {nf drain_a gate_a drain_b gate_b source w l kind dummy_net {drain_route u}} {
-    set finger [expr {$w / $nf}]
-    if {$nf % 4 == 0} {
-        set tokens [list $source/u]
-        for {set group 0} {$group < $nf} {incr group} {
-            if {$group % 4 in {0 3}} {
-                lappend tokens $gate_a $drain_a/$drain_route $gate_a $source/u
-            } else {
-                lappend tokens $gate_b $drain_b/$drain_route $gate_b $source/u
-            }
+# A pair row holds its fingers in ABBA groups with the sources at the ends, where the dummies
+# join on the source contact. Dummies in an isolated p-well are tied to its tail, not to VSS, because
+# n+ on VSS in a well that sits at the tail voltage would be a forward-biased diode at the upper
+# common modes.
+proc pair_row {nf drain_a gate_a drain_b gate_b source w l kind} {
+    set tokens [list $source/u $source $source/u]
+    for {set group 0} {$group < $nf} {incr group} {
+        if {$group % 4 in {0 3}} {
+            lappend tokens $gate_a $drain_a/s $gate_a $source/u
+        } else {
+            lappend tokens $gate_b $drain_b/s $gate_b $source/u
         }
-        if {$source eq $dummy_net} {
-            set tokens [concat [list $dummy_net/u $dummy_net] $tokens [list $dummy_net $dummy_net/u]]
-            return [list [list [list $kind $finger $l $tokens]]]
-        }
-        set end [dummy $kind $finger $l $dummy_net]
-        return [list [list $end [list $kind $finger $l $tokens] $end]]
     }
-    set end [dummy $kind $finger $l $dummy_net]
-    set first [list $drain_a/$drain_route $gate_a $source/u $gate_b $drain_b/$drain_route]
-    set second [list $drain_b/$drain_route $gate_b $source/u $gate_a $drain_a/$drain_route]
-    list [list $end [list $kind $finger $l $first] $end] [list $end [list $kind $finger $l $second] $end]
+    lappend tokens $source $source/u
+    set finger [expr {$w / $nf}]
+    list [tap ptap $finger $source] [list $kind $finger $l $tokens] [tap ptap $finger $source]
 }
 
 proc tap {kind w net {side u}} { list $kind $w 0 [list $net/$side] }
@@ -450,26 +422,16 @@ foreach bar $tap_bars {
 
 # THRESHOLD PAIR
 lassign $threshold_pair drain_n gate_n drain_p gate_p
-set extra 1.0
-foreach islands [pair_rows $threshold_nf $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $threshold_w $pair_l \
-                     nfetlvt THRESHOLD_TAIL s] {
-    set width [expr {$threshold_w / $threshold_nf}]
-    set islands [concat [list [tap ptap $width THRESHOLD_TAIL]] $islands [list [tap ptap $width THRESHOLD_TAIL]]]
-    row threshold[llength $rows] $islands d pocket_t {} $extra
-    set extra 0.0
-}
+row threshold [pair_row $threshold_nf $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $threshold_w $pair_l nfetlvt] \
+    d pocket_t {} 0.5
 
 # SENSE PAIR
-set extra 1.5
-foreach islands [pair_rows $sense_nf XP SNS_P XN SNS_N SENSE_TAIL $sense_w $sense_l nfetlvt SENSE_TAIL s] {
-    set width [expr {$sense_w / $sense_nf}]
-    set islands [concat [list [tap ptap $width SENSE_TAIL]] $islands [list [tap ptap $width SENSE_TAIL]]]
-    row sense[llength $rows] $islands d pocket_s {} $extra
-    set extra 0.0
-}
+row sense [pair_row $sense_nf XP SNS_P XN SNS_N SENSE_TAIL $sense_w $sense_l nfetlvt] d pocket_s {} 0.5
 
 # LATCH NFETS
-# The cross-coupled pair sits either side of the axis, and the taps go outward from it.
+# The cross-coupled pair sits either side of the axis, and the taps go outward from it. No output
+# uses a channel: the latch gates join the trunks at their pads and the drains go on straps, so
+# LAT_P and LAT_N never run beside each other or beside the CKI track.
 proc outward {left right spacing gap} {
     set islands {}
     set xs {}
@@ -489,20 +451,20 @@ proc outward {left right spacing gap} {
     list $islands $xs
 }
 
-set latch_np [list nfetlvt $latch_nw $latch_nl {XP/s LAT_P LAT_N/u}]
+set latch_np [list nfetlvt $latch_nw $latch_nl {XP/s LAT_P/t LAT_N/s}]
 set left [list $latch_np [tap ptap $latch_nw VSS]]
 set right [list [mirror $latch_np] [tap ptap $latch_nw VSS]]
 lassign [outward $left $right 0.7 0.09] islands xs
-row nlatch $islands d sub $xs 1.0
+row nlatch $islands d sub $xs 0.3
 
 # PFETS
-set latch_pp [list pfet $latch_pw $latch_pl {VDD/u LAT_P LAT_N/u}]
-set reset_lat [list pfet $precharge_w 0.15 {LAT_P/u CKI VDD/u}]
+set latch_pp [list pfet $latch_pw $latch_pl {VDD/u LAT_P/t LAT_N/s}]
+set reset_lat [list pfet $precharge_w 0.15 {LAT_P/s CKI VDD/u}]
 set reset_x [list pfet $precharge_x_w 0.15 {XP/s CKI VDD/u}]
 set left [list $latch_pp $reset_lat $reset_x [tap ntap $precharge_x_w VDD]]
 set right [list [mirror $latch_pp] [mirror $reset_lat] [mirror $reset_x] [tap ntap $precharge_x_w VDD]]
 lassign [outward $left $right 0.5 0.09] islands xs
-row pfets $islands d nwell $xs 0.5
+row pfets $islands d nwell $xs 0.0
 
 # WIRING
 # Every net that a row routes gets one metal2 track per channel, run to its metal3 column or trunk.
@@ -512,7 +474,7 @@ foreach well $wells { set right_edge [expr {max($right_edge, [lindex $well 3])}]
 set spine [expr {$right_edge + 2.0}]
 # XP, XN, LAT_P and LAT_N rise on metal3 trunks either side of the axis, over the devices, so their
 # tracks stay as short as their rows.
-set trunk {XP -2.0 XN 2.0 LAT_P -0.8 LAT_N 0.8}
+set trunk {XP -3.0 XN 3.0 LAT_P -0.8 LAT_N 0.8}
 proc column_x {net} {
     global trunk spine_nets spine
     if {[dict exists $trunk $net]} { return [dict get $trunk $net] }
@@ -541,8 +503,6 @@ foreach entry $rows {
         }
         set index 0
         set slots [sequence $nets]
-        # Latch channels run LAT_P below LAT_N on both sides of a row, so each sees one row edge.
-        if {$side eq "d" && "LAT_P" in $nets} { set slots [lreverse $slots] }
         foreach net $slots {
             set track($key,$net) [expr {$side eq "d" ? $y - 1.0 - $index * $track_pitch : $top + 1.0 + $index * $track_pitch}]
             incr index
@@ -554,6 +514,7 @@ foreach column $columns {
     lassign $column row type net route x y1 y2
     if {$type eq "contact"} {
         rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+        if {[string match UNIT_* $net]} continue
         rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
         set low [expr {$y1 - 0.06}]
         set high [expr {$y2 + 0.06}]
@@ -581,6 +542,21 @@ foreach column $columns {
             set span($key) [list $x $x]
         }
     }
+    # A gate beside its own trunk joins it at the pad. The via1 steps away from the trunk so that
+    # it clears the via2.
+    if {$route eq "t"} {
+        set tx [column_x $net]
+        set vx [expr {$tx + ($x > $tx ? 0.3 : -0.3)}]
+        rect m1 [expr {min($x, $vx) - 0.2}] [expr {$y1 - 0.145}] [expr {max($x, $vx) + 0.2}] [expr {$y1 + 0.145}]
+        rect via1 [expr {$vx - 0.13}] [expr {$y1 - 0.13}] [expr {$vx + 0.13}] [expr {$y1 + 0.13}]
+        rect m2 [expr {min($vx, $tx) - 0.25}] [expr {$y1 - 0.15}] [expr {max($vx, $tx) + 0.25}] [expr {$y1 + 0.15}]
+        rect via2 [expr {$tx - 0.14}] [expr {$y1 - 0.14}] [expr {$tx + 0.14}] [expr {$y1 + 0.14}]
+        rect m3 [expr {$tx - 0.2}] [expr {$y1 - 0.2}] [expr {$tx + 0.2}] [expr {$y1 + 0.2}]
+        foreach member [list $net [partner $net]] {
+            if {![info exists reach($member)]} { set reach($member) [list $y1 $y1] }
+            set reach($member) [list [expr {min([lindex $reach($member) 0], $y1)}] [expr {max([lindex $reach($member) 1], $y1)}]]
+        }
+    }
     rect m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
 }
 
@@ -606,9 +582,11 @@ foreach key [array names span] {
 }
 
 # DRAIN STRAPS
-# XP and XN leave each pair row on metal2 straps over the row, a third of its height apart. The second
-# sense row takes them in the opposite order, and all unit lines have straps of one length, so that
-# XP and XN see the same metal.
+# XP and XN leave each pair row on metal2 straps along its two edges, as far apart as the drain
+# contacts allow. All unit lines have straps of one length, so that XP and XN see the same metal.
+# The latch rows carry all four drain nets. Their output straps sit at fixed heights, on the 1 um
+# pfet drains at the foot of the pfet row.
+set strap_levels {pfets {LAT_P 0.2 LAT_N 0.8 XP 2.0 XN 2.0} nlatch {LAT_P 0.3 LAT_N 1.7 XP 1.0 XN 1.0}}
 set strap_reach 0.0
 foreach column $columns {
     lassign $column row type net route x
@@ -619,12 +597,10 @@ foreach column $columns {
         set strap_reach [expr {max($strap_reach, abs($x), abs([column_x $net]))}]
     }
 }
-set sense_rows [lsearch -all -inline -index 0 $rows sense*]
 foreach row [array names strap_nets] {
     set entry [lindex $rows [lsearch -index 0 $rows $row]]
     lassign $entry row bottom top
     set nets [lsort $strap_nets($row)]
-    if {$row eq [lindex $sense_rows end 0]} { set nets [lreverse $nets] }
     set span_x $strap_reach
     if {![string match units* $row]} {
         set span_x 0.0
@@ -634,9 +610,24 @@ foreach row [array names strap_nets] {
     }
     set index 1
     foreach net $nets {
-        set y [expr {$bottom + ($top - $bottom) * $index / ([llength $nets] + 1.0)}]
+        if {[llength $nets] == 1} {
+            set y [expr {($bottom + $top) / 2.0}]
+        } else {
+            set y [expr {$bottom + 0.2 + ($top - $bottom - 0.4) * ($index - 1) / ([llength $nets] - 1.0)}]
+        }
+        if {[dict exists $strap_levels $row]} { set y [expr {$bottom + [dict get $strap_levels $row $net]}] }
         incr index
-        rect m2 [expr {-$span_x - 0.25}] [expr {$y - 0.15}] [expr {$span_x + 0.25}] [expr {$y + 0.15}]
+        # Rows with interleaved drains take straps across the whole row. In a mirrored row each
+        # strap stops at its own trunk and never passes under the other.
+        if {[regexp {^(units|threshold|sense)} $row]} {
+            set x1 [expr {-$span_x}]
+            set x2 $span_x
+        } else {
+            set xs [concat $strap_x($row,$net) [column_x $net]]
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+        }
+        rect m2 [expr {$x1 - 0.25}] [expr {$y - 0.15}] [expr {$x2 + 0.25}] [expr {$y + 0.15}]
         foreach x $strap_x($row,$net) {
             rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         }
@@ -650,7 +641,8 @@ foreach row [array names strap_nets] {
 }
 
 # UNIT SOURCES
-# One metal1 wire joins each unit's source to its switch.
+# One local interconnect wire joins each unit's source to its switch. It has no metal1, so the drain
+# strap above it sees only the thin li edge.
 foreach source $sources {
     lassign $source unit x unit_y switch_y line
     if {$line == 0} {
@@ -660,7 +652,7 @@ foreach source $sources {
         set edge [expr {$unit_y + $finger_w - 0.12}]
         set far [expr {$switch_y + 0.12}]
     }
-    rect m1 [expr {$x + $reach_x - 0.13}] [expr {min($edge, $far)}] [expr {$x + $reach_x + 0.13}] [expr {max($edge, $far)}]
+    rect li [expr {$x + $reach_x - 0.085}] [expr {min($edge, $far)}] [expr {$x + $reach_x + 0.085}] [expr {max($edge, $far)}]
 }
 
 # WELLS
@@ -748,10 +740,13 @@ rect via2 [expr {$vss_x - 0.14}] [expr {$ring_mid - 0.14}] [expr {$vss_x + 0.14}
 set reach(VSS) [list $ring_mid [lindex $reach(VSS) 1]]
 
 # SPINE
+# The trunks are as narrow as the via2 enclosure allows, to keep capacitance off the drain and
+# output nodes.
 foreach net [concat $spine_nets [dict keys $trunk]] {
     lassign $reach($net) y1 y2
     set x [column_x $net]
-    rect m3 [expr {$x - 0.2}] [expr {min($y1 - 0.25, $y2 - 0.55)}] [expr {$x + 0.2}] [expr {$y2 + 0.25}]
+    set half [expr {[dict exists $trunk $net] ? 0.165 : 0.2}]
+    rect m3 [expr {$x - $half}] [expr {min($y1 - 0.25, $y2 - 0.55)}] [expr {$x + $half}] [expr {$y2 + 0.25}]
 }
 
 # PORTS
