@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout layout-png schematics setup test typical crossings clean
+.PHONY: all netlist layout layout-png schematics setup test typical crossings threshold-mismatch clean
 
 PYTHON ?= python3
 BENCHES := function trim_range trim trim_dnl delay ramp noise power
@@ -64,6 +64,10 @@ typical: setup netlist layout
 # The crossings of the specification's ranges, once, outside CI (about 10 minutes on 8 cores).
 crossings: setup netlist layout
 	signoff run crossings/pumice_crossings.toml
+
+# The threshold errors on mismatch samples, nine long runs on the extracted latch, outside CI.
+threshold-mismatch: setup netlist layout
+	signoff run sweeps/pumice_threshold_mismatch.toml
 
 clean:
 	rm -rf build

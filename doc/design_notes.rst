@@ -53,8 +53,8 @@ Decision memory
    waveforms. The NAND gates of the SR latch load LAT_P and LAT_N by a capacitance that depends on
    the state they hold, so the clock edge kicked the two latch outputs apart by about 1 mV in the
    direction of the last decision. And the 1 um precharge devices left 1.5 mV of the last decision on
-   XP and XN at the next edge. Two equal inverters now buffer each latch output inside
-   pumice_srlatch, and the XP and XN precharge devices are 2 um wide. The memory fell to 0.07 mV
+   XP and XN at the next edge. Two inverters now buffer each latch output inside
+   pumice_srlatch (equal then, skewed since, see SR latch edges), and the XP and XN precharge devices are 2 um wide. The memory fell to 0.07 mV
    (same fixture run), and trim_range now prints it as ``memory_mv``. The delay at ss_cold and 0.9 V
    went from 1.36 to 1.50 ns (``sim delay ss_cold``), with the trim tail raised to 40 uA in the same
    step. Trip points measured before this fix, including the first threshold-error
@@ -278,6 +278,15 @@ Drawn latch
    the coupling between the regenerating nodes costs about as much again. At ss_cold the latch does
    not finish a 2 mV decision within the evaluation phase, and the macro's delay bench there finds
    wrong decisions at 2 mV.
+
+   The third drawing, the one committed, takes the latch outputs off the routing channels onto
+   straps over their own rows, joins each trim unit's source to its switch in local interconnect,
+   and draws the sense pair as one ABBA row. It is 60.5 x 135.6 um, with 22.4 and 22.6 fF on XP and
+   XN (3.0 fF of it between them, 6.6 fF to the threshold tail under the trim straps) and 3.8 and
+   3.9 fF on LAT_P and LAT_N (1.4 fF between them). Its latch resolves 2 mV in 1.07, 1.36 and
+   0.94 ns at tt, ss_cold and ff_hot, with no late decision (``signoff run
+   signoff/pumice_latch.toml`` on that drawing). The next step is the trim array beside the pairs
+   rather than below them, so that XP and XN no longer run over the threshold tail's well.
 
 SR latch edges
    At ss_cold the latch outputs fall slowly in their last half, because the discharge is limited by

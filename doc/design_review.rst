@@ -36,10 +36,11 @@ come from the schematic until the latch and SR latch are drawn.
      - Trim units on the threshold pair's tail either amplify the threshold (60 mV trips at 72 to
        79 mV) or lose current when THR moves.
      - serious
-     - The trim units have a third tail of their own with every gate on TRIM_G. The sense and
-       threshold pairs are the same device with equal tails.
-     - trim_range prints ``thr_error_mv`` and each ``thr_error_mv_thrT_codeK`` at codes 0, 7 and 15.
-       Then the ramp and ramp_mismatch rows.
+     - The trim units had a third tail of their own with every gate on TRIM_G, and the sense and
+       threshold pairs were the same device with equal tails. That fix was replaced after the
+       first circuit (S2).
+     - The threshold bench at codes 0, 7 and 15 and 0.9 and 1.4 V. Then the ramp, ramp_offset and
+       ramp_mismatch rows.
    * - R4
      - At a fixed unit current the LSB grows about 1.6 times from -40 C to 125 C, so no single LSB
        meets both the trim range and the trimmed offset.

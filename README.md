@@ -72,9 +72,10 @@ Pins
 | CAL | input | VDD logic | lowers the trip point by half an LSB, during the trim search only |
 | OUT | output | VDD logic | high when SNS_P - SNS_N exceeds the threshold |
 
-The threshold string is filtered by MIM capacitors. After the clock starts, kickback takes about 15
-cycles to settle the bias and threshold nodes. After a THR change, 5 cycles are enough for
-decisions 20 mV from the threshold, which is what the function testbench leaves.
+The threshold string is filtered by two MIM capacitors on each of TH_P and TH_N. After the clock
+starts, kickback moves the bias and threshold nodes for several cycles, so the testbenches take a
+threshold trip point only after 16 cycles. After a THR change, the function testbench judges
+decisions 20 mV from the threshold from the sixth cycle on.
 
 Trim procedure
 --------------
