@@ -361,6 +361,28 @@ and 1.62 V, 125 C is 6.98 mV, above ff_hot's 6.8 mV, which is the case where the
 largest. Neither corner is in CI. The delay figures here come from the schematic, so on the drawn
 latch the first is a miss as well (see Drawn latch above).
 
+Rows still open
+---------------
+
+Delay on the extracted core
+   The delay row was met on the schematic (1.55 ns at ss_cold and 1.4 V) and misses on the extracted
+   core (2.42 ns there, whole run of commit a525539). Three drawings were made, each recorded under
+   Drawn latch: two lines of 17 trim units (48 fF on XP), a 4 x 9 array with strapped drain nodes
+   (30.5 fF), and the committed drawing with the latch outputs off the channels (22.4 fF, 1.36 ns
+   latch resolve time at ss_cold). The next attempt moves the trim array beside the pairs, and the
+   latch sizes must then be chosen against the extracted drain capacitance rather than the estimate.
+
+Threshold error
+   The threshold_error row holds the step at THR 1 to 3 within 3 mV at codes 0, 7 and 15. Three
+   attempts are recorded above: the ratio of the sense pair to the threshold side (seven sizings,
+   under LSB against the threshold side and the sense pair), tail units that stay saturated at 0.9 V,
+   and two decap plates on each of TH_P and TH_N for the code-15 ripple. The worst error fell from
+   9.75 to 4.75 mV at ss_cold on the schematic. On the extracted core it is 8.75 mV at tt (code 15,
+   THR 3, 1.4 V), and several points at ss_cold and ff_hot have no single trip point, because the
+   slower extracted latch keeps more of its last decision (``sim threshold`` of commit a525539). The
+   next attempt is a threshold side whose kickback stays common mode at the end codes, for example
+   dummy gate area that follows the code on the narrow side.
+
 Testbenches
 -----------
 
@@ -483,6 +505,15 @@ and three trip points take about 140 cycles, at about 0.6 s of CPU a cycle for t
 because each of its 16 trip points is bracketed one LSB either side of a straight-line prediction
 and needs 8 runs of 2 cycles from the operating point. The model bench is not built yet. The
 longest single run (trim_range at tt, 449 s) sets a floor of about 8 minutes on any number of cores.
+
+With the latch and SR latch extracted, each run of the macro is about three times slower than on
+the schematic: a trim run took 255 to 317 s at tt in a full ``signoff run`` of commit a525539,
+against 82 to 86 s in the first CI run. The threshold bench, at about 25 minutes a run on the
+extracted latch, sets the longest single run. Its nine runs on mismatch samples would add about 225
+CPU minutes, so the rows threshold_error_mismatch and threshold_undecided_mismatch moved out of CI
+into sweeps/pumice_threshold_mismatch.toml (``make threshold-mismatch``). That sweep has not been
+run yet. The whole CI run is estimated at about 80 minutes on 8 cores from these run times, over the
+30 minutes that CI aims at and under its 120-minute limit.
 
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested

@@ -8,7 +8,8 @@ second reading of the plan added two cases (C1 and C2). After the first circuit,
 trim were changed, and the changed plan was read again in the same way (S1 to S5, below). The table keeps each fault, the fix that is
 now in the design, and the test or run that covers it. A run named here is one of
 ``signoff run signoff/pumice.toml`` or ``signoff sim signoff/pumice.toml BENCH``, and its figures
-come from the schematic until the latch and SR latch are drawn.
+come from the extracted core (latch and SR latch extracted, ladder and clock driver schematic)
+unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -89,11 +90,11 @@ come from the schematic until the latch and SR latch are drawn.
        threshold and the trim offset together and compresses. The locked ramp row runs without
        mismatch, so it trims to code 7 or 8.
      - serious
-     - Still open. The case holds and is worse than stated, because the threshold gain also follows
-       the sense common mode (see the design notes). The project's row ``ramp_mismatch`` runs the
-       ramp on three fixed-seed mismatch samples at ss_cold and 0.9 V, and it stands on the pending
-       list with ramp.
-     - The ramp_mismatch row, and the threshold errors that trim_range prints at codes 0 and 15.
+     - The case held in the first latch, where the threshold gain also followed the sense common
+       mode. Switched-width trim on the threshold side (S2) removed it: ``ramp_mismatch`` on three
+       fixed-seed samples at ss_cold and 0.9 V and ``ramp_offset`` with 28 mV of each sign make no
+       wrong decision on the extracted core.
+     - The ramp_mismatch and ramp_offset rows, and the threshold bench at codes 0 and 15.
    * - C2
      - Offset, DNL and delay could pass on the schematic although the specification holds them on
        extracted transistors.
@@ -129,7 +130,9 @@ there showed.
      - The tails are never switched. They conduct through the precharge devices in reset, so the
        common-source nodes stay at their operating points.
      - threshold_error at 0.9 and 1.4 V, the ramp row at 0.9 and 1.4 V.
-     - HELD_S1
+     - Yes for the common mode. The ramp row is met at every corner at 0.9 and 1.4 V on the
+       extracted core, and the code-7 threshold errors at 0.9 and 1.4 V differ by 1.5 mV at most
+       at tt.
    * - S2
      - Trim current balanced by the sense pair alone put the threshold and the trim offset on the
        sense pair together, past its linear range. At tt, code 15 and 60 mV the trip point was 142
@@ -139,7 +142,8 @@ there showed.
        length, with their gates on TH_P or TH_N and their switches in their sources, so at the trip
        point both pairs carry the same differential.
      - threshold_error at codes 0, 7 and 15, ramp_offset with 28 mV of each sign, ramp_mismatch.
-     - HELD_S2
+     - Partly. The code-15 error at 60 mV fell from 41 mV to under 9 mV and ramp_offset makes no
+       wrong decision, but threshold_error misses (8.75 mV at tt on the extracted core) and is pending.
    * - S3
      - Trim units of 0.8 x 0.15 um match poorly, so the step between codes 7 and 8 is wide where most
        parts end. Two short low-threshold pairs also gave an untrimmed sigma near 13 mV.
@@ -148,7 +152,8 @@ there showed.
        area that the untrimmed sigma needs. A step sigma of 0.1 LSB would need about 6 um2 units,
        which the delay does not allow, so the DNL and offset rows are held on their samples instead.
      - trim and trim_dnl on their mismatch samples at every corner.
-     - HELD_S3
+     - Partly. offset_trimmed (4.14 mV at worst) and trim_dnl (0.63 LSB) are met on the extracted
+       core. The 0.1 LSB budget is not met, by estimate.
    * - S4
      - Offsets that arise as current on XP and XN, a tail-mirror ratio error and unequal source
        resistance at TH_P and TH_N return in part at the upper thresholds, and no bench with mismatch
@@ -159,7 +164,8 @@ there showed.
        mismatch samples too.
      - threshold_error_mismatch and threshold_undecided_mismatch on three fixed-seed samples at every
        corner, at 0.9 and 1.4 V.
-     - HELD_S4
+     - Not shown. The mismatch rows of the threshold bench moved to a sweep outside CI
+       (``make threshold-mismatch``), which has not been run.
    * - S5
      - Unclocked tails at about 55 uA and a larger threshold side on XP and XN leave the delay line
        without support.
@@ -169,7 +175,8 @@ there showed.
        latch's falling edge.
      - delay at every corner on the extracted latch and SR latch, latch_resolve in the latch's own
        configuration.
-     - HELD_S5
+     - No. The delay row misses on the extracted core, 2.42 ns at ss_cold and 1.4 V, with about
+       22 fF of wiring on each drain node. Three drawings are in the design notes.
 
 Also found sound by the reviewers: the budget sums, the 76-cycle search, keeping a bit on a high
 majority, the string current at the hot, low-resistance corner, the SR latch holding with the clock

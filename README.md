@@ -33,29 +33,37 @@ are drawn in Magic, and every bench of the macro simulates them as extracted.
 Results
 -------
 
-Every figure below comes from the schematic, with estimated wire loads, in the sign-off run of
-`.ci/run` in a clean clone of commit 6a5a260 on 25 December 2026 (`signoff run
-signoff/pumice.toml`, corners tt, ss_cold and ff_hot); the three earlier whole runs gave the same
-figures. Nothing is drawn or extracted yet, so no figure comes from a layout.
+The figures below come from one whole `signoff run signoff/pumice.toml` in a clean clone of commit
+a525539 on 25 December 2026 (corners tt, ss_cold and ff_hot; function and trim from that run, the
+other benches from `signoff sim` of the same clone after the run was stopped, with the rows' own
+corners and samples). pumice_latch and pumice_srlatch are extracted from their layouts (capacitance
+only) and pumice_ladder and pumice_clkdrv are schematics with estimated wire loads, so every figure
+is "extracted core". `.ci/run` itself was not run to its end in this state.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Function, untrimmed, 20 mV either side of each threshold | 0 wrong decisions | 0 | every corner | met |
-| Offset after trim, 0.9 to 1.4 V, 8 mismatch samples | 5 mV or less | 4.61 mV | ss_cold, sample 7 | met on the schematic, extraction pending |
-| Trim range, lesser reach of codes 0 and 15 | 30 mV or more | 38.1 mV | ss_cold | met |
-| Trim DNL, 4 mismatch samples | 0.75 LSB or less | 0.31 LSB | ss_cold, sample 1 | met on the schematic, extraction pending |
-| Clock to output at 2 mV, slower edge | 1.8 ns or less | 1.50 ns | ss_cold, 0.9 V | met on the schematic, extraction pending |
-| Ramp after trim, 8 mV or more from the threshold | 0 wrong decisions | 17 | ss_cold, 0.9 V | missed, pending |
-| Ramp after trim, 3 mismatch samples (project row) | 0 wrong decisions | 34 | ss_cold, 0.9 V, sample 3 | missed, pending |
-| Input-referred noise, estimate from .noise | 1.2 mV rms or less | 1.00 mV | ff_hot | met |
-| Power at 250 MHz | 350 uW or less | 327 uW | tt | met |
+| Offset after trim, 0.9 to 1.4 V, 8 mismatch samples | 5 mV or less | 4.14 mV | ff_hot, sample 4 | met |
+| Trim range, lesser reach of codes 0 and 15 | 30 mV or more | 35.3 mV | ss_cold | met |
+| Trim DNL, 4 mismatch samples | 0.75 LSB or less | 0.63 LSB | tt, sample 1 | met |
+| Clock to output at 2 mV, slower edge | 1.8 ns or less | 2.42 ns | ss_cold, 1.4 V | missed, pending |
+| Ramp after trim, 8 mV or more from the threshold | 0 wrong decisions | 0 | every corner, 0.9 and 1.4 V | met |
+| Ramp after trim, 28 mV of part offset (project row) | 0 wrong decisions | 0 | every corner, 0.9 and 1.4 V, both signs | met |
+| Ramp after trim, 3 mismatch samples (project row) | 0 wrong decisions | 0 | ss_cold, 0.9 V, samples 1 to 3 | met |
+| Threshold error, codes 0, 7, 15, 0.9 and 1.4 V (project row) | 3 mV or less | 8.75 mV | tt, code 15, THR 3, 1.4 V | missed, pending |
+| Threshold points with no single trip point (project row) | 0 | 4 | ff_hot | missed, pending |
+| Input-referred noise, estimate from .noise | 1.2 mV rms or less | 0.87 mV | ff_hot | met |
+| Power at 250 MHz | 350 uW or less | 338 uW | tt | met |
 | Model against transistors | 1 mV or less | | | model not built, pending |
-| Offset after trim, stretch | 3 mV or less | 4.61 mV | ss_cold, sample 7 | missed (stretch) |
-| Delay at tt, stretch | 1.0 ns or less | 1.11 ns | tt, 0.9 V | missed (stretch) |
+| Offset after trim, stretch | 3 mV or less | 4.14 mV | ff_hot, sample 4 | missed (stretch) |
+| Delay at tt, stretch | 1.0 ns or less | 1.50 ns | tt, 1.4 V | missed (stretch) |
 
-The LSB is 5.08, 5.48 and 6.41 mV at ss_cold, tt and ff_hot. The ramp misses because the threshold
-gain follows the sense common mode, which doc/design_notes.rst explains with the attempts made so
-far. signoff/pending lists every row and part that is not met or not built.
+The LSB is 4.84, 5.93 and 7.31 mV at ss_cold, tt and ff_hot. The delay misses because the drawn
+latch carries about 22 fF of wiring on each drain node against the 8 fF that its sizes were chosen
+for: the same benches on the schematic gave 1.31, 1.32 and 1.55 ns at ss_cold. doc/design_notes.rst
+keeps the three drawings, the sizing rounds and the crossings, and signoff/pending lists every row
+and part that is not met or not built. The threshold errors on mismatch samples are a sweep outside
+CI (`make threshold-mismatch`) that has not been run.
 
 Pins
 ----
@@ -103,7 +111,10 @@ make test       # the tests of the trim procedure, the measurements and the ngsp
 
 `make typical` prints each figure and leaves its decks and logs under build/signoff/. The whole
 sign-off over corners and mismatch is `.ci/run`, which builds the netlists and layouts, runs
-`make test`, then `signoff run` on signoff/pumice_srlatch.toml and signoff/pumice.toml.
+`make test`, then `signoff run` on every configuration in signoff/ (pumice.toml for the macro,
+pumice_latch.toml and pumice_srlatch.toml for the drawn cells: DRC, LVS, extraction and each cell's
+own row). Two longer runs stay outside CI: `make crossings` (the crossings of the specification's
+ranges) and `make threshold-mismatch`.
 
 Layout
 ------
@@ -116,5 +127,7 @@ Layout
 | benches/ | the testbenches: plain decks and the command testbenches on benches/fixture.py |
 | pumice/ | trim procedure, measurements and the ngspice binding |
 | tests/ | pytest tests |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
+| crossings/, sweeps/ | configurations run outside CI by `make crossings` and `make threshold-mismatch` |
+| tests/faults/ | planted faults, applied to a copy by signoff |
+| doc/ | design review, design notes and pictures of the drawn cells |
