@@ -313,7 +313,8 @@ Crossings
 ``make crossings`` runs crossings/pumice_crossings.toml once, outside CI, on the schematics of every
 block (the latch and SR latch are not taken from their layouts there): the function testbench, the
 trim range and the delay at 0.9 and 1.4 V, at the corners of the specification's ranges that the
-locked corners do not reach. The run of commit 0bfea01 on 25 December 2026 ended SIGNOFF PASS.
+locked corners do not reach. The run of the circuit committed as 0bfea01, on 25 December 2026, ended
+SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
