@@ -307,6 +307,28 @@ Source resistance at TH_P and TH_N
    for TH_N, and at ff_hot 3.86 to 4.04 against 3.74 (scratch copies of the ladder testbench with the
    corner's models and voltages).
 
+Layout
+------
+
+Failures met while drawing, each found by ``signoff extract`` or ``signoff run`` on the cell's own
+configuration.
+
+- Metal1 around an mcon (met1.5, SR latch): jogs ended flush with the strap. They now run 0.03 um past it.
+- A Magic Tcl error leaves the old GDS in place and exits 0, so a stale layout was extracted once.
+  The layout rule now deletes the GDS first and fails when none is written.
+- n-diffusion in the deep n-well more than 15 um from a p-tap (LU.2): a p-tap now sits beside every
+  code switch and between the 16 um tail units.
+- TH_P shorted to TH_N, and THRESHOLD_TAIL to XP and XN (LVS): wires of the two trim lines and the
+  middle dummies landed at the same place in a shared channel. The second line is offset by half a
+  pitch, and dummies are wired like units.
+- The guard ring cut CAL to VSS and crossed the tail rows (difftap.3): its bounds now follow every
+  substrate row and it sits below the first channel.
+- The latch came out offset by more than 2 mV, all decisions wrong on one polarity: CKI and VDD
+  tracks lay on the LAT_P side of the latch channels. The other nets now sit between LAT_P and LAT_N,
+  and in the committed drawing the latch outputs use no channel at all.
+- Track spacing that added empty tracks beside the tails, and a wider unit pitch, both raised XP.
+  Both were taken back.
+
 Crossings
 ---------
 
