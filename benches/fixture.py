@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from pumice import measure
-from pumice.spice import Session
+from pumice.spice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 4.0
@@ -12,7 +12,12 @@ FIRST_EDGE_NS = 2.0
 EDGE_NS = 0.05
 INPUT_CHANGE_NS = 1.5  # before each clock edge, in precharge
 SAMPLE_NS = 0.1        # OUT is read this long before the next edge, as the capturing flop would
-MAX_STEP = "10p"       # 20 ps moved trip points by up to 2 mV
+# Trip points and ramp decisions at 40 ps steps matched those at 10 ps at tt, ss_cold and ff_hot to the
+# bisection's 0.16 mV, but for one end code at ff_hot (0.23 mV); see the design notes, "Time step".
+MAX_STEP = "40p"
+# ngspice stops now and then with "timestep too small" at a clock edge for one step size and not for
+# another; that transient is run again at the finer step, which has never stopped, and the bench says so.
+FINE_STEP = "10p"
 SEARCH_VCM = 1.15      # the production tester's common mode for the trim search
 FIRST_GUESS_LSB_MV = 5.0  # brackets the end codes; a bracket widens where the LSB is larger
 
@@ -94,6 +99,8 @@ class Macro:
             # next stage
             "XFLOP clk out vss vss vddx vddx flop_q sky130_fd_sc_hd__dfxtp_1",
             "CLOAD out vss 10f",
+            # KLU takes about a sixth off each transient step; the noise deck keeps Sparse, as KLU breaks .noise
+            ".options klu",
             f".save {' '.join(node if '#' in node else f'v({node})' for node in save)}",
             ".end",
         ]
@@ -136,9 +143,16 @@ class Macro:
 
     def run(self, cycles, max_step=MAX_STEP):
         """Transient of `cycles` clock periods; returns one decision per cycle."""
-        self.session.command("reset")
         stop = FIRST_EDGE_NS + cycles * PERIOD_NS
-        self.session.run(f"tran {max_step} {stop}n")
+        try:
+            self.session.command("reset")
+            self.session.run(f"tran {max_step} {stop}n")
+        except SimulationError as problem:
+            if "timestep too small" not in str(problem).lower() or max_step == FINE_STEP:
+                raise
+            print(f"# timestep too small at {max_step} steps, this transient run again at {FINE_STEP}", flush=True)
+            self.session.command("reset")
+            self.session.run(f"tran {FINE_STEP} {stop}n")
         time = self.session.vector("time")
         out = self.session.vector("out")
         instants = [(FIRST_EDGE_NS + (cycle + 1) * PERIOD_NS - SAMPLE_NS) * 1e-9 for cycle in range(cycles)]

@@ -7,7 +7,7 @@ from pumice import measure, trim
 THRESHOLD_STEP_MV = 20.0
 SPAN_MV = 16.0
 RATE_MV = 1.0  # a cycle, as an inductor current ramps
-SETTLE = 16    # cycles at the foot, judged too, while kickback settles
+SETTLE = 4     # cycles at the foot, judged too; the rising leg gives 16 more before the threshold
 
 
 def part_offset_mv():
@@ -32,6 +32,8 @@ def main():
         decided = macro.run(len(pattern))
         wrong = measure.ramp_errors([centre + value for value in inputs], centre, decided)
         report(f"errors_thr{threshold}", wrong)
+        # the trip along both legs, from the threshold: the part's residual offset and threshold error
+        report(f"trip_thr{threshold}_mv", measure.step_trip(inputs, decided))
         total += wrong
     report("errors", total)
 

@@ -1,8 +1,7 @@
-from fixture import Macro, report, rising_ramp
+from fixture import Macro, common_mode, report, rising_ramp
 
 from pumice import measure
 
-COMMON_MODES = (0.9, 1.4)
 CODES = (0, 7, 15)
 THRESHOLD_STEP_MV = 20.0
 
@@ -16,39 +15,38 @@ RAMP_STEP_MV = 0.5
 
 def main():
     macro = Macro(patterns={"ramp": rising_ramp(RAMP_SPAN_MV, RAMP_STEP_MV, WARMUP)})
+    vcm = common_mode()  # the row's, 0.9 or 1.4 V: two runs that go side by side
+    label = f"vcm{round(vcm * 100):03d}"
+    macro.set(vcm=vcm, thr=0, cal=0)
+
+    # ZERO THRESHOLD
+    low, high = macro.end_trips_mv()
+    lsb = measure.end_lsb(low, high)
+    trips = {0: low, 15: high}
+    macro.set(code=7)
+    trips[7] = macro.trip_mv(low + 7 * lsb, lsb)
+
+    # THRESHOLD STEPS
+    # A point where OUT toggles along the ramp has no single trip point. It is counted, not guessed.
     worst = 0.0
     undecided = 0
-    for vcm in COMMON_MODES:
-        label = f"vcm{round(vcm * 100):03d}"
-        macro.set(vcm=vcm, thr=0, cal=0)
-
-        # ZERO THRESHOLD
-        low, high = macro.end_trips_mv()
-        lsb = measure.end_lsb(low, high)
-        trips = {0: low, 15: high}
-        macro.set(code=7)
-        trips[7] = macro.trip_mv(low + 7 * lsb, lsb)
-
-        # THRESHOLD STEPS
-        # A point where OUT toggles along the ramp has no single trip point. It is counted, not guessed.
-        for code in CODES:
-            macro.set(code=code)
-            for threshold in (1, 2, 3):
-                macro.set(thr=threshold)
-                nominal = trips[code] + threshold * THRESHOLD_STEP_MV
-                try:
-                    error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=6) - nominal
-                except measure.MeasureError as problem:
-                    print(f"# {label}, THR {threshold}, code {code}: {problem}", flush=True)
-                    undecided += 1
-                    continue
-                report(f"thr_error_mv_{label}_thr{threshold}_code{code}", error)
-                worst = max(worst, abs(error))
-            macro.set(thr=0)
+    for code in CODES:
+        macro.set(code=code)
+        for threshold in (1, 2, 3):
+            macro.set(thr=threshold)
+            nominal = trips[code] + threshold * THRESHOLD_STEP_MV
+            try:
+                error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=6) - nominal
+            except measure.MeasureError as problem:
+                print(f"# {label}, THR {threshold}, code {code}: {problem}", flush=True)
+                undecided += 1
+                continue
+            report(f"thr_error_mv_{label}_thr{threshold}_code{code}", error)
+            worst = max(worst, abs(error))
+        macro.set(thr=0)
 
     report("thr_error_mv", worst)
     report("thr_undecided", undecided)
-
 
 if __name__ == "__main__":
     main()

@@ -199,6 +199,34 @@ def ramp_trip(input_mv, decisions) -> float:
     return float((input_mv[last_low] + input_mv[last_low + 1]) / 2)
 
 
+
+def step_trip(input_mv, decisions) -> float:
+    """Trip point of any input order: the level that best splits low decisions from high ones.
+
+    Decisions are sorted by input; the split with the fewest high decisions below it and low ones above
+    it is taken, halfway between its two inputs, and equal best splits are averaged. A ramp that rises
+    and falls through the trip point gives one figure for both legs, the input-referred trip after any
+    decision memory.
+    """
+    input_mv = _array("input", input_mv)
+    decided = np.asarray(_decisions(decisions), dtype=int)
+    if decided.size != input_mv.size:
+        raise MeasureError(f"{input_mv.size} inputs and {decided.size} decisions differ in length")
+    if not decided.any() or decided.all():
+        level = "high" if decided[0] else "low"
+        raise MeasureError(f"OUT stays {level} from {input_mv.min():g} to {input_mv.max():g} mV")
+
+    order = np.argsort(input_mv, kind="stable")
+    levels, decided = input_mv[order], decided[order]
+    # a split between two equal inputs is no split
+    splits = np.flatnonzero(np.diff(levels) > 0)
+    highs_below = np.cumsum(decided)[splits]
+    lows_above = np.count_nonzero(decided == 0) - np.cumsum(1 - decided)[splits]
+    wrong = highs_below + lows_above
+    best = splits[wrong == wrong.min()]
+    return float(np.mean((levels[best] + levels[best + 1]) / 2))
+
+
 # TRIM CODES
 
 def trim_steps(trips) -> list[float]:

@@ -387,3 +387,32 @@ def test_ramp_trip_scales_with_the_input():
 def test_ramp_trip_bad_input_raises(inputs, decided):
     with pytest.raises(measure.MeasureError):
         measure.ramp_trip(inputs, decided)
+
+
+def test_step_trip_of_a_clean_triangle():
+    rising = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0]
+    levels = rising + rising[-2::-1]
+    decided = [int(level > 0.5) for level in levels]
+    assert measure.step_trip(levels, decided) == pytest.approx(0.5)
+
+
+def test_step_trip_takes_the_best_split_through_a_wrong_decision():
+    levels = [-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0]
+    assert measure.step_trip(levels, [0, 1, 0, 0, 1, 1, 1]) == pytest.approx(0.5)
+
+
+def test_step_trip_averages_equal_splits():
+    # the splits at 0.5 and 2.5 each leave one decision wrong, the split at 1.5 two
+    assert measure.step_trip([0.0, 1.0, 2.0, 3.0], [0, 1, 0, 1]) == pytest.approx(1.5)
+
+
+def test_step_trip_never_splits_equal_inputs():
+    # both decisions at 0 mV cannot be parted: the splits at -0.5 and 0.5 leave one wrong each
+    assert measure.step_trip([-1.0, 0.0, 0.0, 1.0], [0, 0, 1, 1]) == pytest.approx(0.0)
+
+
+def test_step_trip_needs_both_decisions():
+    with pytest.raises(measure.MeasureError, match="stays low"):
+        measure.step_trip([0.0, 1.0], [0, 0])
+    with pytest.raises(measure.MeasureError, match="differ in length"):
+        measure.step_trip([0.0, 1.0], [0, 1, 1])
