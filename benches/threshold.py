@@ -5,12 +5,14 @@ from pumice import measure
 CODES = (0, 7, 15)
 THRESHOLD_STEP_MV = 20.0
 
-# Kickback moves the threshold and bias nodes for several cycles after the operating point, and at a
-# nonzero threshold TH_P and TH_N settle apart. A threshold trip point is therefore taken on a slow
-# ramp in one transient after a warm-up, not by bisection from the operating point.
+# Kickback moves the threshold and bias nodes for several cycles after the operating point, and at the
+# end codes TH_P and TH_N settle apart even at THR 0, because one side of the threshold pair then
+# conducts through many more units than the other. Every trip point here, THR 0 included, is therefore
+# taken on a slow ramp in one transient after a warm-up, never by bisection from the operating point.
 WARMUP = 16
 RAMP_SPAN_MV = 3.0  # a point outside it moves the ramp by its span and runs again
 RAMP_STEP_MV = 0.5
+ATTEMPTS = 6
 
 
 def main():
@@ -19,31 +21,36 @@ def main():
     label = f"vcm{round(vcm * 100):03d}"
     macro.set(vcm=vcm, thr=0, cal=0)
 
-    # ZERO THRESHOLD
+    # FIRST GUESSES
     low, high = macro.end_trips_mv()
     lsb = measure.end_lsb(low, high)
-    trips = {0: low, 15: high}
-    macro.set(code=7)
-    trips[7] = macro.trip_mv(low + 7 * lsb, lsb)
+    guesses = {code: low + code * lsb for code in CODES}
 
-    # THRESHOLD STEPS
     # A point where OUT toggles along the ramp has no single trip point. It is counted, not guessed.
     worst = 0.0
     undecided = 0
     for code in CODES:
-        macro.set(code=code)
+        macro.set(code=code, thr=0)
+        try:
+            reference = macro.ramp_trip_mv("ramp", guesses[code], WARMUP, attempts=ATTEMPTS)
+        except measure.MeasureError as problem:
+            print(f"# {label}, THR 0, code {code}: {problem}; its three threshold points are undecided", flush=True)
+            undecided += 3
+            continue
+        report(f"trip_mv_{label}_thr0_code{code}", reference)
+
+        # THRESHOLD STEPS
         for threshold in (1, 2, 3):
             macro.set(thr=threshold)
-            nominal = trips[code] + threshold * THRESHOLD_STEP_MV
+            nominal = reference + threshold * THRESHOLD_STEP_MV
             try:
-                error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=6) - nominal
+                error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=ATTEMPTS) - nominal
             except measure.MeasureError as problem:
                 print(f"# {label}, THR {threshold}, code {code}: {problem}", flush=True)
                 undecided += 1
                 continue
             report(f"thr_error_mv_{label}_thr{threshold}_code{code}", error)
             worst = max(worst, abs(error))
-        macro.set(thr=0)
 
     report("thr_error_mv", worst)
     report("thr_undecided", undecided)

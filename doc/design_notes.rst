@@ -395,6 +395,39 @@ Delay on the extracted core
    latch resolve time at ss_cold). The next attempt moves the trim array beside the pairs, and the
    latch sizes must then be chosen against the extracted drain capacitance rather than the estimate.
 
+   Where the time goes, on the slower edge (OUT rising) at ss_cold and 1.4 V, from the CLK pin
+   (fixture run on the extracted core of commit 90c751c, 2 mV either side of the trip point, 5 ps
+   steps), against the lines of the architecture's delay budget:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - Measured, ns
+        - Budget, ns
+      * - CLK pin to CKI
+        - 0.15
+        - 0.28
+      * - CKI to the falling latch output at half VDD
+        - 1.45
+        - 0.80
+      * - latch output at half VDD to Q
+        - 0.65
+        - 0.30
+      * - Q to OUT (inv_2 into the flop and 10 fF)
+        - 0.15
+        - 0.20
+      * - total
+        - 2.40
+        - 1.58 and 0.22 of margin
+
+   The tails are never switched, so the discharge of the drain nodes and then of the winning latch
+   output is limited by the tail currents. The latch output falls from 80 to 50 % of VDD in
+   0.55 ns and is still at 0.52 V 2 ns after the edge, and the SR latch's first buffer switches
+   only when the output is well below VDD less a pfet threshold, 0.41 ns after its half-VDD point.
+   The losing output dips to 80 % of VDD before the two part (at ss_cold and at ff_hot), which
+   bounds how early that buffer may trip.
+
 Threshold error
    The threshold_error row holds the step at THR 1 to 3 within 3 mV at codes 0, 7 and 15. Three
    attempts are recorded above: the ratio of the sense pair to the threshold side (seven sizings,
@@ -410,8 +443,21 @@ Testbenches
 -----------
 
 Transient step
-   A maximum step of 20 ps moved trip points by up to 2 mV against 10 ps (latch block run). Decisions use 10 ps and the delay
-   bench 5 ps.
+   A maximum step of 20 ps moved trip points by up to 2 mV against 10 ps (latch block run of the
+   first latch), so the fixture first used 10 ps. With the latch and SR latch extracted, a run at
+   10 ps took about 1.3 s of CPU a cycle, and the whole CI run took 89 minutes. On the extracted
+   second latch the step matters far less. Trip points bisected to 0.16 mV at codes 0, 8 and 15
+   (fixture runs at 1.15 V, 25 December 2026) were the same at 10, 25 and 40 ps at tt (-45.51,
+   1.64, 43.20 mV) and ss_cold (-37.42 and 1.33 mV at codes 0 and 8), and at ff_hot code 8 (1.95 mV),
+   while code 15 at ff_hot read 53.48 mV at 10 and 20 ps and 53.71 mV from 25 ps up. A 69-cycle
+   triangle at THR 3, code 15 and 1.4 V gave the same decisions at 10 and 40 ps at tt, ss_cold and
+   ff_hot. The fixture now steps at 40 ps with the KLU solver, about 2.5 times faster, and the
+   function deck and the delay bench's timed run keep 10 and 5 ps.
+
+   The same triangle at 20 ps stopped at 132 ns with "timestep too small" at ss_cold and ff_hot,
+   at a clock edge, with Sparse and with KLU alike, while 10, 25 and 40 ps ran through. A step size
+   can therefore stop a run for no reason in the circuit. The fixture reruns such a transient at
+   10 ps, which has never stopped in any run so far, and prints a comment line when it does.
 
 Threshold readout in the function bench
    The function bench first read TH_P - TH_N at the sample instant of each block's last cycle,
@@ -435,6 +481,21 @@ End-code bracket
 Threshold bench
    The threshold errors moved from trim_range to a bench of their own, which takes them at 0.9 and
    1.4 V, where the sense pair's gain moves most, on the same slow ramp after a warm-up.
+   Each common mode is now a run of its own, set by the rows' ``at``, so the two halve the longest
+   run of the sign-off.
+
+Mismatch seen in the ramp rows
+   On three mismatch samples the ramp bench printed only counts, all zero, and the trim code, which
+   came out the same, so the sign-off could not tell that the samples differed and stopped the
+   ramp_mismatch row. The bench now also prints the trip point of each triangle against its
+   threshold (``trip_thr1_mv`` to ``trip_thr3_mv``), the level that best splits its low decisions from
+   its high ones over both legs. At tt and 0.9 V three samples gave -1.5, 0 and 1 mV at THR 1
+   (``sim ramp tt``, which runs the row's samples at tt).
+
+Foot of the ramp
+   The triangle dwelt 16 cycles at its foot, 16 mV from the threshold, while kickback settled. Its
+   rising leg adds 16 more cycles before the threshold, so 4 cycles at the foot gave the same
+   decisions (fixture run at tt, THR 3, code 15, 1.4 V) and the foot is now 4 cycles.
 
 Power window
    The power bench's averaging window ended on the last time point, and floating-point rounding put
