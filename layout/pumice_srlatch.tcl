@@ -44,11 +44,15 @@ both ndiff -1.145 -1.5 0 0
 both pdiff -1.145 1.55 0 3.55
 both ndiff -2.745 -0.42 -1.455 0
 both ndiff -2.2 -1.0 -1.455 0
-both pdiff -2.745 1.55 -1.455 1.97
-both pdiff -2.745 1.55 -2.0 3.23
+both pdiff -2.955 1.55 -1.455 1.97
+both pdiff -2.955 1.55 -2.0 3.23
 
 # GATES
-both poly -2.425 -0.55 -2.275 3.36
+# The first pfet is low-threshold, 0.35 um long. Its gate ends 0.415 um from the second pfet's gate on
+# the shared diffusion (lvtn.3b), so the column widens to the outside above the nfet.
+both poly -2.425 -0.55 -2.275 1.42
+both poly -2.69 1.22 -2.34 3.36
+both pfetlvt -2.69 1.55 -2.34 3.23
 both poly -1.925 -1.13 -1.775 2.10
 foreach x {-0.75 -0.25} {
     both poly [expr {$x - 0.075}] -1.63 [expr {$x + 0.075}] 3.68
@@ -56,7 +60,7 @@ foreach x {-0.75 -0.25} {
 
 # DIFFUSION CONTACTS
 both ndc -2.685 -0.36 -2.515 -0.06
-both pdc -2.685 1.61 -2.515 3.17
+both pdc -2.915 1.61 -2.745 3.17
 both ndc -2.16 -0.94 -1.99 -0.06
 both pdc -2.21 1.61 -2.04 3.17
 both ndc -1.685 -0.94 -1.515 -0.06
@@ -69,7 +73,7 @@ foreach x {-1.0 -0.5 0} {
 }
 
 # NWELL AND ITS TAP
-rect nwell -2.925 1.37 2.925 4.47
+rect nwell -3.135 1.37 3.135 4.47
 rect nsd -2.6 3.95 2.6 4.29
 rect nsc -2.48 4.035 2.48 4.205
 rect li -2.6 3.95 2.6 4.29
@@ -98,15 +102,18 @@ foreach x {-1.0 0} {
 
 # BUFFER OUTPUTS
 both li -2.685 -0.44 -2.515 0.02
-both li -2.685 1.53 -2.515 3.25
+both li -2.915 1.53 -2.745 3.25
 both li -1.685 -1.02 -1.515 0.02
 both li -1.685 1.53 -1.515 2.14
 foreach x {-2.6 -1.6} {
     both m1 [expr {$x - 0.115}] -0.355 [expr {$x + 0.115}] 2.115
-    foreach y {-0.21 1.97} {
-        via $x $y
-        via [expr {-$x}] $y
-    }
+    via $x -0.21
+    via [expr {-$x}] -0.21
+}
+both m1 -2.945 1.825 -2.485 2.115
+foreach x {-2.83 -1.6} {
+    via $x 1.97
+    via [expr {-$x}] 1.97
 }
 
 # LATCH INPUTS

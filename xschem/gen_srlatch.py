@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 from pathlib import Path
 
+import schgen
 from schgen import Cell
 
 PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("LAT_P", "ipin"), ("LAT_N", "ipin"),
@@ -10,8 +11,11 @@ PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("LAT_P", "ipin"), ("LAT_N", "ipin"
 STACK_W = 1.5      # two in series
 PULL_UP_W = 2.0
 LENGTH = 0.15
-FIRST_NW, FIRST_PW = 0.42, 1.68   # trips high, early on the falling latch output
+FIRST_NW = 0.42
+FIRST_PW, FIRST_PL = 1.68, 0.35   # low-threshold pfet, shortest length the kit models
 SECOND_NW, SECOND_PW = 1.0, 0.42  # trips low, early on the rising first stage
+
+schgen.SYMBOLS.setdefault("pfet_01v8_lvt", "sky130_fd_pr/pfet_01v8_lvt.sym")
 
 cell = Cell("pumice_srlatch", PORTS, "gen_srlatch.py")
 
@@ -21,12 +25,17 @@ cell = Cell("pumice_srlatch", PORTS, "gen_srlatch.py")
 # and shifted the next trip point toward the last decision. Two inverters on each side give the latch
 # outputs the same load in every state. The latch outputs only fall during a decision and the slow tail
 # of that fall set the delay, so each stage is skewed to switch early on the edge that carries it.
+# The first pfet is a low-threshold device, which trips the first stage while the winning output is
+# still near half VDD. The losing output dips to about 80 % of VDD during a decision, and the first
+# stage must stay clear of that dip at every corner.
 for side in ("P", "N"):
     first = side == "P"
     cell.nfet(f"MN_BUF1_{side}", f"LAT_{side}_B", f"LAT_{side}", "VSS", FIRST_NW, LENGTH,
               note="resets LAT_B, smallest" if first else "")
-    cell.pfet(f"MP_BUF1_{side}", f"LAT_{side}_B", f"LAT_{side}", "VDD", FIRST_PW, LENGTH,
-              note="four times the nfet" if first else "")
+    cell.add(f"MP_BUF1_{side}", "pfet_01v8_lvt",
+             f"name=MP_BUF1_{side} W={FIRST_PW} L={FIRST_PL} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X",
+             {"D": f"LAT_{side}_B", "G": f"LAT_{side}", "S": "VDD", "B": "VDD"},
+             note="lvt, trips near half VDD" if first else "")
     cell.nfet(f"MN_BUF2_{side}", f"SET_{side}", f"LAT_{side}_B", "VSS", SECOND_NW, LENGTH,
               note="pulls SET down on a decision" if first else "")
     cell.pfet(f"MP_BUF2_{side}", f"SET_{side}", f"LAT_{side}_B", "VDD", SECOND_PW, LENGTH,
