@@ -19,6 +19,15 @@ MAX_STEP = "40p"
 # another; that transient is run again at the finer step, which has never stopped, and the bench says so.
 FINE_STEP = "10p"
 SEARCH_VCM = 1.15      # the production tester's common mode for the trim search
+
+# A settled trip point is taken on a slow rising ramp after a warm-up, as the part runs with its clock
+# on. At the end codes kickback holds TH_P and TH_N apart by several mV once it has built up over about
+# five cycles, which a bisection in 2-cycle runs from the operating point never sees.
+SETTLED = "settled"
+SETTLED_WARMUP = 16
+SETTLED_SPAN_MV = 3.0  # a trip point outside it moves the ramp by its span and runs again
+SETTLED_STEP_MV = 0.5
+SETTLED_ATTEMPTS = 6
 FIRST_GUESS_LSB_MV = 5.0  # brackets the end codes; a bracket widens where the LSB is larger
 
 
@@ -191,6 +200,12 @@ class Macro:
                 return measure.ramp_trip([centre_mv + value for value in pattern[warmup:]], decided)
         raise measure.MeasureError(f"no trip point on the ramp after {attempts} runs, last centred at {centre_mv:g} mV")
 
+    def settled_trip_mv(self, guess_mv):
+        """Trip point after the warm-up of the settled ramp, which the Macro must hold (settled_ramp())."""
+        if SETTLED not in self.patterns:
+            raise ValueError("this Macro holds no settled ramp: pass patterns=settled_ramp()")
+        return self.ramp_trip_mv(SETTLED, guess_mv, SETTLED_WARMUP, attempts=SETTLED_ATTEMPTS)
+
     def trip_mv(self, guess_mv, half_width_mv, steps=6, widen=2):
         return measure.bracket_trip(self.above, guess_mv, half_width_mv, steps, widen)
 
@@ -233,6 +248,10 @@ def triangle(span_mv, rate_mv, settle):
     """Settle cycles at -span_mv, then up to +span_mv and back at rate_mv a cycle."""
     half = round(2 * span_mv / rate_mv)
     return Corners([(0, -span_mv), (settle, -span_mv), (settle + half, span_mv), (settle + 2 * half, -span_mv)])
+
+
+def settled_ramp():
+    return {SETTLED: rising_ramp(SETTLED_SPAN_MV, SETTLED_STEP_MV, SETTLED_WARMUP)}
 
 
 def rising_ramp(span_mv, step_mv, warmup):

@@ -1,22 +1,17 @@
-from fixture import Macro, common_mode, report, rising_ramp
+from fixture import Macro, common_mode, report, settled_ramp
 
 from pumice import measure
 
 CODES = (0, 7, 15)
 THRESHOLD_STEP_MV = 20.0
 
-# Kickback moves the threshold and bias nodes for several cycles after the operating point, and at the
-# end codes TH_P and TH_N settle apart even at THR 0, because one side of the threshold pair then
-# conducts through many more units than the other. Every trip point here, THR 0 included, is therefore
-# taken on a slow ramp in one transient after a warm-up, never by bisection from the operating point.
-WARMUP = 16
-RAMP_SPAN_MV = 3.0  # a point outside it moves the ramp by its span and runs again
-RAMP_STEP_MV = 0.5
-ATTEMPTS = 6
+# At the end codes TH_P and TH_N settle apart even at THR 0, because one side of the threshold pair then
+# conducts through many more units than the other, so every trip point here, THR 0 included, is a
+# settled one.
 
 
 def main():
-    macro = Macro(patterns={"ramp": rising_ramp(RAMP_SPAN_MV, RAMP_STEP_MV, WARMUP)})
+    macro = Macro(patterns=settled_ramp())
     vcm = common_mode()  # the row's, 0.9 or 1.4 V: two runs that go side by side
     label = f"vcm{round(vcm * 100):03d}"
     macro.set(vcm=vcm, thr=0, cal=0)
@@ -32,7 +27,7 @@ def main():
     for code in CODES:
         macro.set(code=code, thr=0)
         try:
-            reference = macro.ramp_trip_mv("ramp", guesses[code], WARMUP, attempts=ATTEMPTS)
+            reference = macro.settled_trip_mv(guesses[code])
         except measure.MeasureError as problem:
             print(f"# {label}, THR 0, code {code}: {problem}; its three threshold points are undecided", flush=True)
             undecided += 3
@@ -44,7 +39,7 @@ def main():
             macro.set(thr=threshold)
             nominal = reference + threshold * THRESHOLD_STEP_MV
             try:
-                error = macro.ramp_trip_mv("ramp", nominal, WARMUP, attempts=ATTEMPTS) - nominal
+                error = macro.settled_trip_mv(nominal) - nominal
             except measure.MeasureError as problem:
                 print(f"# {label}, THR {threshold}, code {code}: {problem}", flush=True)
                 undecided += 1
@@ -54,6 +49,7 @@ def main():
 
     report("thr_error_mv", worst)
     report("thr_undecided", undecided)
+
 
 if __name__ == "__main__":
     main()

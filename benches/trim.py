@@ -1,13 +1,12 @@
-from fixture import Macro, Tester, report
+from fixture import Macro, Tester, report, settled_ramp
 
 from pumice import measure, trim
 
 COMMON_MODES = (0.9, 1.15, 1.4)
-BRACKET_MV = 5.0
 
 
 def main():
-    macro = Macro()
+    macro = Macro(patterns=settled_ramp())
     result = trim.search(Tester(macro))
     report("code", result.code)
     report("rejected", int(not result.accepted))
@@ -19,7 +18,7 @@ def main():
     trips = []
     for vcm in COMMON_MODES:
         macro.set(vcm=vcm)
-        trip = macro.trip_mv(0.0, BRACKET_MV, widen=3)
+        trip = macro.settled_trip_mv(0.0)
         report(f"offset_vcm{round(vcm * 100):03d}_mv", trip)
         trips.append(trip)
     report("offset_mv", measure.residual_offset(trips))

@@ -1,4 +1,4 @@
-from fixture import Macro, report
+from fixture import Macro, report, settled_ramp
 
 from pumice import measure
 
@@ -21,7 +21,7 @@ def trip_after_mv(macro, previous, guess, half_width):
 
 
 def main():
-    macro = Macro(patterns={"kick": [KICK_MV, 0.0]})
+    macro = Macro(patterns={"kick": [KICK_MV, 0.0], **settled_ramp()})
 
     # END CODES
     macro.set(thr=0, cal=0)
@@ -37,11 +37,19 @@ def main():
         macro.set(code=code)
         trips[code] = macro.trip_mv(predicted(code), lsb)
 
-    reach_low, reach_high = measure.reaches(low, high)
-    report("reach_mv", measure.reach(low, high))
+    # REACH
+    # The end codes settled, as the part runs; the bisected ones above only guess them.
+    macro.set(code=0)
+    settled_low = macro.settled_trip_mv(low)
+    macro.set(code=15)
+    settled_high = macro.settled_trip_mv(high)
+    reach_low, reach_high = measure.reaches(settled_low, settled_high)
+    report("reach_mv", measure.reach(settled_low, settled_high))
     report("reach_low_mv", reach_low)
     report("reach_high_mv", reach_high)
-    report("lsb_mv", lsb)
+    report("lsb_mv", measure.end_lsb(settled_low, settled_high))
+    report("settling_low_mv", settled_low - low)
+    report("settling_high_mv", settled_high - high)
     report("offset_systematic_mv", measure.systematic_offset(trips[7], trips[8]))
 
     # MEMORY OF THE LAST DECISION
