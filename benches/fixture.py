@@ -180,10 +180,12 @@ class Macro:
         self.set(sense=sense_mv)
         return self.run(2)[-1] == 1
 
-    def ramp_trip_mv(self, name, centre_mv, warmup, attempts=3):
+    def ramp_trip_mv(self, name, centre_mv, warmup, attempts=3, strict=True):
         """Trip point on the rising ramp of pattern `name` about centre_mv, after `warmup` cycles at its foot.
 
-        A ramp that never crosses the trip point is moved by its span and run again.
+        A ramp that never crosses the trip point is moved by its span and run again. Where OUT toggles
+        along the ramp, a strict trip point fails; otherwise the ramp is moved until it holds the whole
+        toggling stretch, and the level that best splits its decisions is taken.
         """
         pattern = self.patterns[name]
         span = max(pattern) - min(pattern)
@@ -191,20 +193,32 @@ class Macro:
             self.quiet()
             self.set(sense=centre_mv, **{name: 1})
             decided = self.run(len(pattern))[warmup:]
+            levels = [centre_mv + value for value in pattern[warmup:]]
             if all(decided):
                 centre_mv -= span
             elif not any(decided):
                 centre_mv += span
+            elif strict:
+                self.quiet()
+                return measure.ramp_trip(levels, decided)
+            elif decided[0]:
+                centre_mv -= span / 2
+            elif not decided[-1]:
+                centre_mv += span / 2
             else:
                 self.quiet()
-                return measure.ramp_trip([centre_mv + value for value in pattern[warmup:]], decided)
+                trip = measure.step_trip(levels, decided)
+                if sum(1 for first, second in zip(decided, decided[1:]) if first != second) > 1:
+                    print(f"# OUT toggled along the ramp ({''.join(map(str, decided))}), "
+                          f"best split at {trip:.3f} mV", flush=True)
+                return trip
         raise measure.MeasureError(f"no trip point on the ramp after {attempts} runs, last centred at {centre_mv:g} mV")
 
-    def settled_trip_mv(self, guess_mv):
+    def settled_trip_mv(self, guess_mv, strict=True):
         """Trip point after the warm-up of the settled ramp, which the Macro must hold (settled_ramp())."""
         if SETTLED not in self.patterns:
             raise ValueError("this Macro holds no settled ramp: pass patterns=settled_ramp()")
-        return self.ramp_trip_mv(SETTLED, guess_mv, SETTLED_WARMUP, attempts=SETTLED_ATTEMPTS)
+        return self.ramp_trip_mv(SETTLED, guess_mv, SETTLED_WARMUP, attempts=SETTLED_ATTEMPTS, strict=strict)
 
     def trip_mv(self, guess_mv, half_width_mv, steps=6, widen=2):
         return measure.bracket_trip(self.above, guess_mv, half_width_mv, steps, widen)

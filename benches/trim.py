@@ -18,7 +18,7 @@ def main():
     trips = []
     for vcm in COMMON_MODES:
         macro.set(vcm=vcm)
-        trip = macro.settled_trip_mv(0.0)
+        trip = macro.settled_trip_mv(0.0, strict=False)
         report(f"offset_vcm{round(vcm * 100):03d}_mv", trip)
         trips.append(trip)
     report("offset_mv", measure.residual_offset(trips))

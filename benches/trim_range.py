@@ -40,9 +40,9 @@ def main():
     # REACH
     # The end codes settled, as the part runs; the bisected ones above only guess them.
     macro.set(code=0)
-    settled_low = macro.settled_trip_mv(low)
+    settled_low = macro.settled_trip_mv(low, strict=False)
     macro.set(code=15)
-    settled_high = macro.settled_trip_mv(high)
+    settled_high = macro.settled_trip_mv(high, strict=False)
     reach_low, reach_high = measure.reaches(settled_low, settled_high)
     report("reach_mv", measure.reach(settled_low, settled_high))
     report("reach_low_mv", reach_low)

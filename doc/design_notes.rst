@@ -484,6 +484,53 @@ Threshold bench
    Each common mode is now a run of its own, set by the rows' ``at``, so the two halve the longest
    run of the sign-off.
 
+Settled trip points
+   The trim benches bisected each trip point in 2-cycle runs from the operating point, while the
+   threshold bench took its threshold points on a slow ramp after 16 cycles of warm-up, and it took
+   the THR 0 reference of each code by bisection. At the end codes the two ways disagree, because
+   one side of the threshold pair then conducts through 15 more units than the other and its
+   kickback holds TH_P and TH_N apart once it has built up, over about five cycles (fixture runs on
+   the extracted core of commit 90c751c, 25 December 2026):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, common mode, code
+        - Bisected, mV
+        - Settled, mV
+      * - tt, 1.4 V, 0
+        - -47.42
+        - -42.67
+      * - tt, 1.4 V, 15
+        - 44.80
+        - 40.05
+      * - ss_cold, 1.15 V, 0
+        - -37.42
+        - -35.67
+      * - ss_cold, 1.15 V, 15
+        - 35.27
+        - 33.52
+      * - tt, 1.15 V, 8
+        - 1.67
+        - 1.42
+      * - tt, 1.15 V, 11
+        - 19.20
+        - 17.95
+
+   The part runs with its clock on, so the settled figure is the true one: the reach and the LSB
+   are smaller than the bisection gave, by up to 4.75 mV at each end at 1.4 V. Against the
+   settled reference the threshold errors at tt and 1.4 V were -2.25 and -5.75 mV at code 0 (THR 1
+   and 3) and -1.75 and -4.25 mV at code 15, where the bisected reference had given +2.50, -1.00,
+   -6.50 and -9.00 mV. The reach (trim_range), the residual offsets after trim (trim) and every
+   point of the threshold bench are now settled trip points, on a ramp of 0.5 mV a cycle after 16
+   cycles of warm-up (``settled_trip_mv`` in the fixture). trim_dnl still bisects all 16 codes
+   alike: the settling shift grows about linearly with the code's distance from the middle, so it
+   scales every step by nearly the same factor and leaves the DNL in LSB nearly unchanged, and a
+   settled trip at each of 16 codes would double that bench. The trim search's tester also starts
+   each code from the operating point, where a tester with the clock running would see the
+   previous code's settled kickback; the residual offset, now settled, carries any error this
+   leaves in the code found.
+
 Mismatch seen in the ramp rows
    On three mismatch samples the ramp bench printed only counts, all zero, and the trim code, which
    came out the same, so the sign-off could not tell that the samples differed and stopped the
