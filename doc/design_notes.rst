@@ -66,7 +66,8 @@ Bias nodes settle over about 15 cycles
    TH_N reads up to 67 mV at THR = 3, and it settles to 59.6 mV. A trip point bisected in 2-cycle
    runs from the operating point is therefore wrong at a nonzero threshold by up to about 5 mV. At
    THR = 0 both TH nodes hang from one tap and the trim and tail currents come from the same
-   IBIAS, so there the bisection holds. Threshold trip points are now taken on a slow ramp of
+   IBIAS, so there the bisection holds. (That held for the first latch. With switched-width trim the
+   end codes settle apart at THR 0 too, see Settled trip points.) Threshold trip points are now taken on a slow ramp of
    0.5 mV a cycle after 16 cycles of warm-up, and the ramp bench dwells 16 cycles at the foot of
    each triangle.
 
@@ -428,16 +429,68 @@ Delay on the extracted core
    The losing output dips to 80 % of VDD before the two part (at ss_cold and at ff_hot), which
    bounds how early that buffer may trip.
 
+   A fourth attempt made that buffer's pfet a low-threshold device (pfet_01v8_lvt, 1.68/0.35 um,
+   the shortest length the kit models), so that it trips at 0.94 V instead of 0.78 V at ss_cold (DC
+   sweep of the inverter alone, extracted sizes). The buffer then follows the latch output's
+   half-VDD point by 0.07 ns instead of 0.42 ns, and the losing output's lowest dip stays 0.35 V
+   above the new trip level at ss_cold and 0.44 V at ff_hot and 0.9 V. The delay at ss_cold fell
+   from 1.90, 1.93 and 2.42 ns to 1.68, 1.68 and 1.99 ns at 0.9, 1.15 and 1.4 V, and rose by 30 to
+   40 ps at ff_hot from the larger gate on the latch outputs (``sim delay ss_cold`` and ``ff_hot``
+   on the extracted core, before and after). The SR latch's own row stayed at 0.37 ns at ss_cold,
+   because its testbench drives it with fast edges. A wider pfet gains only about 0.05 to 0.08 ns
+   more by estimate (the pfet's width changed in an extracted netlist, 2.52 and 3.36 um), so the
+   remaining 0.19 ns at 1.4 V lies in the latch's own fall, which is tail-current limited: the
+   latch output reaches half VDD 1.38 ns after CKI, against the budget's 0.80 ns.
+
 Threshold error
    The threshold_error row holds the step at THR 1 to 3 within 3 mV at codes 0, 7 and 15. Three
    attempts are recorded above: the ratio of the sense pair to the threshold side (seven sizings,
    under LSB against the threshold side and the sense pair), tail units that stay saturated at 0.9 V,
    and two decap plates on each of TH_P and TH_N for the code-15 ripple. The worst error fell from
-   9.75 to 4.75 mV at ss_cold on the schematic. On the extracted core it is 8.75 mV at tt (code 15,
-   THR 3, 1.4 V), and several points at ss_cold and ff_hot have no single trip point, because the
-   slower extracted latch keeps more of its last decision (``sim threshold`` of commit a525539). The
-   next attempt is a threshold side whose kickback stays common mode at the end codes, for example
-   dummy gate area that follows the code on the narrow side.
+   9.75 to 4.75 mV at ss_cold on the schematic. On the extracted core it was 8.75 mV at tt (code 15,
+   THR 3, 1.4 V), and several points at ss_cold and ff_hot had no single trip point, because the
+   slower extracted latch keeps more of its last decision (``sim threshold`` of commit a525539).
+
+   Most of that code-15 error was the bench's: it took the THR 0 reference by bisection from the
+   operating point, before the end-code kickback had settled (see Settled trip points). With every
+   point settled, the errors at THR 3 are a gain error that moves with corner, common mode and code
+   (``sim threshold`` at each corner on the extracted core of commit 79efd71):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, common mode
+        - code 0, mV
+        - code 7, mV
+        - code 15, mV
+      * - ss_cold, 0.9 V
+        - -2.75
+        - -0.25
+        - +0.25
+      * - ss_cold, 1.4 V
+        - -1.25
+        - +1.75
+        - +4.25
+      * - tt, 0.9 V
+        - -4.25
+        - -1.25
+        - undecided (-1.25 at THR 1)
+      * - tt, 1.4 V
+        - -5.75
+        - -2.75
+        - -4.25
+      * - ff_hot, 1.4 V
+        - -6.75
+        - -3.75
+        - undecided (-2.75 at THR 2)
+
+   The threshold gain runs from 0.89 to 1.07, low when fast and hot and high when slow and cold,
+   so no single scale of the string's upper taps brings every point within 3 mV: a 6 % longer step
+   would centre tt and leave ss_cold at 1.4 V near +8 mV. It follows the gm of the threshold side
+   (L = 1 um) against the sense pair (L = 0.5 um, kept short for the delay), whose ratio changes with
+   temperature. At ff_hot and 0.9 V the THR 0 references of all three codes toggle along the ramp
+   (for example 0000000010111), a decision memory of about 0.5 to 1 mV against the ramp's 0.5 mV
+   step, so all nine points there count as undecided.
 
 Testbenches
 -----------
