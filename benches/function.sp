@@ -41,6 +41,8 @@ CLOAD out vss 10f
 .include $ROOT/spice/pumice.spice
 
 .save v(out) v(vdd) v(xdut.th_p) v(xdut.th_n)
+* KLU takes about a sixth off each transient step
+.options klu
 
 .control
 tran 10p 210n

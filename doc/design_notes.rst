@@ -492,6 +492,40 @@ Threshold error
    (for example 0000000010111), a decision memory of about 0.5 to 1 mV against the ramp's 0.5 mV
    step, so all nine points there count as undecided.
 
+Threshold errors on mismatch samples
+   ``make threshold-mismatch`` ran once, in a clean clone of commit e494bd9 on 25 December 2026
+   (18 runs of the threshold bench on the extracted core, three fixed-seed samples at each corner
+   and common mode, 17.5 minutes on 8 cores), and ended SIGNOFF FAIL on both of its rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, common mode
+        - thr_error_mv, samples 1 to 3
+        - thr_undecided, samples 1 to 3
+      * - tt, 0.9 V
+        - 4.75, 4.75, 4.75
+        - 0, 0, 1
+      * - tt, 1.4 V
+        - 6.25, 6.25, 6.25
+        - 1, 1, 0
+      * - ss_cold, 0.9 V
+        - 3.75, 3.25, 2.75
+        - 0, 0, 0
+      * - ss_cold, 1.4 V
+        - 4.25, 2.25, 8.25
+        - 0, 0, 0
+      * - ff_hot, 0.9 V
+        - 2.25, 2.25, 1.75
+        - 6, 6, 6
+      * - ff_hot, 1.4 V
+        - 7.25, 6.75, 7.25
+        - 0, 1, 1
+
+   Mismatch adds little to the gain error of the nominal part except at ss_cold and 1.4 V, where
+   sample 3 reaches 8.25 mV. The undecided points at ff_hot and 0.9 V are the same decision memory
+   as without mismatch.
+
 Testbenches
 -----------
 
@@ -695,8 +729,8 @@ the schematic: a trim run took 255 to 317 s at tt in a full ``signoff run`` of c
 against 82 to 86 s in the first CI run. The threshold bench, at about 25 minutes a run on the
 extracted latch, sets the longest single run. Its nine runs on mismatch samples would add about 225
 CPU minutes, so the rows threshold_error_mismatch and threshold_undecided_mismatch moved out of CI
-into sweeps/pumice_threshold_mismatch.toml (``make threshold-mismatch``). That sweep has not been
-run yet. The whole CI run is estimated at about 80 minutes on 8 cores from these run times, over the
+into sweeps/pumice_threshold_mismatch.toml (``make threshold-mismatch``). That sweep's results
+are under Rows still open. The whole CI run is estimated at about 80 minutes on 8 cores from these run times, over the
 30 minutes that CI aims at and under its 120-minute limit.
 
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture

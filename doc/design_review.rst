@@ -164,8 +164,9 @@ there showed.
        mismatch samples too.
      - threshold_error_mismatch and threshold_undecided_mismatch on three fixed-seed samples at every
        corner, at 0.9 and 1.4 V.
-     - Not shown. The mismatch rows of the threshold bench moved to a sweep outside CI
-       (``make threshold-mismatch``), which has not been run.
+     - No. The mismatch rows of the threshold bench moved to a sweep outside CI
+       (``make threshold-mismatch``). Its one run gave 1.75 to 8.25 mV, worst at ss_cold and 1.4 V,
+       against 3 mV, mostly the gain error that the nominal part shows too.
    * - S5
      - Unclocked tails at about 55 uA and a larger threshold side on XP and XN leave the delay line
        without support.

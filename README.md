@@ -64,7 +64,8 @@ latch carries about 22 fF of wiring on each drain node against the 8 fF that its
 for: the same benches on the schematic gave 1.31, 1.32 and 1.55 ns at ss_cold. doc/design_notes.rst
 keeps the three drawings, the sizing rounds and the crossings, and signoff/pending lists every row
 and part that is not met or not built. The threshold errors on mismatch samples are a sweep outside
-CI (`make threshold-mismatch`) that has not been run.
+CI (`make threshold-mismatch`); its one run (clone of commit e494bd9) gave 1.75 to 8.25 mV and up to
+6 undecided points, and its table is in the design notes.
 
 Pins
 ----
