@@ -31,6 +31,13 @@ SETTLED_ATTEMPTS = 6
 FIRST_GUESS_LSB_MV = 5.0  # brackets the end codes; a bracket widens where the LSB is larger
 
 
+# the deck's parameters and the DC sources that each one sets
+DEFAULTS = {"vcm": 1.15, "sense": 0.0, "offset": 0.0, "code3": 0, "code2": 1, "code1": 1, "code0": 1,
+            "cal": 0, "thr1": 0, "thr0": 0}
+SOURCES = {"vcm": ("vsns_p", "vsns_n"), "sense": ("vsns_p", "vsns_n"), "offset": ("vsns_p", "vsns_n")}
+SOURCES.update({pin: (f"v{pin}",) for pin in ("code3", "code2", "code1", "code0", "cal", "thr1", "thr0")})
+
+
 def environment(name):
     value = os.environ.get(f"SIGNOFF_{name}")
     if value is None:
@@ -58,7 +65,8 @@ class Macro:
                          for name, values in (patterns or {}).items()}
         self.session = Session()
         self.session.load(self._deck(save))
-        self.settings = {}
+        self.settings = dict(DEFAULTS, **{f"wave_{name}": 0.0 for name in self.patterns})
+        self.reset_due = True
 
     def _deck(self, save):
         vdd = self.vdd
@@ -67,7 +75,7 @@ class Macro:
             f".include {environment('HEADER')}",
             f".include {environment('NETLIST')}",
             f".include {ROOT / 'spice' / 'pumice.spice'}",
-            ".param vcm=1.15 sense=0 offset=0 code3=0 code2=1 code1=1 code0=1 cal=0 thr1=0 thr0=0",
+            ".param " + " ".join(f"{name}={value:g}" for name, value in DEFAULTS.items()),
             *(f".param wave_{name}=0" for name in self.patterns),
 
             # supplies and references
@@ -145,22 +153,41 @@ class Macro:
                 changes[f"wave_{name}"] = float(value)
             else:
                 raise ValueError(f"unknown setting {name}")
+        sources = set()
         for name, value in changes.items():
-            if self.settings.get(name) != value:
-                self.session.command(f"alterparam {name} = {value:.9g}")
-                self.settings[name] = value
+            if self.settings[name] == value:
+                continue
+            # The parameter keeps the deck right for the next reset, and a DC source is also altered in
+            # place, because a reset costs three times the operating point. A pattern's scale sits inside
+            # its PWL and needs the reset.
+            self.session.command(f"alterparam {name} = {value:.9g}")
+            self.settings[name] = value
+            if name.startswith("wave_"):
+                self.reset_due = True
+            else:
+                sources.update(SOURCES[name])
+        for source in sorted(sources):
+            self.session.command(f"alter {source} dc = {self._source_volts(source):.12g}")
+
+    def _source_volts(self, source):
+        settings = self.settings
+        if source in ("vsns_p", "vsns_n"):
+            sign = 1 if source == "vsns_p" else -1
+            return settings["vcm"] + sign * (settings["sense"] + settings["offset"]) * 0.5e-3
+        return settings[source[1:]] * self.vdd
 
     def run(self, cycles, max_step=MAX_STEP):
         """Transient of `cycles` clock periods; returns one decision per cycle."""
         stop = FIRST_EDGE_NS + cycles * PERIOD_NS
         try:
-            self.session.command("reset")
+            if self.reset_due:
+                self.session.command("reset")
+                self.reset_due = False
             self.session.run(f"tran {max_step} {stop}n")
         except SimulationError as problem:
             if "timestep too small" not in str(problem).lower() or max_step == FINE_STEP:
                 raise
             print(f"# timestep too small at {max_step} steps, this transient run again at {FINE_STEP}", flush=True)
-            self.session.command("reset")
             self.session.run(f"tran {FINE_STEP} {stop}n")
         time = self.session.vector("time")
         out = self.session.vector("out")

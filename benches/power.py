@@ -1,5 +1,5 @@
 import numpy as np
-from fixture import FIRST_EDGE_NS, PERIOD_NS, Macro, environment, report
+from fixture import FINE_STEP, FIRST_EDGE_NS, PERIOD_NS, Macro, environment, report
 
 from pumice import measure
 
@@ -12,7 +12,9 @@ def main():
     pattern = [SWING_MV if cycle % 2 else -SWING_MV for cycle in range(SETTLE + CYCLES + 1)]
     macro = Macro(patterns={"swing": pattern}, save=("out", "vdd#branch", "vref#branch", "vclk_pin#branch"))
     macro.set(vcm=1.15, thr=0, cal=0, code=8, swing=1)
-    decided = macro.run(len(pattern))
+    # Supply currents are integrated, so this run keeps the fine step. At 40 ps the clock pin's current
+    # rang about each edge, and its rectified part read three times too high.
+    decided = macro.run(len(pattern), max_step=FINE_STEP)
     changes = sum(1 for before, after in zip(decided[SETTLE:-1], decided[SETTLE + 1:]) if before != after)
     if changes != CYCLES:
         raise SystemExit(f"the decision changed {changes} times in {CYCLES} cycles")
