@@ -16,7 +16,8 @@ SAMPLE_NS = 0.1        # OUT is read this long before the next edge, as the capt
 # bisection's 0.16 mV, but for one end code at ff_hot (0.23 mV); see the design notes, "Time step".
 MAX_STEP = "40p"
 # ngspice stops now and then with "timestep too small" at a clock edge for one step size and not for
-# another; that transient is run again at the finer step, which has never stopped, and the bench says so.
+# another; that transient is run again at the finer step, which has not stopped in any run so far, and
+# the bench says so.
 FINE_STEP = "10p"
 SEARCH_VCM = 1.15      # the production tester's common mode for the trim search
 

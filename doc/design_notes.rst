@@ -538,13 +538,32 @@ Transient step
    1.64, 43.20 mV) and ss_cold (-37.42 and 1.33 mV at codes 0 and 8), and at ff_hot code 8 (1.95 mV),
    while code 15 at ff_hot read 53.48 mV at 10 and 20 ps and 53.71 mV from 25 ps up. A 69-cycle
    triangle at THR 3, code 15 and 1.4 V gave the same decisions at 10 and 40 ps at tt, ss_cold and
-   ff_hot. The fixture now steps at 40 ps with the KLU solver, about 2.5 times faster, and the
-   function deck and the delay bench's timed run keep 10 and 5 ps.
+   ff_hot. The fixture now steps at 40 ps with the KLU solver, about 2.5 times faster. The function
+   deck and the power bench keep 10 ps (see Power at the fine step) and the delay bench's timed run
+   5 ps.
 
    The same triangle at 20 ps stopped at 132 ns with "timestep too small" at ss_cold and ff_hot,
    at a clock edge, with Sparse and with KLU alike, while 10, 25 and 40 ps ran through. A step size
    can therefore stop a run for no reason in the circuit. The fixture reruns such a transient at
-   10 ps, which has never stopped in any run so far, and prints a comment line when it does.
+   10 ps, which has not stopped in any run so far, and prints a comment line when it does. No run
+   of the CI run of commit 7dc0dc5 needed it.
+
+Power at the fine step
+   The first whole CI run with 40 ps steps (clean clone of commit a2404e5) failed the power row at
+   352.5 uW. The clock pin's share read 18.08 uW against 5.75 uW before: at 40 ps the current
+   through the clock pin rang about each edge, and the bench integrates only its positive part, so
+   the ringing was rectified. The power bench now runs at 10 ps and reads 5.75 uW at the clock pin
+   and 339.5 uW in all (``sim power tt``). The supply's own share rose from 300.6 to 309.7 uW with
+   the low-threshold first buffers of the SR latch, most likely their crossover current on the
+   slow latch edge; no run separated that cause.
+
+Settings without a reset
+   A ``reset`` in ngspice took 0.33 s for this macro and the operating point 0.03 s, so a 2-cycle
+   bisection step spent a third of its time in the reset (fixture run at tt). The fixture now alters
+   the DC sources of the input, codes and thresholds in place and resets only when a pattern's scale
+   changes. Four bisected trip points and a settled one, a 69-cycle triangle and a CAL trip came out
+   the same to the last digit both ways, and the bisections ran 23 % faster (fixture runs at tt on
+   the extracted core, 25 December 2026).
 
 Threshold readout in the function bench
    The function bench first read TH_P - TH_N at the sample instant of each block's last cycle,
@@ -617,6 +636,11 @@ Settled trip points
    each code from the operating point, where a tester with the clock running would see the
    previous code's settled kickback; the residual offset, now settled, carries any error this
    leaves in the code found.
+
+   Where OUT toggles along the settled ramp, the decision memory is as wide as the ramp's step. The
+   threshold bench counts such a point as undecided. The reach and the residual offsets take the
+   level that best splits the ramp's decisions instead, and print the ramp: in the CI run of commit
+   7dc0dc5 that happened for two trim samples at ff_hot and both end codes of trim_range at ff_hot.
 
 Mismatch seen in the ramp rows
    On three mismatch samples the ramp bench printed only counts, all zero, and the trim code, which
@@ -727,11 +751,67 @@ longest single run (trim_range at tt, 449 s) sets a floor of about 8 minutes on 
 With the latch and SR latch extracted, each run of the macro is about three times slower than on
 the schematic: a trim run took 255 to 317 s at tt in a full ``signoff run`` of commit a525539,
 against 82 to 86 s in the first CI run. The threshold bench, at about 25 minutes a run on the
-extracted latch, sets the longest single run. Its nine runs on mismatch samples would add about 225
-CPU minutes, so the rows threshold_error_mismatch and threshold_undecided_mismatch moved out of CI
-into sweeps/pumice_threshold_mismatch.toml (``make threshold-mismatch``). That sweep's results
-are under Rows still open. The whole CI run is estimated at about 80 minutes on 8 cores from these run times, over the
-30 minutes that CI aims at and under its 120-minute limit.
+extracted latch, set the longest single run, and the rows threshold_error_mismatch and
+threshold_undecided_mismatch moved out of CI into sweeps/pumice_threshold_mismatch.toml (``make
+threshold-mismatch``), whose results are under Rows still open. The landing CI run of commit e7dc278
+took 89 minutes and failed, because the three ramp_mismatch samples printed the same figures.
+
+Three changes to the testbenches then brought the whole run under 30 minutes: 40 ps steps with
+the KLU solver (see Time step), DC settings altered without a reset (see Settings without a reset),
+and the threshold bench split by common mode. The settled trip points added work back. The run of
+``.ci/run`` in a clean clone of commit 7dc0dc5 with an empty HOME (25 December 2026) took 26.1
+minutes on 8 cores and ended SIGNOFF OPEN for pumice and pumice_latch and SIGNOFF PASS for
+pumice_srlatch. Its sign-off of pumice took 24.5 minutes and 189 CPU minutes, with the drawn
+cells' configurations beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run, mean
+     - CPU minutes
+   * - ramp, ramp_offset and ramp_mismatch
+     - 21
+     - 157
+     - 55.3
+   * - trim
+     - 24
+     - 112
+     - 45.1
+   * - trim_dnl
+     - 12
+     - 194
+     - 38.9
+   * - threshold
+     - 6
+     - 244
+     - 24.4
+   * - trim_range
+     - 3
+     - 147
+     - 7.4
+   * - function
+     - 3
+     - 146
+     - 7.3
+   * - delay
+     - 9
+     - 44
+     - 6.7
+   * - power
+     - 1
+     - 232
+     - 3.9
+   * - noise
+     - 3
+     - 7
+     - 0.4
+
+The runs were packed almost without gaps, so the wall time follows the CPU time over 8 cores, and
+the ramp benches, which each repeat the 76-cycle trim search, are the largest part. The first
+whole run of that state with 40 ps steps and resets (commit a2404e5) took 32.5 minutes and failed
+the power row (see Power at the fine step).
 
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested

@@ -142,8 +142,10 @@ there showed.
        length, with their gates on TH_P or TH_N and their switches in their sources, so at the trip
        point both pairs carry the same differential.
      - threshold_error at codes 0, 7 and 15, ramp_offset with 28 mV of each sign, ramp_mismatch.
-     - Partly. The code-15 error at 60 mV fell from 41 mV to under 9 mV and ramp_offset makes no
-       wrong decision, but threshold_error misses (8.75 mV at tt on the extracted core) and is pending.
+     - Partly. The code-15 error at 60 mV fell from 41 mV to under 5 mV and ramp_offset makes no
+       wrong decision, but threshold_error misses (6.75 mV at ff_hot, code 0, in the CI run of commit
+       7dc0dc5 on the extracted core, settled trip points), a gain error of the threshold side that
+       moves with corner, and is pending.
    * - S3
      - Trim units of 0.8 x 0.15 um match poorly, so the step between codes 7 and 8 is wide where most
        parts end. Two short low-threshold pairs also gave an untrimmed sigma near 13 mV.
@@ -152,8 +154,8 @@ there showed.
        area that the untrimmed sigma needs. A step sigma of 0.1 LSB would need about 6 um2 units,
        which the delay does not allow, so the DNL and offset rows are held on their samples instead.
      - trim and trim_dnl on their mismatch samples at every corner.
-     - Partly. offset_trimmed (4.14 mV at worst) and trim_dnl (0.63 LSB) are met on the extracted
-       core. The 0.1 LSB budget is not met, by estimate.
+     - Partly. offset_trimmed (3.25 mV at worst, settled) and trim_dnl (0.69 LSB) are met on the
+       extracted core in the CI run of commit 7dc0dc5. The 0.1 LSB budget is not met, by estimate.
    * - S4
      - Offsets that arise as current on XP and XN, a tail-mirror ratio error and unequal source
        resistance at TH_P and TH_N return in part at the upper thresholds, and no bench with mismatch
@@ -176,8 +178,10 @@ there showed.
        latch's falling edge.
      - delay at every corner on the extracted latch and SR latch, latch_resolve in the latch's own
        configuration.
-     - No. The delay row misses on the extracted core, 2.42 ns at ss_cold and 1.4 V, with about
-       22 fF of wiring on each drain node. Three drawings are in the design notes.
+     - No. The delay row misses on the extracted core at ss_cold and 1.4 V: 2.42 ns, then 1.99 ns
+       with low-threshold first buffers in the SR latch (CI run of commit 7dc0dc5), with about
+       22 fF of wiring on each drain node. Three drawings and the SR latch change are in the
+       design notes.
 
 Also found sound by the reviewers: the budget sums, the 76-cycle search, keeping a bit on a high
 majority, the string current at the hot, low-resistance corner, the SR latch holding with the clock

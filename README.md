@@ -34,37 +34,40 @@ are drawn in Magic, and every bench of the macro simulates them as extracted.
 Results
 -------
 
-The figures below come from one whole `signoff run signoff/pumice.toml` in a clean clone of commit
-a525539 on 25 December 2026 (corners tt, ss_cold and ff_hot; function and trim from that run, the
-other benches from `signoff sim` of the same clone after the run was stopped, with the rows' own
-corners and samples). pumice_latch and pumice_srlatch are extracted from their layouts (capacitance
-only) and pumice_ladder and pumice_clkdrv are schematics with estimated wire loads, so every figure
-is "extracted core". `.ci/run` itself was not run to its end in this state.
+The figures below come from one whole run of `.ci/run` in a clean clone of commit 7dc0dc5 with an
+empty HOME on 25 December 2026 (26.1 minutes on 8 cores; corners tt, ss_cold and ff_hot). It ended
+with pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch SIGNOFF PASS. pumice_latch and
+pumice_srlatch are extracted from their layouts (capacitance only) and pumice_ladder and
+pumice_clkdrv are schematics with estimated wire loads, so every figure is "extracted core".
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Function, untrimmed, 20 mV either side of each threshold | 0 wrong decisions | 0 | every corner | met |
-| Offset after trim, 0.9 to 1.4 V, 8 mismatch samples | 5 mV or less | 4.14 mV | ff_hot, sample 4 | met |
-| Trim range, lesser reach of codes 0 and 15 | 30 mV or more | 35.3 mV | ss_cold | met |
-| Trim DNL, 4 mismatch samples | 0.75 LSB or less | 0.63 LSB | tt, sample 1 | met |
-| Clock to output at 2 mV, slower edge | 1.8 ns or less | 2.42 ns | ss_cold, 1.4 V | missed, pending |
+| Offset after trim, 0.9 to 1.4 V, 8 mismatch samples | 5 mV or less | 3.25 mV | tt, sample 4 | met |
+| Trim range, lesser reach of codes 0 and 15 | 30 mV or more | 33.3 mV | ss_cold | met |
+| Trim DNL, 4 mismatch samples | 0.75 LSB or less | 0.69 LSB | ss_cold, sample 1 | met |
+| Clock to output at 2 mV, slower edge | 1.8 ns or less | 1.99 ns | ss_cold, 1.4 V | missed, pending |
 | Ramp after trim, 8 mV or more from the threshold | 0 wrong decisions | 0 | every corner, 0.9 and 1.4 V | met |
 | Ramp after trim, 28 mV of part offset (project row) | 0 wrong decisions | 0 | every corner, 0.9 and 1.4 V, both signs | met |
 | Ramp after trim, 3 mismatch samples (project row) | 0 wrong decisions | 0 | ss_cold, 0.9 V, samples 1 to 3 | met |
-| Threshold error, codes 0, 7, 15, 0.9 and 1.4 V (project row) | 3 mV or less | 8.75 mV | tt, code 15, THR 3, 1.4 V | missed, pending |
-| Threshold points with no single trip point (project row) | 0 | 4 | ff_hot | missed, pending |
+| Threshold error, codes 0, 7, 15, 0.9 and 1.4 V (project row) | 3 mV or less | 6.75 mV | ff_hot, code 0, THR 3, 1.4 V | missed, pending |
+| Threshold points with no single trip point (project row) | 0 | 9 | ff_hot, 0.9 V | missed, pending |
 | Input-referred noise, estimate from .noise | 1.2 mV rms or less | 0.87 mV | ff_hot | met |
-| Power at 250 MHz | 350 uW or less | 338 uW | tt | met |
+| Power at 250 MHz | 350 uW or less | 339.5 uW | tt | met |
 | Model against transistors | 1 mV or less | | | model not built, pending |
-| Offset after trim, stretch | 3 mV or less | 4.14 mV | ff_hot, sample 4 | missed (stretch) |
-| Delay at tt, stretch | 1.0 ns or less | 1.50 ns | tt, 1.4 V | missed (stretch) |
+| Offset after trim, stretch | 3 mV or less | 3.25 mV | tt, sample 4 | missed (stretch) |
+| Delay at tt, stretch | 1.0 ns or less | 1.46 ns | tt, 1.4 V | missed (stretch) |
 
-The LSB is 4.84, 5.93 and 7.31 mV at ss_cold, tt and ff_hot. The delay misses because the drawn
-latch carries about 22 fF of wiring on each drain node against the 8 fF that its sizes were chosen
-for: the same benches on the schematic gave 1.31, 1.32 and 1.55 ns at ss_cold. doc/design_notes.rst
-keeps the three drawings, the sizing rounds and the crossings, and signoff/pending lists every row
-and part that is not met or not built. The threshold errors on mismatch samples are a sweep outside
-CI (`make threshold-mismatch`); its one run (clone of commit e494bd9) gave 1.75 to 8.25 mV and up to
+The LSB is 4.63, 5.66 and 7.01 mV at ss_cold, tt and ff_hot, and the reach, the trimmed offsets
+and the threshold points are settled trip points (see below). The delay is met at 0.9 and 1.15 V
+at every corner (1.68 ns at worst) and misses at ss_cold and 1.4 V, where the latch output takes
+1.38 ns from CKI to half VDD against the 0.80 ns of its budget. The threshold error is a gain
+error of the threshold side against the sense pair that runs from 0.89 at ff_hot to 1.07 at
+ss_cold. At ff_hot and 0.9 V every point toggles along the slow ramp, so the threshold_error figure
+of 0 there stands for no measured point. doc/design_notes.rst keeps the drawings, the sizing rounds,
+the crossings and every attempt on the open rows, and signoff/pending lists every row and part that
+is not met or not built. The threshold errors on mismatch samples are a sweep outside CI
+(`make threshold-mismatch`); its one run (clone of commit e494bd9) gave 1.75 to 8.25 mV and up to
 6 undecided points, and its table is in the design notes.
 
 Pins
