@@ -337,7 +337,9 @@ Crossings
 block (the latch and SR latch are not taken from their layouts there): the function testbench, the
 trim range and the delay at 0.9 and 1.4 V, at the corners of the specification's ranges that the
 locked corners do not reach. The run of the circuit committed as 0bfea01, on 25 December 2026, ended
-SIGNOFF PASS.
+SIGNOFF PASS. After the SR latch's first pfet became a low-threshold device and the reach became a
+settled trip point, ``make crossings`` ran again on commit 97120c4 (2.7 minutes on 8 cores) and
+ended SIGNOFF PASS. The table holds that second run.
 
 .. list-table::
    :header-rows: 1
@@ -349,41 +351,42 @@ SIGNOFF PASS.
      - delay at 0.9 / 1.4 V, ns
    * - ss, 1.62 V, -40 C, passives high (ss_cold)
      - 0
-     - 33.6
-     - 4.50
-     - 1.316 / 1.549
+     - 32.1
+     - 4.32
+     - 1.185 / 1.377
    * - ff, 1.62 V, 125 C
      - 0
-     - 52.3
-     - 6.98
-     - 1.051 / 1.238
+     - 51.5
+     - 6.93
+     - 1.068 / 1.240
    * - ff, 1.8 V, 27 C, passives high
      - 0
-     - 43.2
-     - 5.77
-     - 0.878 / 0.931
+     - 42.2
+     - 5.66
+     - 0.876 / 0.924
    * - ss, 1.8 V, 27 C, passives low
      - 0
-     - 40.2
-     - 5.38
-     - 1.078 / 1.165
+     - 38.2
+     - 5.16
+     - 1.049 / 1.124
    * - ss, 1.62 V, 125 C
      - 0
-     - 49.9
-     - 6.65
-     - 1.380 / 1.677
+     - 48.5
+     - 6.53
+     - 1.367 / 1.634
    * - ff, 1.98 V, -40 C
      - 0
-     - 37.6
-     - 5.03
-     - 0.815 / 0.816
+     - 36.1
+     - 4.85
+     - 0.805 / 0.802
 
-No block stopped working and no row was missed. Two results bear on the locked corners. The slowest
-delay is at ss, 1.62 V and 125 C, 0.13 ns above ss_cold at 1.4 V, because the tails' gm/Id and the
-SR latch both lose more to temperature than they gain from the lower thresholds. And the LSB at ff
-and 1.62 V, 125 C is 6.98 mV, above ff_hot's 6.8 mV, which is the case where the half-LSB residual is
-largest. Neither corner is in CI. The delay figures here come from the schematic, so on the drawn
-latch the first is a miss as well (see Drawn latch above).
+No block stopped working and no row was missed, including ff at 1.62 V and 125 C, where the
+low-threshold first buffers of the SR latch trip nearest the losing latch output's dip. Two results
+bear on the locked corners. The slowest delay is at ss, 1.62 V and 125 C, 0.26 ns above ss_cold at
+1.4 V, because the tails' gm/Id and the SR latch both lose more to temperature than they gain from
+the lower thresholds. And the LSB at ff and 1.62 V, 125 C is 6.93 mV, which is the case where the
+half-LSB residual is largest. Neither corner is in CI. The delay figures here come from the
+schematic, so on the drawn latch the first is a miss as well (see Rows still open).
 
 Rows still open
 ---------------
