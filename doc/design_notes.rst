@@ -384,8 +384,9 @@ No block stopped working and no row was missed, including ff at 1.62 V and 125 C
 low-threshold first buffers of the SR latch trip nearest the losing latch output's dip. Two results
 bear on the locked corners. The slowest delay is at ss, 1.62 V and 125 C, 0.26 ns above ss_cold at
 1.4 V, because the tails' gm/Id and the SR latch both lose more to temperature than they gain from
-the lower thresholds. And the LSB at ff and 1.62 V, 125 C is 6.93 mV, which is the case where the
-half-LSB residual is largest. Neither corner is in CI. The delay figures here come from the
+the lower thresholds. And the LSB at ff and 1.62 V, 125 C is 6.93 mV on the schematic, close to
+ff_hot's 7.01 mV on the extracted core, where the half-LSB residual is largest. Neither corner is
+in CI. The delay figures here come from the
 schematic, so on the drawn latch the first is a miss as well (see Rows still open).
 
 Rows still open
