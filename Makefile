@@ -14,7 +14,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 .PHONY: all netlist layout layout-png schematics setup test typical crossings threshold-mismatch clean
 
 PYTHON ?= python3
-BENCHES := function trim_range trim trim_dnl delay ramp noise power
+BENCHES := function trim_range trim trim_dnl delay ramp threshold noise power
 
 all: netlist
 
@@ -61,7 +61,7 @@ test: setup
 typical: setup netlist layout
 	signoff sim signoff/pumice.toml $(BENCHES) --corner tt --samples 2
 
-# The crossings of the specification's ranges, once, outside CI (about 10 minutes on 8 cores).
+# The crossings of the specification's ranges, once, outside CI (about 3 minutes on 8 cores).
 crossings: setup netlist layout
 	signoff run crossings/pumice_crossings.toml
 

@@ -115,9 +115,10 @@ make typical    # every testbench once at tt, the whole macro, printing its resu
 make test       # the tests of the trim procedure, the measurements and the ngspice binding
 ```
 
-`make typical` prints each figure and leaves its decks and logs under build/signoff/. The whole
-sign-off over corners and mismatch is `.ci/run`, which builds the netlists and layouts, runs
-`make test`, then `signoff run` on every configuration in signoff/ (pumice.toml for the macro,
+`make typical` prints each figure and leaves its decks and logs under build/signoff/, about 10
+minutes on 8 cores. It exits non-zero while a row misses at tt, which the threshold rows now do.
+The whole sign-off over corners and mismatch is `.ci/run`, which builds the netlists and layouts,
+runs `make test`, then `signoff run` on every configuration in signoff/ (pumice.toml for the macro,
 pumice_latch.toml and pumice_srlatch.toml for the drawn cells: DRC, LVS, extraction and each cell's
 own row). Two longer runs stay outside CI: `make crossings` (the crossings of the specification's
 ranges) and `make threshold-mismatch`.
