@@ -26,7 +26,7 @@ SEARCH_VCM = 1.15      # the production tester's common mode for the trim search
 # five cycles, which a bisection in 2-cycle runs from the operating point never sees.
 SETTLED = "settled"
 SETTLED_WARMUP = 16
-SETTLED_SPAN_MV = 3.0  # a trip point outside it moves the ramp by its span and runs again
+SETTLED_SPAN_MV = 3.0  # either side of the centre; a ramp that misses the trip point moves and runs again
 SETTLED_STEP_MV = 0.5
 SETTLED_ATTEMPTS = 6
 FIRST_GUESS_LSB_MV = 5.0  # brackets the end codes; a bracket widens where the LSB is larger
@@ -159,8 +159,8 @@ class Macro:
             if self.settings[name] == value:
                 continue
             # The parameter keeps the deck right for the next reset, and a DC source is also altered in
-            # place, because a reset costs three times the operating point. A pattern's scale sits inside
-            # its PWL and needs the reset.
+            # place, because a reset costs about ten times the operating point. A pattern's scale sits
+            # inside its PWL and needs the reset.
             self.session.command(f"alterparam {name} = {value:.9g}")
             self.settings[name] = value
             if name.startswith("wave_"):
@@ -208,31 +208,33 @@ class Macro:
         self.set(sense=sense_mv)
         return self.run(2)[-1] == 1
 
-    def ramp_trip_mv(self, name, centre_mv, warmup, attempts=3, strict=True):
-        """Trip point on the rising ramp of pattern `name` about centre_mv, after `warmup` cycles at its foot.
+    def settled_trip_mv(self, guess_mv, strict=True):
+        """Trip point on the settled ramp about guess_mv, after its warm-up; the Macro must hold settled_ramp().
 
         A ramp that never crosses the trip point is moved by its span and run again. Where OUT toggles
         along the ramp, a strict trip point fails; otherwise the ramp is moved until it holds the whole
         toggling stretch, and the level that best splits its decisions is taken.
         """
-        pattern = self.patterns[name]
-        span = max(pattern) - min(pattern)
-        for _ in range(attempts):
+        if SETTLED not in self.patterns:
+            raise ValueError("this Macro holds no settled ramp: pass patterns=settled_ramp()")
+        pattern = self.patterns[SETTLED]
+        centre_mv = guess_mv
+        for _ in range(SETTLED_ATTEMPTS):
             self.quiet()
-            self.set(sense=centre_mv, **{name: 1})
-            decided = self.run(len(pattern))[warmup:]
-            levels = [centre_mv + value for value in pattern[warmup:]]
+            self.set(sense=centre_mv, **{SETTLED: 1})
+            decided = self.run(len(pattern))[SETTLED_WARMUP:]
+            levels = [centre_mv + value for value in pattern[SETTLED_WARMUP:]]
             if all(decided):
-                centre_mv -= span
+                centre_mv -= 2 * SETTLED_SPAN_MV
             elif not any(decided):
-                centre_mv += span
+                centre_mv += 2 * SETTLED_SPAN_MV
             elif strict:
                 self.quiet()
                 return measure.ramp_trip(levels, decided)
             elif decided[0]:
-                centre_mv -= span / 2
+                centre_mv -= SETTLED_SPAN_MV
             elif not decided[-1]:
-                centre_mv += span / 2
+                centre_mv += SETTLED_SPAN_MV
             else:
                 self.quiet()
                 trip = measure.step_trip(levels, decided)
@@ -240,13 +242,8 @@ class Macro:
                     print(f"# OUT toggled along the ramp ({''.join(map(str, decided))}), "
                           f"best split at {trip:.3f} mV", flush=True)
                 return trip
-        raise measure.MeasureError(f"no trip point on the ramp after {attempts} runs, last centred at {centre_mv:g} mV")
-
-    def settled_trip_mv(self, guess_mv, strict=True):
-        """Trip point after the warm-up of the settled ramp, which the Macro must hold (settled_ramp())."""
-        if SETTLED not in self.patterns:
-            raise ValueError("this Macro holds no settled ramp: pass patterns=settled_ramp()")
-        return self.ramp_trip_mv(SETTLED, guess_mv, SETTLED_WARMUP, attempts=SETTLED_ATTEMPTS, strict=strict)
+        raise measure.MeasureError(
+            f"no trip point on the ramp after {SETTLED_ATTEMPTS} runs, last centred at {centre_mv:g} mV")
 
     def trip_mv(self, guess_mv, half_width_mv, steps=6, widen=2):
         return measure.bracket_trip(self.above, guess_mv, half_width_mv, steps, widen)

@@ -199,7 +199,6 @@ def ramp_trip(input_mv, decisions) -> float:
     return float((input_mv[last_low] + input_mv[last_low + 1]) / 2)
 
 
-
 def step_trip(input_mv, decisions) -> float:
     """Trip point of any input order: the level that best splits low decisions from high ones.
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 from pathlib import Path
 
-import schgen
 from schgen import Cell
 
 PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("LAT_P", "ipin"), ("LAT_N", "ipin"),
@@ -14,8 +13,6 @@ LENGTH = 0.15
 FIRST_NW = 0.42
 FIRST_PW, FIRST_PL = 1.68, 0.35   # low-threshold pfet, shortest length the kit models
 SECOND_NW, SECOND_PW = 1.0, 0.42  # trips low, early on the rising first stage
-
-schgen.SYMBOLS.setdefault("pfet_01v8_lvt", "sky130_fd_pr/pfet_01v8_lvt.sym")
 
 cell = Cell("pumice_srlatch", PORTS, "gen_srlatch.py")
 
@@ -32,10 +29,8 @@ for side in ("P", "N"):
     first = side == "P"
     cell.nfet(f"MN_BUF1_{side}", f"LAT_{side}_B", f"LAT_{side}", "VSS", FIRST_NW, LENGTH,
               note="resets LAT_B, smallest" if first else "")
-    cell.add(f"MP_BUF1_{side}", "pfet_01v8_lvt",
-             f"name=MP_BUF1_{side} W={FIRST_PW} L={FIRST_PL} nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X",
-             {"D": f"LAT_{side}_B", "G": f"LAT_{side}", "S": "VDD", "B": "VDD"},
-             note="lvt, trips near half VDD" if first else "")
+    cell.pfet(f"MP_BUF1_{side}", f"LAT_{side}_B", f"LAT_{side}", "VDD", FIRST_PW, FIRST_PL,
+              model="pfet_01v8_lvt", note="lvt, trips near half VDD" if first else "")
     cell.nfet(f"MN_BUF2_{side}", f"SET_{side}", f"LAT_{side}_B", "VSS", SECOND_NW, LENGTH,
               note="pulls SET down on a decision" if first else "")
     cell.pfet(f"MP_BUF2_{side}", f"SET_{side}", f"LAT_{side}_B", "VDD", SECOND_PW, LENGTH,
