@@ -67,8 +67,9 @@ Bias nodes settle over about 15 cycles
    runs from the operating point is therefore wrong at a nonzero threshold by up to about 5 mV. At
    THR = 0 both TH nodes hang from one tap and the trim and tail currents come from the same
    IBIAS, so there the bisection holds. (That held for the first latch. With switched-width trim the
-   end codes settle apart at THR 0 too, see Settled trip points.) Threshold trip points are now taken on a slow ramp of
-   0.5 mV a cycle after 16 cycles of warm-up, and the ramp bench dwells 16 cycles at the foot of
+   end codes settle apart at THR 0 too, see Settled trip points.) Threshold trip points are now
+   taken on a slow ramp of 0.5 mV a cycle after 16 cycles of warm-up, and the ramp bench dwelt 16
+   cycles (4 since, see Foot of the ramp) at the foot of
    each triangle.
 
 Threshold gain follows the sense common mode
@@ -329,6 +330,15 @@ configuration.
   and in the committed drawing the latch outputs use no channel at all.
 - Track spacing that added empty tracks beside the tails, and a wider unit pitch, both raised XP.
   Both were taken back.
+- The SR latch's low-threshold first pfet at the old 0.15 um length: the kit models
+  pfet_01v8_lvt from 0.35 um only, and Magic flags shorter gates (poly.1b). It is 1.68/0.35 um.
+- Its implant stood 0.35 um from the second pfet's gate on the shared diffusion, against the
+  0.415 um that lvtn.3a and lvtn.3b need. The gate column widens outward above the nfet, the buffer
+  output contact moves out 0.23 um onto its own metal1 jog, and the n-well widens to 3.135 um either
+  side, 0.135 um from the guard ring's tap (diff/tap.11 asks 0.13 um).
+- The schematic generator had no low-threshold pfet, and the first cut typed its symbol and
+  attributes into gen_srlatch.py. schgen.py now knows pfet_01v8_lvt and takes a model for pfets as
+  for nfets.
 
 Crossings
 ---------
@@ -386,8 +396,8 @@ bear on the locked corners. The slowest delay is at ss, 1.62 V and 125 C, 0.26 n
 1.4 V, because the tails' gm/Id and the SR latch both lose more to temperature than they gain from
 the lower thresholds. And the LSB at ff and 1.62 V, 125 C is 6.93 mV on the schematic, close to
 ff_hot's 7.01 mV on the extracted core, where the half-LSB residual is largest. Neither corner is
-in CI. The delay figures here come from the
-schematic, so on the drawn latch the first is a miss as well (see Rows still open).
+in CI. The delay figures here come from the schematic, so on the drawn latch the first is a miss
+as well (see Rows still open).
 
 Rows still open
 ---------------
@@ -538,7 +548,7 @@ Transient step
    first latch), so the fixture first used 10 ps. With the latch and SR latch extracted, a run at
    10 ps took about 1.3 s of CPU a cycle, and the whole CI run took 89 minutes. On the extracted
    second latch the step matters far less. Trip points bisected to 0.16 mV at codes 0, 8 and 15
-   (fixture runs at 1.15 V, 25 December 2026) were the same at 10, 25 and 40 ps at tt (-45.51,
+   (fixture runs at 1.15 V on the extracted core of commit e7dc278, 25 December 2026) were the same at 10, 25 and 40 ps at tt (-45.51,
    1.64, 43.20 mV) and ss_cold (-37.42 and 1.33 mV at codes 0 and 8), and at ff_hot code 8 (1.95 mV),
    while code 15 at ff_hot read 53.48 mV at 10 and 20 ps and 53.71 mV from 25 ps up. A 69-cycle
    triangle at THR 3, code 15 and 1.4 V gave the same decisions at 10 and 40 ps at tt, ss_cold and
@@ -550,14 +560,15 @@ Transient step
    at a clock edge, with Sparse and with KLU alike, while 10, 25 and 40 ps ran through. A step size
    can therefore stop a run for no reason in the circuit. The fixture reruns such a transient at
    10 ps, which has not stopped in any run so far, and prints a comment line when it does. No run
-   of the CI run of commit 7dc0dc5 needed it.
+   in the CI run of commit 7dc0dc5 needed it.
 
 Power at the fine step
    The first whole CI run with 40 ps steps (clean clone of commit a2404e5) failed the power row at
    352.5 uW. The clock pin's share read 18.08 uW against 5.75 uW before: at 40 ps the current
    through the clock pin rang about each edge, and the bench integrates only its positive part, so
    the ringing was rectified. The power bench now runs at 10 ps and reads 5.75 uW at the clock pin
-   and 339.5 uW in all (``sim power tt``). The supply's own share rose from 300.6 to 309.7 uW with
+   and 339.5 uW in all (``sim power tt`` on the extracted core of commit 7dc0dc5). The supply's own
+   share rose from 300.6 uW (``sim power tt`` of commit a525539, extracted core) to 309.7 uW with
    the low-threshold first buffers of the SR latch, most likely their crossover current on the
    slow latch edge; no run separated that cause.
 
@@ -645,6 +656,9 @@ Settled trip points
    threshold bench counts such a point as undecided. The reach and the residual offsets take the
    level that best splits the ramp's decisions instead, and print the ramp: in the CI run of commit
    7dc0dc5 that happened for two trim samples at ff_hot and both end codes of trim_range at ff_hot.
+   The first settled version failed those two trim samples outright (``sim trim ff_hot`` on the
+   extracted core of commit 79efd71, "OUT does not rise once along the ramp"), which is why the
+   offset and the reach take the best split.
 
 Mismatch seen in the ramp rows
    On three mismatch samples the ramp bench printed only counts, all zero, and the trim code, which
@@ -652,12 +666,13 @@ Mismatch seen in the ramp rows
    ramp_mismatch row. The bench now also prints the trip point of each triangle against its
    threshold (``trip_thr1_mv`` to ``trip_thr3_mv``), the level that best splits its low decisions from
    its high ones over both legs. At tt and 0.9 V three samples gave -1.5, 0 and 1 mV at THR 1
-   (``sim ramp tt``, which runs the row's samples at tt).
+   (``sim ramp tt`` on the extracted core of commit 90c751c, which runs the row's samples at tt).
 
 Foot of the ramp
    The triangle dwelt 16 cycles at its foot, 16 mV from the threshold, while kickback settled. Its
    rising leg adds 16 more cycles before the threshold, so 4 cycles at the foot gave the same
-   decisions (fixture run at tt, THR 3, code 15, 1.4 V) and the foot is now 4 cycles.
+   decisions (fixture run on the extracted core of commit e7dc278 at tt, THR 3, code 15, 1.4 V)
+   and the foot is now 4 cycles.
 
 Power window
    The power bench's averaging window ended on the last time point, and floating-point rounding put

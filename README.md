@@ -28,8 +28,8 @@ each side of the threshold pair and are switched in their sources, side A by the
 its complement, so 16 units conduct at every code and CAL state. The sense pair carries no trim
 device. The SR latch is buffered so that both latch outputs see the same load in every state, with
 each buffer stage skewed to switch early on the edge of a decision; the first stage's pfet is a
-low-threshold device for that reason. pumice_latch and pumice_srlatch
-are drawn in Magic, and every bench of the macro simulates them as extracted.
+low-threshold device for that reason. pumice_latch and pumice_srlatch are drawn in Magic, and every
+bench of the macro simulates them as extracted.
 
 Results
 -------
@@ -88,8 +88,8 @@ Pins
 The threshold string is filtered by two MIM capacitors on each of TH_P and TH_N. After the clock
 starts, kickback moves the bias and threshold nodes for several cycles, and at the end trim codes it
 holds TH_P and TH_N apart by a few mV. The testbenches therefore take the reach, the trimmed offset
-and every threshold point as settled trip points, on a slow ramp after 16 cycles. After a THR change, the function testbench judges
-decisions 20 mV from the threshold from the sixth cycle on.
+and every threshold point as settled trip points, on a slow ramp after 16 cycles. After a THR
+change, the function testbench judges decisions 20 mV from the threshold from the sixth cycle on.
 
 Trim procedure
 --------------
