@@ -831,6 +831,8 @@ The runs were packed almost without gaps, so the wall time follows the CPU time 
 the ramp benches, which each repeat the 76-cycle trim search, are the largest part. The first
 whole run of that state with 40 ps steps and resets (commit a2404e5) took 32.5 minutes and failed
 the power row (see Power at the fine step).
+A later run of ``.ci/run`` of commit 147dec0, in a clean clone with an empty HOME, took 26.1
+minutes, ended the same way and gave the same worst figure for every row.
 
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested

@@ -38,7 +38,10 @@ The figures below come from one whole run of `.ci/run` in a clean clone of commi
 empty HOME on 25 December 2026 (26.1 minutes on 8 cores; corners tt, ss_cold and ff_hot). It ended
 with pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch SIGNOFF PASS. pumice_latch and
 pumice_srlatch are extracted from their layouts (capacitance only) and pumice_ladder and
-pumice_clkdrv are schematics with estimated wire loads, so every figure is "extracted core".
+pumice_clkdrv are schematics with estimated wire loads, so every figure is "extracted core". A later
+run of `.ci/run` in the same way, of commit 147dec0 (the fixture's settled trip points in one method
+and a generator change that leaves the schematics as they were), took 26.1 minutes, ended the same
+way and gave the same worst figure for every row.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
