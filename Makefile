@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout layout-png schematics setup test typical crossings threshold-mismatch clean
+.PHONY: all netlist layout layout-png schematics setup model-test test typical crossings threshold-mismatch clean
 
 PYTHON ?= python3
 BENCHES := function trim_range trim trim_dnl delay ramp threshold noise power
@@ -54,7 +54,16 @@ schematics:
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
-test: setup
+# MODEL
+# vvp exits non-zero when the testbench ends in $fatal.
+model-test: build/model/pumice_tb.vvp
+	vvp -n $<
+
+build/model/pumice_tb.vvp: model/pumice.sv model/pumice_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ -s pumice_tb $^
+
+test: setup model-test
 	$(PYTHON) -m pytest -q tests
 
 # Every testbench at tt, with two mismatch samples where a row has samples.
