@@ -47,7 +47,8 @@ layout-png: doc/pumice_srlatch.png doc/pumice_latch.png
 doc/%.png: build/gds/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
-# The leaf schematics and symbols are typed out by their generators and committed.
+# The latch and ladder schematics and symbols are typed out by their generators and committed.
+# The SR latch and the clock driver are drawn by hand in xschem.
 schematics:
 	cd xschem && for generator in gen_*.py; do $(PYTHON) $$generator || exit 1; done
 

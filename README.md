@@ -131,7 +131,7 @@ Layout
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells, typed out by the `gen_*.py` generators beside them (schgen.py) |
+| xschem/ | leaf cells, the latch and ladder typed out by the `gen_*.py` generators beside them (schgen.py), the SR latch and clock driver drawn by hand |
 | layout/ | Magic scripts of the drawn cells (`make layout`), and the KLayout script of their pictures (`make layout-png`) |
 | spice/pumice.spice | the top level, hand-written |
 | benches/ | the testbenches: plain decks and the command testbenches on benches/fixture.py |
