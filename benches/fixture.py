@@ -112,7 +112,7 @@ class Macro:
             *(f"V{pin} {pin.lower()} 0 {{{pin.lower()} * {vdd}}}"
               for pin in ("CODE3", "CODE2", "CODE1", "CODE0", "CAL", "THR1", "THR0")),
 
-            "XDUT vdd vss clk sns_p sns_n vref ibias thr1 thr0 code3 code2 code1 code0 cal out pumice",
+            *self._device_under_test(),
 
             # next stage
             "XFLOP clk out vss vss vddx vddx flop_q sky130_fd_sc_hd__dfxtp_1",
@@ -123,6 +123,9 @@ class Macro:
             ".end",
         ]
         return lines
+
+    def _device_under_test(self):
+        return ["XDUT vdd vss clk sns_p sns_n vref ibias thr1 thr0 code3 code2 code1 code0 cal out pumice"]
 
     def _pwl(self, name, share):
         pattern = self.patterns[name]
@@ -198,6 +201,9 @@ class Macro:
     def vector(self, name):
         return self.session.vector(name)
 
+    def close(self):
+        self.session.close()
+
     def quiet(self):
         """Every pattern off."""
         self.set(**{name: 0 for name in self.patterns})
@@ -255,6 +261,24 @@ class Macro:
             self.set(code=code)
             trips.append(self.trip_mv(sign * 7.5 * FIRST_GUESS_LSB_MV, 1.5 * FIRST_GUESS_LSB_MV, widen=6))
         return trips
+
+
+class LatchBlock(Macro):
+    """The latch block testbench: pumice_latch with the blocks that feed and load it in the macro.
+
+    Its threshold inputs come from the string at THR 0, because the settled end-code trip points
+    depend on the kickback that the string's gates and decaps filter. The top level's estimated wire
+    loads are left out. The settings and decisions are those of the Macro.
+    """
+
+    def _device_under_test(self):
+        return [
+            "XCLKDRV vdd vss clk cki pumice_clkdrv",
+            "XLADDER vdd vss vref thr1 thr0 th_p th_n pumice_ladder",
+            "XLATCH vdd vss cki sns_p sns_n th_p th_n code3 code2 code1 code0 cal ibias lat_p lat_n pumice_latch",
+            "XSRLATCH vdd vss lat_p lat_n q qb pumice_srlatch",
+            "XINV q vss vss vdd vdd out sky130_fd_sc_hd__inv_2",
+        ]
 
 
 class Corners:

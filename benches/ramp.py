@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 
 from fixture import Macro, Tester, common_mode, report, triangle
 
@@ -13,6 +14,14 @@ SETTLE = 4     # cycles at the foot, judged too; the rising leg gives 16 more be
 def part_offset_mv():
     """An offset added in series with the sense source, as a part far from the middle code would have."""
     return float(os.environ.get("SIGNOFF_OFFSET_MV", "0"))
+
+
+def record(threshold, inputs_mv, decided):
+    """Each cycle's input at its clock edge and its decision, for the datasheet's ramp plot."""
+    lines = ["cycle,input_mv,decision"]
+    lines += [f"{cycle},{level:.4f},{decision}" for cycle, (level, decision) in enumerate(zip(inputs_mv, decided))]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    (folder / f"ramp_thr{threshold}.csv").write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -31,6 +40,7 @@ def main():
         macro.set(thr=threshold, sense=centre)
         decided = macro.run(len(pattern))
         wrong = measure.ramp_errors([centre + value for value in inputs], centre, decided)
+        record(threshold, [centre + value for value in inputs], decided)
         report(f"errors_thr{threshold}", wrong)
         # the trip along both legs, from the threshold: the part's residual offset and threshold error
         report(f"trip_thr{threshold}_mv", measure.step_trip(inputs, decided))

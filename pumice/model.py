@@ -228,11 +228,7 @@ class ModelTester:
                     process.stdin.flush()
                 except (BrokenPipeError, OSError, ValueError):
                     pass
-            try:
-                process.communicate(timeout=10)
-            except subprocess.TimeoutExpired:
-                process.kill()
-                process.communicate()
+            process.communicate()
         if self._log is not None:
             self._log.close()
             self._log = None
