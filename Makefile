@@ -11,10 +11,11 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout layout-png schematics setup model-test test typical crossings threshold-mismatch clean
+.PHONY: all netlist layout layout-png schematics setup model-test test typical crossings threshold-mismatch \
+	datasheet-plots datasheet-table clean
 
 PYTHON ?= python3
-BENCHES := function trim_range trim trim_dnl delay ramp threshold noise power
+BENCHES := function trim_range trim trim_dnl delay ramp threshold noise power model
 
 all: netlist
 
@@ -78,6 +79,20 @@ crossings: setup netlist layout
 # The threshold errors on mismatch samples, nine long runs on the extracted latch, outside CI.
 threshold-mismatch: setup netlist layout
 	signoff run sweeps/pumice_threshold_mismatch.toml
+
+# DATASHEET
+# The curves come from the model bench at the three corners and the ramp bench at tt and 0.9 V, outside
+# CI. The table of figures is typed out from the values of a whole sign-off, after `.ci/run`:
+# make datasheet-table RUN="the run's name".
+datasheet-plots: setup netlist layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ff_hot --out build/datasheet/model
+	signoff sim signoff/pumice.toml ramp --corner tt --samples 0 --at vcm=0.9 --out build/datasheet/ramp
+	$(PYTHON) doc/plots.py build/datasheet doc
+
+datasheet-table:
+	test -n "$(RUN)" || { echo 'name the run: make datasheet-table RUN="..."' >&2; exit 1; }
+	$(PYTHON) doc/datasheet_table.py build/signoff/pumice/spec/values.csv "$(RUN)" doc/datasheet_table.rst
 
 clean:
 	rm -rf build

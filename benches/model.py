@@ -5,7 +5,6 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
 from fixture import (FIRST_EDGE_NS, PERIOD_NS, ROOT, SEARCH_VCM, LatchBlock, Macro, Tester, environment,
                      report, settled_ramp)
 
@@ -17,39 +16,6 @@ DELAY_CODE = 8
 DELAY_CYCLES = 5       # the sign alternates, so four edges follow a decision of the other sign
 DELAY_STEP = "5p"      # edges are timed to a few ps
 NOISE_DECK = ROOT / "benches" / "noise.sp"
-
-
-# TRIM LAW
-# Where the law becomes linear the width runs away, so the scan stops at WIDTH_LIMIT units.
-WIDTH_LIMIT = 1e4
-
-
-def fit_trim_law(codes, trips_mv):
-    """VOS, SLOPE and WIDTH of T(k) = VOS + SLOPE ln((W + k) / (W + 15 - k)), least squares."""
-    codes = np.asarray(codes, dtype=float)
-    trips = np.asarray(trips_mv, dtype=float)
-
-    def solve(width):
-        ratio = np.log((width + codes) / (width + 15 - codes))
-        matrix = np.column_stack([np.ones_like(ratio), ratio])
-        (vos, slope), *_ = np.linalg.lstsq(matrix, trips, rcond=None)
-        residual = trips - matrix @ (vos, slope)
-        return float(np.sum(residual ** 2)), float(vos), float(slope)
-
-    widths = np.geomspace(0.5, WIDTH_LIMIT, 400)
-    best = min(widths, key=lambda width: solve(width)[0])
-    for _ in range(40):
-        neighbours = best * np.array([0.98, 1.0, 1.02])
-        best = float(min(neighbours, key=lambda width: solve(width)[0]))
-    _, vos, slope = solve(best)
-    return vos, slope, best
-
-
-def fit_delay_law(overdrives_mv, delays_ns):
-    """TCQ at 1 mV and TAU of tcq = TCQ_1MV - TAU ln(overdrive / 1 mV), least squares."""
-    logs = np.log(np.asarray(overdrives_mv, dtype=float))
-    slope, intercept = np.polyfit(logs, np.asarray(delays_ns, dtype=float), 1)
-    return float(intercept), float(-slope)
 
 
 # BLOCK RUNS
@@ -126,19 +92,17 @@ def main():
     fitted = block_trips(block)
     for code, trip in zip(FIT_CODES, fitted):
         report(f"block_trip_code{code:02d}_mv", trip)
-    vos, slope, width = fit_trim_law(FIT_CODES, fitted)
+    vos, slope, width = model.fit_trim_law(FIT_CODES, fitted)
+    law = model.Parameters(vos_mv=vos, slope_mv=slope, width_units=width)
 
     block.set(code=DELAY_CODE)
-    delay_trip = block.settled_trip_mv(vos + slope * np.log((width + DELAY_CODE) / (width + 15 - DELAY_CODE)),
-                                       strict=False)
-    delays = block_delays(block, delay_trip)
+    delays = block_delays(block, block.settled_trip_mv(model.trip_law_mv(law, DELAY_CODE), strict=False))
     block.close()
     for overdrive, delay in zip(OVERDRIVES_MV, delays):
         report(f"block_tcq_{overdrive:g}mv_ns", delay)
-    tcq_1mv, tau = fit_delay_law(OVERDRIVES_MV, delays)
+    tcq_1mv, tau = model.fit_delay_law(OVERDRIVES_MV, delays)
 
-    parameters = model.Parameters(vos_mv=vos, slope_mv=slope, width_units=width, tcq_1mv_ns=tcq_1mv,
-                                  tau_ns=tau, noise_mv=noise_mv(folder))
+    parameters = dataclasses.replace(law, tcq_1mv_ns=tcq_1mv, tau_ns=tau, noise_mv=noise_mv(folder))
     for name, value in dataclasses.asdict(parameters).items():
         report(name, value, 6)
 

@@ -337,8 +337,9 @@ configuration.
   output contact moves out 0.23 um onto its own metal1 jog, and the n-well widens to 3.135 um either
   side, 0.135 um from the guard ring's tap (diff/tap.11 asks 0.13 um).
 - The schematic generator had no low-threshold pfet, and the first cut typed its symbol and
-  attributes into gen_srlatch.py. schgen.py now knows pfet_01v8_lvt and takes a model for pfets as
-  for nfets.
+  attributes into gen_srlatch.py. schgen.py then took a model for pfets as for nfets. The SR latch
+  and the clock driver are now drawn by hand in xschem, with wires, and that option went with their
+  generators.
 
 Crossings
 ---------

@@ -7,6 +7,8 @@ from collections.abc import Sequence
 from dataclasses import dataclass, fields
 from pathlib import Path
 
+import numpy as np
+
 MODEL_DIR = Path(__file__).resolve().parent.parent / "model"
 MODEL = MODEL_DIR / "pumice.sv"
 TRIP_BENCH = MODEL_DIR / "pumice_trip_tb.sv"
@@ -86,6 +88,39 @@ def trip_law_mv(parameters: Parameters, code: int, cal: int = 0, units: Units | 
                 side_b += units.b[index]
     ratio = (parameters.width_units + side_a) / (parameters.width_units + side_b)
     return parameters.vos_mv + parameters.slope_mv * math.log(ratio)
+
+
+# FITS
+# Where the law becomes linear the width runs away, so the scan stops at WIDTH_LIMIT units.
+WIDTH_LIMIT = 1e4
+
+
+def fit_trim_law(codes, trips_mv):
+    """VOS, SLOPE and WIDTH of T(k) = VOS + SLOPE ln((W + k) / (W + 15 - k)), least squares."""
+    codes = np.asarray(codes, dtype=float)
+    trips = np.asarray(trips_mv, dtype=float)
+
+    def solve(width):
+        ratio = np.log((width + codes) / (width + 15 - codes))
+        matrix = np.column_stack([np.ones_like(ratio), ratio])
+        (vos, slope), *_ = np.linalg.lstsq(matrix, trips, rcond=None)
+        residual = trips - matrix @ (vos, slope)
+        return float(np.sum(residual ** 2)), float(vos), float(slope)
+
+    widths = np.geomspace(0.5, WIDTH_LIMIT, 400)
+    best = min(widths, key=lambda width: solve(width)[0])
+    for step in np.geomspace(0.02, 1e-5, 60):
+        neighbours = np.clip(best * np.array([1 - step, 1.0, 1 + step]), widths[0], WIDTH_LIMIT)
+        best = float(min(neighbours, key=lambda width: solve(width)[0]))
+    _, vos, slope = solve(best)
+    return vos, slope, best
+
+
+def fit_delay_law(overdrives_mv, delays_ns):
+    """TCQ at 1 mV and TAU of tcq = TCQ_1MV - TAU ln(overdrive / 1 mV), least squares."""
+    logs = np.log(np.asarray(overdrives_mv, dtype=float))
+    slope, intercept = np.polyfit(logs, np.asarray(delays_ns, dtype=float), 1)
+    return float(intercept), float(-slope)
 
 
 # ICARUS

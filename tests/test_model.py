@@ -6,7 +6,7 @@ import pytest
 
 from pumice import trim
 from pumice.model import (
-    TESTER, ModelError, ModelTester, Parameters, Units, model_trips_mv, trip_law_mv)
+    TESTER, ModelError, ModelTester, Parameters, Units, fit_delay_law, fit_trim_law, model_trips_mv, trip_law_mv)
 
 QUIET = Parameters(noise_mv=0.0)
 PARAMETER_SETS = [
@@ -167,3 +167,37 @@ def test_missing_iverilog_raises(monkeypatch, tmp_path):
         ModelTester(QUIET, tmp_path)
     with pytest.raises(ModelError, match="iverilog is not on PATH"):
         model_trips_mv(QUIET, tmp_path)
+
+
+# FITS
+
+@pytest.mark.parametrize("width", [6.0, 12.0, 19.6, 80.0])
+def test_trim_law_fit_recovers_its_parameters(width):
+    law = Parameters(vos_mv=-1.5, slope_mv=74.0, width_units=width)
+    codes = (0, 5, 10, 15)
+    vos, slope, fitted = fit_trim_law(codes, [trip_law_mv(law, code) for code in codes])
+    assert vos == pytest.approx(-1.5, abs=1e-3)
+    assert slope == pytest.approx(74.0, rel=1e-4)
+    assert fitted == pytest.approx(width, rel=1e-4)
+
+
+def test_trim_law_fit_of_a_straight_line_stops_at_its_width_limit():
+    vos, slope, width = fit_trim_law((0, 5, 10, 15), [-40.0, -13.0, 14.0, 41.0])
+    assert width <= 1e4
+    predicted = Parameters(vos_mv=vos, slope_mv=slope, width_units=width)
+    assert trip_law_mv(predicted, 10) == pytest.approx(14.0, abs=0.01)
+
+
+def test_trim_law_fit_of_a_non_binary_bit_leaves_a_residual():
+    # Codes 4 to 7 and 12 to 15 half a step low, as with one unit missing from bit 2.
+    trips = [-42.0 + 5.6 * code - (2.8 if code & 4 else 0.0) for code in range(16)]
+    codes = (0, 5, 10, 15)
+    vos, slope, width = fit_trim_law(codes, [trips[code] for code in codes])
+    predicted = Parameters(vos_mv=vos, slope_mv=slope, width_units=width)
+    assert max(abs(trip_law_mv(predicted, code) - trips[code]) for code in range(16)) > 1.0
+
+
+def test_delay_law_fit_recovers_its_parameters():
+    overdrives = (1.0, 3.0, 10.0)
+    delays = [1.4 - 0.1 * np.log(overdrive) for overdrive in overdrives]
+    assert fit_delay_law(overdrives, delays) == pytest.approx((1.4, 0.1))

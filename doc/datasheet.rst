@@ -1,0 +1,266 @@
+pumice datasheet
+================
+
+Clocked current-limit comparator with offset trim, SKY130 hard macro, 1.8 V
+
+Description
+-----------
+
+pumice compares the voltage across an inductor-current sense resistor with a selected threshold on
+every rising edge of CLK, at up to 250 MHz. It is meant for the current-limit path of a buck
+converter in a power-management chip. SNS_P and SNS_N take the sense taps, THR selects a
+threshold of 0, 20, 40 or 60 mV from a resistor string fed by VREF, and OUT goes high for one
+period when SNS_P - SNS_N exceeds the threshold. The comparator is a StrongARM latch with one small
+input pair for the sense taps and one for the threshold. Its random offset is removed in
+production test by switched-width trim, a 4-bit code on TRIM[3:0] found by a binary search on OUT
+with the sense taps shorted (see Trim procedure). The main figure is a correct decision at 2 mV of
+overdrive within 1.8 ns of the clock edge, after trim. That figure is met at 0.9 and 1.15 V common
+mode and missed at ss_cold and 1.4 V (see Known limitations).
+
+Block diagram
+-------------
+
+::
+
+    VREF ─────►┌───────────────┐ TH_P, TH_N
+    THR[1:0] ─►│ pumice_ladder ├────────────┐
+               └───────────────┘            ▼
+    SNS_P, SNS_N ──────────────────►┌──────────────┐ LAT_P, LAT_N ┌────────────────┐ Q  ┌──────────┐
+    TRIM[3:0], CAL, IBIAS ─────────►│ pumice_latch ├─────────────►│ pumice_srlatch ├───►│ inverter ├──► OUT
+                                    └──────────────┘              └────────────────┘    └──────────┘
+    CLK ──►┌───────────────┐ CKI           ▲
+           │ pumice_clkdrv ├───────────────┘
+           └───────────────┘
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - pumice_clkdrv
+     - two inverters, CLK to the latch clock CKI
+   * - pumice_ladder
+     - res_high_po string of 60 units from VREF, transmission-gate taps at 57/60 of VREF and 20 mV
+       steps above it, two 1.8 pF MIM capacitors on each of TH_P and TH_N
+   * - pumice_latch
+     - StrongARM latch with a sense pair (nfet_01v8_lvt, 11/0.5 um) and a threshold pair
+       (nfet_01v8_lvt, 12/1 um), each on a never-switched 60 uA tail mirrored from IBIAS, and
+       binary-weighted 1/1 um trim units switched in their sources on the threshold side (drawn)
+   * - pumice_srlatch
+     - buffered NAND SR latch that holds each decision for the period (drawn)
+   * - inverter
+     - sky130_fd_sc_hd__inv_2 driving OUT
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - single supply
+   * - CLK
+     - input
+     - VDD logic, 250 MHz
+     - a decision on each rising edge
+   * - SNS_P, SNS_N
+     - input
+     - common mode 0.9 to 1.4 V
+     - sense resistor taps
+   * - VREF
+     - input
+     - 1.2 V, 25 uA at most
+     - reference of the threshold string
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - bias of the latch tails
+   * - THR1, THR0
+     - input
+     - VDD logic
+     - threshold 0, 20, 40 or 60 mV at VREF = 1.2 V
+   * - TRIM3 to TRIM0
+     - input
+     - VDD logic
+     - offset trim code, static in operation
+   * - CAL
+     - input
+     - VDD logic
+     - lowers the trip point by half a trim step, set during the trim search only
+   * - OUT
+     - output
+     - VDD logic
+     - high when SNS_P - SNS_N exceeds the threshold, held for one period
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - Sense common mode
+     - 0.9 to 1.4 V, through a 200 ohm source on each tap
+   * - Clock
+     - 250 MHz, edges of a sky130_fd_sc_hd__clkbuf_4
+   * - Output load
+     - one sky130_fd_sc_hd__dfxtp_1 and 10 fF
+   * - VREF, IBIAS
+     - 1.2 V and 10 uA
+
+Every figure below was simulated at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+high resistance and capacitance) and ff_hot (ff, 1.98 V, 125 C, low resistance and capacitance),
+with the stimulus and load above. The latch and the SR latch are extracted from their layouts
+(capacitance only), and the string and clock driver are schematics with estimated wire loads; this
+is called the extracted core below.
+
+Electrical characteristics
+--------------------------
+
+Each row of the specification and of the project's own configuration, with its limit, its typical
+figure at tt and its worst figure over the corners, common modes and mismatch samples. Rows with
+mismatch samples give the median at tt as their typical figure.
+
+.. include:: datasheet_table.rst
+
+Curves
+------
+
+.. figure:: datasheet_trip_points.png
+
+   Trip point against trim code at THR 0 and 1.15 V, CAL clear: the extracted macro (settled trip
+   points on a slow ramp, 0.5 mV steps) and the model fitted to four codes of the latch block
+   runs. From ``make datasheet-plots``.
+
+.. figure:: datasheet_delay.png
+
+   Clock-to-output delay of the slower OUT edge against overdrive at 1.15 V and code 8, each
+   decision after one of the other sign: the extracted latch block runs, and the model's law
+   through them. From ``make datasheet-plots``.
+
+.. figure:: datasheet_ramp.png
+
+   A trimmed part on the triangular ramp at THR 3, tt, 0.9 V: the input at each clock edge and
+   the decision made on it (extracted core, ``make datasheet-plots``).
+
+Trim procedure
+--------------
+
+The code is found at wafer or final test by ``pumice.trim.search``, which drives the part through
+a tester object, as follows.
+
+1. Short SNS_P to SNS_N at 1.15 V, select THR = 0 and set CAL. CAL moves one unit onto the
+   lowering side of the threshold pair, so the trip point falls by half a trim step.
+2. For each bit from TRIM3 down to TRIM0, set the bit, wait 4 cycles, take 15 decisions, and keep
+   the bit if 8 or more are high.
+3. Clear CAL. A code of 0 is checked again with CAL set and the part is rejected on a low
+   majority. A code of 15 is checked with CAL clear and the part is rejected on a high majority,
+   which also rejects parts within half a step of the reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test time
+     - Clock cycles
+     - At 250 MHz
+   * - search, 4 bits of 4 + 15 cycles
+     - 76
+     - 304 ns
+   * - end check, codes 0 and 15 only
+     - 19
+     - 76 ns
+   * - longest
+     - 95
+     - 380 ns
+
+The code is written to the TRIM pins (or a fuse or register outside the macro) and CAL is held low
+in operation.
+
+.. figure:: datasheet_trim_search.png
+
+   The search on one part at tt: the code tried at each step and its count of high decisions,
+   on the extracted macro and on the model. From ``make datasheet-plots``.
+
+Trim yield
+~~~~~~~~~~
+
+.. include:: trim_yield.rst
+
+Real-number model
+-----------------
+
+model/pumice.sv is a SystemVerilog model of the macro with the same pins, SNS_P, SNS_N and VREF as
+real volts and the rest as logic. On each rising CLK edge it decides on
+x = (SNS_P - SNS_N) - THR x 20 mV x VREF / 1.2 V - T(code, CAL) + n, with n a seeded Gaussian
+noise sample, and sets OUT after a delay that falls with the overdrive:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Law
+     - Parameters
+   * - T = VOS + SLOPE ln((W + W_A) / (W + W_B)), with W_A the units of side A that the code turns
+       on, W_B those of side B plus the CAL unit when CAL is high (nominally W_A = k and
+       W_B = 15 - k + CAL)
+     - VOS_MV, SLOPE_MV, WIDTH_UNITS
+   * - tcq = TCQ_1MV - TAU ln(|x| / 1 mV), held between TCQ_MIN and TCQ_MAX
+     - TCQ_1MV_NS, TAU_NS
+   * - n, rms
+     - NOISE_MV
+
+The model bench (``model`` in signoff/pumice.toml) makes the parameters at each corner in the same
+run that judges them. It takes settled trip points of the latch block (pumice_latch with the string,
+clock driver and SR latch around it, extracted) at codes 0, 5, 10 and 15 and fits the trim law by
+least squares, times the latch block's OUT edges at 1, 3 and 10 mV of overdrive for the delay law,
+and runs the noise testbench's deck for the noise. It then takes the extracted macro's settled trip
+points at all 16 codes and the model's in Icarus, and prints the largest difference as
+``trip_error_mv``, which must be 1 mV or less. It also runs the trim search on both and prints the
+two codes. The trip points are taken on a ramp of 0.5 mV steps, so each differs from the one it is
+compared with by a multiple of 0.25 mV.
+
+.. include:: datasheet_model.rst
+
+``make model-test`` runs a self-checking Icarus testbench of the model (no x or z on OUT after the
+first decision, a known trip point, both threshold polarities, the delay against overdrive).
+A part's unit mismatch can be given to the model by writing its unit widths (``unit_a``,
+``unit_b``, ``unit_cal``) by hierarchical reference, as the trim-yield record does.
+
+Layout
+------
+
+.. figure:: pumice_latch.png
+
+   pumice_latch, 8200.8 um2 as drawn by layout/pumice_latch.tcl: common-centroid input pairs and
+   tail units, and the trim units in four lines about a common centroid.
+
+.. figure:: pumice_srlatch.png
+
+   pumice_srlatch, 57.8 um2 as drawn by layout/pumice_srlatch.tcl.
+
+Known limitations
+-----------------
+
+These rows are not met on the extracted core, and signoff/pending lists them with their reasons.
+The design notes record the attempts on each.
+
+- Clock to output at 2 mV overdrive: met at 0.9 and 1.15 V common mode at every corner, missed at
+  ss_cold and 1.4 V. The latch output's own fall, limited by the tail current into the drain
+  nodes' wiring, takes most of the time.
+- Threshold error: the threshold steps carry a gain error of the threshold pair against the sense
+  pair, from about 0.89 at ff_hot to 1.07 at ss_cold, so the 60 mV threshold is off by up to
+  6.75 mV against the project's 3 mV row. At ff_hot and 0.9 V some threshold points show a
+  decision memory of about 0.5 to 1 mV, which the slow ramp sees as a toggling output.
+- The latch's own resolve time (its own configuration) is above its 0.8 ns budget.
+- The model compares trip points at THR 0 and 1.15 V only, and takes the threshold as the string's
+  nominal 20 mV steps, so it does not carry the threshold gain error above.
