@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout layout-png schematics setup model-test test typical crossings threshold-mismatch clean
+.PHONY: all netlist layout layout-png schematics setup model-test test typical crossings threshold-mismatch trim-yield clean
 
 PYTHON ?= python3
 BENCHES := function trim_range trim trim_dnl delay ramp threshold noise power
@@ -78,6 +78,15 @@ crossings: setup netlist layout
 # The threshold errors on mismatch samples, nine long runs on the extracted latch, outside CI.
 threshold-mismatch: setup netlist layout
 	signoff run sweeps/pumice_threshold_mismatch.toml
+
+# The trim search on 1000 model parts a corner, with the model's parameters and the trim_dnl
+# samples' spreads, outside CI. The last step takes about 15 s on 3 cores. The two signoff runs
+# take most of the time and have not been timed together yet.
+trim-yield: setup netlist layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ff_hot --out build/trim_yield/model
+	signoff sim signoff/pumice.toml trim_dnl --corner tt,ss_cold,ff_hot --samples 4 --out build/trim_yield/dnl
+	$(PYTHON) -m pumice.trim_yield build/trim_yield/model build/trim_yield/dnl doc/trim_yield.rst doc/trim_yield.png
 
 clean:
 	rm -rf build
