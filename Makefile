@@ -12,7 +12,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlist layout layout-png schematics setup model-test test typical crossings threshold-mismatch \
-	datasheet-plots datasheet-table clean
+	trim-yield datasheet-plots datasheet-table clean
 
 PYTHON ?= python3
 BENCHES := function trim_range trim trim_dnl delay ramp threshold noise power model
@@ -54,7 +54,7 @@ schematics:
 	cd xschem && for generator in gen_*.py; do $(PYTHON) $$generator || exit 1; done
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # MODEL
 # vvp exits non-zero when the testbench ends in $fatal.
@@ -80,12 +80,19 @@ crossings: setup netlist layout
 threshold-mismatch: setup netlist layout
 	signoff run sweeps/pumice_threshold_mismatch.toml
 
+# The trim search on 1000 model parts a corner, with the model's parameters and the trim_dnl
+# samples' spreads, outside CI. The last step takes about 15 s on 3 cores. The two signoff runs
+# take most of the time and have not been timed together yet.
+trim-yield: setup netlist layout
+	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ff_hot --out build/datasheet/model
+	signoff sim signoff/pumice.toml trim_dnl --corner tt,ss_cold,ff_hot --samples 4 --out build/trim_yield/dnl
+	$(PYTHON) -m pumice.trim_yield build/datasheet/model build/trim_yield/dnl doc/trim_yield.rst doc/trim_yield.png
+
 # DATASHEET
 # The curves come from the model bench at the three corners and the ramp bench at tt and 0.9 V, outside
 # CI. The table of figures is typed out from the values of a whole sign-off, after `.ci/run`:
 # make datasheet-table RUN="the run's name".
 datasheet-plots: setup netlist layout
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ff_hot --out build/datasheet/model
 	signoff sim signoff/pumice.toml ramp --corner tt --samples 0 --at vcm=0.9 --out build/datasheet/ramp
 	$(PYTHON) doc/plots.py build/datasheet doc
