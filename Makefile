@@ -92,10 +92,12 @@ trim-yield: setup netlist layout
 # The curves come from the model bench at the three corners and the ramp bench at tt and 0.9 V, outside
 # CI. The table of figures is typed out from the values of a whole sign-off, after `.ci/run`:
 # make datasheet-table RUN="the run's name".
+datasheet-plots: COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
+datasheet-plots: TODAY := $(shell date +'%d %B %Y')
 datasheet-plots: setup netlist layout
 	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ff_hot --out build/datasheet/model
 	signoff sim signoff/pumice.toml ramp --corner tt --samples 0 --at vcm=0.9 --out build/datasheet/ramp
-	$(PYTHON) doc/plots.py build/datasheet doc
+	$(PYTHON) doc/plots.py build/datasheet doc "make datasheet-plots of commit $(COMMIT) on $(TODAY)"
 
 datasheet-table:
 	test -n "$(RUN)" || { echo 'name the run: make datasheet-table RUN="..."' >&2; exit 1; }

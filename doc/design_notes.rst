@@ -679,6 +679,58 @@ Power window
    The power bench's averaging window ended on the last time point, and floating-point rounding put
    it outside the waveform. The run is now one cycle longer than the window.
 
+Model
+-----
+
+The real-number model (model/pumice.sv) decides on each rising CLK edge from the differential
+input, the threshold, the width-ratio trim law T = VOS + SLOPE ln((W + W_A) / (W + W_B)) and a
+seeded noise sample, and sets OUT after tcq = TCQ_1MV - TAU ln(|x| / 1 mV). W is the threshold
+device's width in trim units, W_A and W_B the units that conduct on either side, CAL's unit
+included. The model bench fits VOS, SLOPE and W by least squares to settled trip points of the
+latch block at codes 0, 5, 10 and 15, TCQ_1MV and TAU to the latch block's slower OUT edge at 1, 3
+and 10 mV of overdrive, and takes the noise from the noise deck at the same corner. It then
+compares the model's 16 trip points (Icarus) with the extracted macro's settled trip points.
+
+Latch block
+   The block testbench keeps the string at THR 0 on the latch's threshold inputs, and the clock
+   driver and SR latch around it, and leaves out the top level's estimated wire loads. The settled
+   trip points at the end codes depend on how far kickback holds TH_P and TH_N apart, which the
+   string's gates and decaps set, and a resistor stand-in for the string would not follow the gates
+   across corners. With the string in place the block's trip points at the four fitted codes lie
+   within 0.375 mV of the macro's at every corner (runs of commit b495109 below). At ff_hot OUT
+   toggled along the ramp near codes 0 and 15 in the block and in the macro, the decision memory
+   of Rows still open, and the level that best splits the decisions is taken there.
+
+Agreement
+   The runs of commit b495109 (``sim model`` at tt, ss_cold and ff_hot, the model bench lines of
+   ``make datasheet-plots``) gave trip_error_mv of 0.25 mV at every corner on the extracted core.
+   The fitted W is 20.6, 19.4 and 17.0 units at ss_cold, tt and ff_hot against the drawn 12, so the
+   law bends less at the end codes than weak inversion would give, and SLOPE is 63.5, 73.9 and
+   82.8 mV. The trip points are taken on a ramp of 0.5 mV steps, so the differences come in
+   multiples of 0.25 mV. The production search ended at code 8 on the macro and on the model at
+   every corner, and the project's row model_search holds that.
+
+Fitted width without a bend
+   On trip points that lie on a straight line the least-squares width grows without end (the law
+   becomes linear as W grows). The first fit refined its width past its scan and returned 22080
+   units in the fault run below. The width is now held at 10,000 units, where the law is straight
+   to far below the ramp's resolution, and the fit refines to 1e-5 of the width (tests recover
+   VOS, SLOPE and W from law-made trip points).
+
+Planted fault
+   One unit missing from bit 2 on side A (tests/faults/trim_bit2_unit_missing.patch, in the
+   schematic and the layout) lowers the codes with bit 2 set by about half a step: at tt code 4
+   trips at -22.43 mV against -20.66 nominal and code 3 at -24.52, so the step from 3 to 4 nearly
+   vanishes. A clone of commit 4d96a0b with the patch applied, ``make schematics netlist layout``
+   and ``sim model`` at each corner gave trip_error_mv of 1.75 mV at tt and ss_cold and 2.25 mV at
+   ff_hot, so model_trip fails at every corner. The fit went linear there (see above).
+
+Icarus
+   Two facts of Icarus Verilog 13 met while the model was written: ``$isunknown`` of pins
+   concatenated in place returned 1 with every bit known, so the model gathers its control pins on
+   a wire first, and a string has no ``\r`` escape, so the tester writes a carriage return as
+   ``"\015"``.
+
 Run time
 --------
 
@@ -765,7 +817,7 @@ trim_range is ten times the plan, because it now also measures the memory, the C
 threshold trip points, each on a slow ramp after a warm-up. trim is faster than planned. Its search
 and three trip points take about 140 cycles, at about 0.6 s of CPU a cycle for the whole macro. trim_dnl is slower
 because each of its 16 trip points is bracketed one LSB either side of a straight-line prediction
-and needs 8 runs of 2 cycles from the operating point. The model bench is not built yet. The
+and needs 8 runs of 2 cycles from the operating point. The model bench was not built yet. The
 longest single run (trim_range at tt, 449 s) sets a floor of about 8 minutes on any number of cores.
 
 With the latch and SR latch extracted, each run of the macro is about three times slower than on

@@ -6,7 +6,9 @@ converter, built as a SKY130 hard macro on 1.8 V devices. On each rising edge of
 whether SNS_P - SNS_N lies above one of four thresholds (0, 20, 40 or 60 mV, chosen by THR), and
 OUT holds the decision for one period at 250 MHz. A 4-bit trim code cancels the random offset of its
 small input pair. The code is found in production test by a binary search on OUT, written in Python
-in the `pumice` package.
+in the `pumice` package. A real-number SystemVerilog model (model/pumice.sv) takes its parameters
+from latch block runs at each corner. doc/datasheet.rst is the datasheet: pins, operating
+conditions, every figure, curves, the trim procedure and its yield on the model.
 
 ```
  VREF ──────►┌───────────────┐ TH_P, TH_N
@@ -115,7 +117,8 @@ On a fresh machine, these two commands do all the set-up they need:
 
 ```
 make typical    # every testbench once at tt, the whole macro, printing its results
-make test       # the tests of the trim procedure, the measurements and the ngspice binding
+make test       # the model's Icarus testbench, then the tests of the trim procedure, the model,
+                # the trim-yield record, the measurements and the ngspice binding
 ```
 
 `make typical` prints each figure and leaves its decks and logs under build/signoff/, about 10
@@ -123,8 +126,10 @@ minutes on 8 cores. It exits non-zero while a row misses at tt, which the thresh
 The whole sign-off over corners and mismatch is `.ci/run`, which builds the netlists and layouts,
 runs `make test`, then `signoff run` on every configuration in signoff/ (pumice.toml for the macro,
 pumice_latch.toml and pumice_srlatch.toml for the drawn cells: DRC, LVS, extraction and each cell's
-own row). Two longer runs stay outside CI: `make crossings` (the crossings of the specification's
-ranges) and `make threshold-mismatch`.
+own row). Longer runs stay outside CI: `make crossings` (the crossings of the specification's
+ranges), `make threshold-mismatch`, `make trim-yield` (the trim search on 1000 model parts a corner)
+and `make datasheet-plots` (the datasheet's curves). Icarus Verilog runs the model, and the
+datasheet's curves and the trim-yield figure need matplotlib, which `make test` installs.
 
 Layout
 ------
@@ -135,9 +140,10 @@ Layout
 | layout/ | Magic scripts of the drawn cells (`make layout`), and the KLayout script of their pictures (`make layout-png`) |
 | spice/pumice.spice | the top level, hand-written |
 | benches/ | the testbenches: plain decks and the command testbenches on benches/fixture.py |
-| pumice/ | trim procedure, measurements and the ngspice binding |
+| model/ | the real-number model of the macro and its Icarus testbenches |
+| pumice/ | trim procedure, model link and fits, trim-yield record, measurements and the ngspice binding |
 | tests/ | pytest tests |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
 | crossings/, sweeps/ | configurations run outside CI by `make crossings` and `make threshold-mismatch` |
 | tests/faults/ | planted faults, applied to a copy by signoff |
-| doc/ | design review, design notes and pictures of the drawn cells |
+| doc/ | datasheet with its curves and their generators, design review, design notes, pictures of the drawn cells |
