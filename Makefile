@@ -81,12 +81,15 @@ threshold-mismatch: setup netlist layout
 	signoff run sweeps/pumice_threshold_mismatch.toml
 
 # The trim search on 1000 model parts a corner, with the model's parameters and the trim_dnl
-# samples' spreads, outside CI. The last step takes about 15 s on 3 cores. The two signoff runs
-# take most of the time and have not been timed together yet.
+# samples' spreads, outside CI (about 15 minutes on 8 cores, most of it the two signoff runs). The
+# second record draws the offsets at 7.5 mV rms, the widest spread that the trim reach covers to
+# 4 sigma, because the four mismatch draws give a much narrower one.
 trim-yield: setup netlist layout
 	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ff_hot --out build/datasheet/model
 	signoff sim signoff/pumice.toml trim_dnl --corner tt,ss_cold,ff_hot --samples 4 --out build/trim_yield/dnl
 	$(PYTHON) -m pumice.trim_yield build/datasheet/model build/trim_yield/dnl doc/trim_yield.rst doc/trim_yield.png
+	$(PYTHON) -m pumice.trim_yield build/datasheet/model build/trim_yield/dnl doc/trim_yield_stress.rst \
+		doc/trim_yield_stress.png --sigma-os-mv 7.5
 
 # DATASHEET
 # The curves come from the model bench at the three corners and the ramp bench at tt and 0.9 V, outside

@@ -195,14 +195,29 @@ in operation.
 Trim yield
 ~~~~~~~~~~
 
+The records below come from ``make trim-yield``: the search above, unchanged, on 1000 parts of the
+real-number model at each corner, with the model's parameters and the spreads of the trim_dnl
+mismatch samples from the runs of commit b495109. The four mismatch draws give an untrimmed offset
+of only 1.3 mV rms, so a second record draws the offsets at 7.5 mV rms, the widest spread that the
+reach covers to 4 sigma. In both, every part is accepted. The residual offset at 1.15 V exceeds the
+specification's 5 mV on 34 of 1000 parts at ff_hot with the measured spread and on 7 with the wide
+one, because the step from code 7 to code 8 switches all 30 units and their mismatch widens it;
+the residual of such a part can reach the step less the CAL shift.
+
+Measured spreads:
+
 .. include:: trim_yield.rst
+
+Offsets at 7.5 mV rms:
+
+.. include:: trim_yield_stress.rst
 
 Real-number model
 -----------------
 
 model/pumice.sv is a SystemVerilog model of the macro with the same pins, SNS_P, SNS_N and VREF as
 real volts and the rest as logic. On each rising CLK edge it decides on
-x = (SNS_P - SNS_N) - THR x 20 mV x VREF / 1.2 V - T(code, CAL) + n, with n a seeded Gaussian
+``x = (SNS_P - SNS_N) - THR * 20 mV * VREF / 1.2 V - T(code, CAL) + n``, with n a seeded Gaussian
 noise sample, and sets OUT after a delay that falls with the overdrive:
 
 .. list-table::
@@ -210,11 +225,11 @@ noise sample, and sets OUT after a delay that falls with the overdrive:
 
    * - Law
      - Parameters
-   * - T = VOS + SLOPE ln((W + W_A) / (W + W_B)), with W_A the units of side A that the code turns
+   * - ``T = VOS + SLOPE ln((W + W_A) / (W + W_B))``, with W_A the units of side A that the code turns
        on, W_B those of side B plus the CAL unit when CAL is high (nominally W_A = k and
        W_B = 15 - k + CAL)
      - VOS_MV, SLOPE_MV, WIDTH_UNITS
-   * - tcq = TCQ_1MV - TAU ln(|x| / 1 mV), held between TCQ_MIN and TCQ_MAX
+   * - ``tcq = TCQ_1MV - TAU ln(|x| / 1 mV)``, held between TCQ_MIN and TCQ_MAX
      - TCQ_1MV_NS, TAU_NS
    * - n, rms
      - NOISE_MV
@@ -262,5 +277,9 @@ The design notes record the attempts on each.
   6.75 mV against the project's 3 mV row. At ff_hot and 0.9 V some threshold points show a
   decision memory of about 0.5 to 1 mV, which the slow ramp sees as a toggling output.
 - The latch's own resolve time (its own configuration) is above its 0.8 ns budget.
+- Trim residual: the step between codes 7 and 8 carries the mismatch of all 30 units, about 0.2 of
+  an LSB rms against the 0.1 budgeted, so the model's trim-yield records put 0.7 to 3.4 % of parts
+  at ff_hot above 5 mV of residual offset at 1.15 V. The 8 mismatch samples of the offset row pass
+  at every corner (3.25 mV at worst).
 - The model compares trip points at THR 0 and 1.15 V only, and takes the threshold as the string's
   nominal 20 mV steps, so it does not carry the threshold gain error above.

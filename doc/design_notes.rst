@@ -683,8 +683,8 @@ Model
 -----
 
 The real-number model (model/pumice.sv) decides on each rising CLK edge from the differential
-input, the threshold, the width-ratio trim law T = VOS + SLOPE ln((W + W_A) / (W + W_B)) and a
-seeded noise sample, and sets OUT after tcq = TCQ_1MV - TAU ln(|x| / 1 mV). W is the threshold
+input, the threshold, the width-ratio trim law ``T = VOS + SLOPE ln((W + W_A) / (W + W_B))`` and a
+seeded noise sample, and sets OUT after ``tcq = TCQ_1MV - TAU ln(|x| / 1 mV)``, with x the overdrive. W is the threshold
 device's width in trim units, W_A and W_B the units that conduct on either side, CAL's unit
 included. The model bench fits VOS, SLOPE and W by least squares to settled trip points of the
 latch block at codes 0, 5, 10 and 15, TCQ_1MV and TAU to the latch block's slower OUT edge at 1, 3
