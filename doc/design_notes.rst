@@ -725,6 +725,20 @@ Planted fault
    and ``sim model`` at each corner gave trip_error_mv of 1.75 mV at tt and ss_cold and 2.25 mV at
    ff_hot, so model_trip fails at every corner. The fit went linear there (see above).
 
+Trim yield
+   ``make trim-yield`` (its steps run by hand on commit b495109: the model bench at the three
+   corners and trim_dnl on 4 mismatch samples a corner) trims 1000 model parts a corner. The
+   samples give an untrimmed offset of 1.29 mV rms and a unit width spread of 0.079 of a unit, so
+   the step between codes 7 and 8, where all 30 units switch, has about 0.22 LSB rms against the
+   0.1 LSB of the budget. Every part was accepted, but the residual offset at 1.15 V exceeded
+   5 mV on 2, 0 and 34 parts at tt, ss_cold and ff_hot (largest 6.82 mV at ff_hot), all of them
+   parts that ended at code 7 below a wide step. With the offsets drawn at 7.5 mV rms the parts
+   spread over the codes and 7 parts at ff_hot exceeded 5 mV (largest 6.56 mV). These are model
+   figures at one common mode. The offset row's 8 mismatch samples on the extracted core stay
+   within 3.25 mV. Units of about 6 um2 would bring the step to the budget and load XP and XN
+   past the delay row, as design review S3 found, so the units stay at 1 um2 and the records are
+   kept in the datasheet.
+
 Icarus
    Two facts of Icarus Verilog 13 met while the model was written: ``$isunknown`` of pins
    concatenated in place returned 1 with every bit known, so the model gathers its control pins on

@@ -153,9 +153,13 @@ there showed.
      - Units of 1 um2 of gate, by length (1 x 1 um). The threshold side, on quiet nodes, carries the
        area that the untrimmed sigma needs. A step sigma of 0.1 LSB would need about 6 um2 units,
        which the delay does not allow, so the DNL and offset rows are held on their samples instead.
-     - trim and trim_dnl on their mismatch samples at every corner.
+     - trim and trim_dnl on their mismatch samples at every corner, and the model's trim-yield
+       record over 1000 parts a corner with unit mismatch drawn (``make trim-yield``).
      - Partly. offset_trimmed (3.25 mV at worst, settled) and trim_dnl (0.69 LSB) are met on the
-       extracted core in the CI run of commit 7dc0dc5. The 0.1 LSB budget is not met, by estimate.
+       extracted core in the CI run of commit 7dc0dc5. The 0.1 LSB budget is not met: the trim_dnl
+       samples give about 0.22 LSB rms for the step between codes 7 and 8, and the model's
+       trim-yield record over 1000 parts a corner puts 34 parts at ff_hot above 5 mV of residual
+       offset at 1.15 V (runs of commit b495109, design notes, Model).
    * - S4
      - Offsets that arise as current on XP and XN, a tail-mirror ratio error and unequal source
        resistance at TH_P and TH_N return in part at the upper thresholds, and no bench with mismatch
