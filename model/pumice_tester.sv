@@ -3,17 +3,7 @@
 
 module pumice_tester;
 
-  parameter real VOS_MV = 0.0;
-  parameter real SLOPE_MV = 22.0;
-  parameter real WIDTH_UNITS = 12.0;
-  parameter real THR_STEP_MV = 20.0;
-  parameter real VREF_NOMINAL_V = 1.2;
-  parameter real TCQ_1MV_NS = 1.6;
-  parameter real TAU_NS = 0.12;
-  parameter real TCQ_MIN_NS = 0.5;
-  parameter real TCQ_MAX_NS = 3.9;
-  parameter real NOISE_MV = 0.8;
-  parameter integer SEED = 1;
+  `include "pumice_parameters.svh"
 
   localparam int STDIN = 32'h8000_0000;
   localparam int STDOUT = 32'h8000_0001;

@@ -3,17 +3,7 @@
 
 module pumice_trip_tb;
 
-  parameter real VOS_MV = 0.0;
-  parameter real SLOPE_MV = 22.0;
-  parameter real WIDTH_UNITS = 12.0;
-  parameter real THR_STEP_MV = 20.0;
-  parameter real VREF_NOMINAL_V = 1.2;
-  parameter real TCQ_1MV_NS = 1.6;
-  parameter real TAU_NS = 0.12;
-  parameter real TCQ_MIN_NS = 0.5;
-  parameter real TCQ_MAX_NS = 3.9;
-  parameter real NOISE_MV = 0.8;         // not passed on, each trip point is one noise-free crossing
-  parameter integer SEED = 1;
+  `include "pumice_parameters.svh"  // NOISE_MV is not passed on: each trip point is one noise-free crossing
 
   localparam real VCM_V = 1.15;
   localparam real SPAN_MV = 1000.0;      // either side of zero

@@ -137,7 +137,8 @@ def _compile(parameters: Parameters, bench: Path, workdir: Path) -> Path:
     _tool("vvp")
     top = bench.stem
     image = workdir / f"{top}.vvp"
-    command = [iverilog, "-g2012", "-o", str(image), "-s", top, *parameters.overrides(top), str(MODEL), str(bench)]
+    command = [iverilog, "-g2012", "-I", str(MODEL_DIR), "-o", str(image), "-s", top, *parameters.overrides(top),
+               str(MODEL), str(bench)]
     completed = subprocess.run(command, capture_output=True, text=True)
     if completed.returncode != 0:
         raise ModelError(f"iverilog failed on {bench.name} (status {completed.returncode}):\n"
