@@ -130,29 +130,35 @@ Electrical characteristics
 
 Each row of the specification and of the project's own configuration, with its limit, its typical
 figure at tt and its worst figure over the corners, common modes and mismatch samples. Rows with
-mismatch samples give the median at tt as their typical figure.
+several runs at tt (mismatch samples or common modes) give their median as the typical figure.
 
 .. include:: datasheet_table.rst
 
+At ff_hot and 0.9 V every threshold point toggled along the slow ramp, so the threshold error of
+0 there stands for no measured point, and the undecided row counts those points.
+
 Curves
 ------
+
+The curves come from the model bench at the three corners and the ramp bench at tt and 0.9 V (the
+two signoff runs of ``make datasheet-plots``) on commit b495109, all on the extracted core.
 
 .. figure:: datasheet_trip_points.png
 
    Trip point against trim code at THR 0 and 1.15 V, CAL clear: the extracted macro (settled trip
    points on a slow ramp, 0.5 mV steps) and the model fitted to four codes of the latch block
-   runs. From ``make datasheet-plots``.
+   runs.
 
 .. figure:: datasheet_delay.png
 
    Clock-to-output delay of the slower OUT edge against overdrive at 1.15 V and code 8, each
    decision after one of the other sign: the extracted latch block runs, and the model's law
-   through them. From ``make datasheet-plots``.
+   through them.
 
 .. figure:: datasheet_ramp.png
 
    A trimmed part on the triangular ramp at THR 3, tt, 0.9 V: the input at each clock edge and
-   the decision made on it (extracted core, ``make datasheet-plots``).
+   the decision made on it.
 
 Trim procedure
 --------------
@@ -190,7 +196,7 @@ in operation.
 .. figure:: datasheet_trim_search.png
 
    The search on one part at tt: the code tried at each step and its count of high decisions,
-   on the extracted macro and on the model. From ``make datasheet-plots``.
+   on the extracted macro and on the model (model bench at tt, commit b495109).
 
 Trim yield
 ~~~~~~~~~~
@@ -201,8 +207,8 @@ mismatch samples from the runs of commit b495109. The four mismatch draws give a
 of only 1.3 mV rms, so a second record draws the offsets at 7.5 mV rms, the widest spread that the
 reach covers to 4 sigma. In both, every part is accepted. The residual offset at 1.15 V exceeds the
 specification's 5 mV on 34 of 1000 parts at ff_hot with the measured spread and on 7 with the wide
-one, because the step from code 7 to code 8 switches all 30 units and their mismatch widens it;
-the residual of such a part can reach the step less the CAL shift.
+one. All of them but one end at code 7: the step from code 7 to code 8 switches all 30 units, whose
+mismatch widens it, and a part below a wide step is left with up to the step less the CAL shift.
 
 Measured spreads:
 

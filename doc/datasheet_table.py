@@ -60,7 +60,7 @@ def table(values, run):
             at_tt = [float(entry["value"]) for entry in measured if entry["where"].startswith("tt")]
             typical = figure(statistics.median(at_tt)) if at_tt else "not run at tt"
             if len(at_tt) > 1:
-                typical += f" (median of {len(at_tt)})"
+                typical += f" (median of {len(at_tt)} runs)"
             worst, where = figure(float(worst_entry["value"])), worst_entry["where"]
         netlist = MODEL_NETLIST if row["name"].startswith("model") else NETLIST
         lines += [f"   * - {about}", f"     - {limit(row)}", f"     - {row.get('unit', '')}",

@@ -733,7 +733,8 @@ Trim yield
    0.1 LSB of the budget. Every part was accepted, but the residual offset at 1.15 V exceeded
    5 mV on 2, 0 and 34 parts at tt, ss_cold and ff_hot (largest 6.82 mV at ff_hot), all of them
    parts that ended at code 7 below a wide step. With the offsets drawn at 7.5 mV rms the parts
-   spread over the codes and 7 parts at ff_hot exceeded 5 mV (largest 6.56 mV). These are model
+   spread over the codes and 7 parts at ff_hot exceeded 5 mV (largest 6.56 mV), 6 of them at
+   code 7 and one at code 9. These are model
    figures at one common mode. The offset row's 8 mismatch samples on the extracted core stay
    within 3.25 mV. Units of about 6 um2 would bring the step to the budget and load XP and XN
    past the delay row, as design review S3 found, so the units stay at 1 um2 and the records are
@@ -900,6 +901,17 @@ whole run of that state with 40 ps steps and resets (commit a2404e5) took 32.5 m
 the power row (see Power at the fine step).
 A later run of ``.ci/run`` of commit 147dec0, in a clean clone with an empty HOME, took 26.1
 minutes, ended the same way and gave the same worst figure for every row.
+
+The model bench and its planted fault took the run over 30 minutes. The run of ``.ci/run`` in a
+clean clone of commit e364433 with an empty HOME (25 December 2026) took 33.9 minutes on 8 cores
+and 235 CPU minutes, ended SIGNOFF OPEN for pumice and pumice_latch and SIGNOFF PASS for
+pumice_srlatch, and caught the three planted faults. Its rows took 27.4 minutes. The model bench
+ran 7.2 to 8.6 minutes a corner (23.2 CPU minutes, about a third of it the latch block), and the
+planted faults took 6.3 minutes after the rows, most of it the model bench again at every corner on
+the faulty latch. Read from the times of their files, the other benches' runs took 42 s (delay),
+141 s (function), 148 s (power), 156 s (ramp), 125 s (trim), 187 s (trim_dnl), 197 s (trim_range)
+and 216 s (threshold) on average, against the table above. At 235 CPU minutes a 2-core machine
+would come close to its 120-minute limit.
 
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested

@@ -36,14 +36,12 @@ bench of the macro simulates them as extracted.
 Results
 -------
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit 7dc0dc5 with an
-empty HOME on 25 December 2026 (26.1 minutes on 8 cores; corners tt, ss_cold and ff_hot). It ended
-with pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch SIGNOFF PASS. pumice_latch and
-pumice_srlatch are extracted from their layouts (capacitance only) and pumice_ladder and
-pumice_clkdrv are schematics with estimated wire loads, so every figure is "extracted core". A later
-run of `.ci/run` in the same way, of commit 147dec0 (the fixture's settled trip points in one method
-and a generator change that leaves the schematics as they were), took 26.1 minutes, ended the same
-way and gave the same worst figure for every row.
+The figures below come from one whole run of `.ci/run` in a clean clone of commit e364433 with an
+empty HOME on 25 December 2026 (33.9 minutes on 8 cores; corners tt, ss_cold and ff_hot). It ended
+with pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch SIGNOFF PASS, and the three
+planted faults were caught. pumice_latch and pumice_srlatch are extracted from their layouts
+(capacitance only) and pumice_ladder and pumice_clkdrv are schematics with estimated wire loads, so
+every transistor figure is "extracted core". The model rows compare the model with it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -59,7 +57,8 @@ way and gave the same worst figure for every row.
 | Threshold points with no single trip point (project row) | 0 | 9 | ff_hot, 0.9 V | missed, pending |
 | Input-referred noise, estimate from .noise | 1.2 mV rms or less | 0.87 mV | ff_hot | met |
 | Power at 250 MHz | 350 uW or less | 339.5 uW | tt | met |
-| Model against transistors | 1 mV or less | | | model not built, pending |
+| Model against transistors, trip point at 16 codes | 1 mV or less | 0.25 mV | ff_hot | met |
+| Trim search on the model and on the transistors (project row) | same code | same code | every corner | met |
 | Offset after trim, stretch | 3 mV or less | 3.25 mV | tt, sample 4 | missed (stretch) |
 | Delay at tt, stretch | 1.0 ns or less | 1.46 ns | tt, 1.4 V | missed (stretch) |
 
@@ -73,7 +72,10 @@ of 0 there stands for no measured point. doc/design_notes.rst keeps the drawings
 the crossings and every attempt on the open rows, and signoff/pending lists every row and part that
 is not met or not built. The threshold errors on mismatch samples are a sweep outside CI
 (`make threshold-mismatch`); its one run (clone of commit e494bd9) gave 1.75 to 8.25 mV and up to
-6 undecided points, and its table is in the design notes.
+6 undecided points, and its table is in the design notes. The model's trim-yield record (`make
+trim-yield`, runs of commit b495109, in the datasheet) trims 1000 model parts a corner: every part is accepted, and 34 parts
+at ff_hot keep more than 5 mV of offset at 1.15 V, all at code 7, below the step where all 30 trim
+units switch.
 
 Pins
 ----
