@@ -720,8 +720,8 @@ Fitted width without a bend
 Planted fault
    One unit missing from bit 2 on side A (tests/faults/trim_bit2_unit_missing.patch, in the
    schematic and the layout) lowers the codes with bit 2 set by about half a step: at tt code 4
-   trips at -22.43 mV against -20.66 nominal and code 3 at -24.52, so the step from 3 to 4 nearly
-   vanishes. A clone of commit 4d96a0b with the patch applied, ``make schematics netlist layout``
+   trips at -22.43 mV against -20.66 nominal and code 3 at -24.52, so the step from 3 to 4 shrinks
+   from 5.6 to 2.1 mV. A clone of commit 4d96a0b with the patch applied, ``make schematics netlist layout``
    and ``sim model`` at each corner gave trip_error_mv of 1.75 mV at tt and ss_cold and 2.25 mV at
    ff_hot, so model_trip fails at every corner. The fit went linear there (see above).
 
