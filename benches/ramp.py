@@ -39,8 +39,9 @@ def main():
         centre = threshold * THRESHOLD_STEP_MV
         macro.set(thr=threshold, sense=centre)
         decided = macro.run(len(pattern))
-        wrong = measure.ramp_errors([centre + value for value in inputs], centre, decided)
-        record(threshold, [centre + value for value in inputs], decided)
+        levels = [centre + value for value in inputs]
+        wrong = measure.ramp_errors(levels, centre, decided)
+        record(threshold, levels, decided)
         report(f"errors_thr{threshold}", wrong)
         # the trip along both legs, from the threshold: the part's residual offset and threshold error
         report(f"trip_thr{threshold}_mv", measure.step_trip(inputs, decided))

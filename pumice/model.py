@@ -17,7 +17,7 @@ TESTER = MODEL_DIR / "pumice_tester.sv"
 UNITS = 15
 CODES = 16
 SEARCH_VCM = 1.15  # the production tester's common mode, as in benches/fixture.py
-TRIP_LINE = re.compile(r"trip_code(\d\d)_mv = (-?\d+\.\d+)")
+TRIP_LINE = re.compile(r"trip_code(\d+)_mv\s*=\s*(\S+)")
 
 
 class ModelError(RuntimeError):
@@ -38,19 +38,21 @@ class Parameters:
     noise_mv: float = 0.8
     seed: int = 1
 
-    def overrides(self, top: str) -> list[str]:
-        """The iverilog arguments that pass every parameter to the top module `top`."""
-        arguments = []
+    def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
             if field.name == "seed":
                 if isinstance(value, bool) or not isinstance(value, int):
                     raise ValueError(f"seed {value!r} is not an integer")
-                text = str(value)
-            else:
-                if isinstance(value, bool) or not math.isfinite(value):
-                    raise ValueError(f"{field.name} {value!r} is not a finite number")
-                text = repr(float(value))
+            elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{field.name} {value!r} is not a finite number")
+
+    def overrides(self, top: str) -> list[str]:
+        """The iverilog arguments that pass every parameter to the top module `top`."""
+        arguments = []
+        for field in fields(self):
+            value = getattr(self, field.name)
+            text = str(value) if field.name == "seed" else repr(float(value))
             arguments += ["-P", f"{top}.{field.name.upper()}={text}"]
         return arguments
 
@@ -146,6 +148,26 @@ def _compile(parameters: Parameters, bench: Path, workdir: Path) -> Path:
     return image
 
 
+def read_trip_lines(text: str, source) -> list[float]:
+    """The trip points of codes 0 to 15 from the `trip_codeNN_mv = value` lines of a bench's output."""
+    trips: dict[int, float] = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith("trip_code"):
+            continue
+        match = TRIP_LINE.fullmatch(line.strip())
+        try:
+            code, value = int(match.group(1)), float(match.group(2))
+        except (AttributeError, ValueError):
+            raise ModelError(f"{source}, line {number}: cannot read {line!r}") from None
+        if not math.isfinite(value) or not 0 <= code < CODES or code in trips:
+            raise ModelError(f"{source}, line {number}: unexpected {line!r}")
+        trips[code] = value
+    missing = [code for code in range(CODES) if code not in trips]
+    if missing:
+        raise ModelError(f"{source} has no trip point for codes {missing}")
+    return [trips[code] for code in range(CODES)]
+
+
 def model_trips_mv(parameters: Parameters, workdir) -> list[float]:
     """Trip points of the model at codes 0 to 15, CAL clear, THR 0, without noise, in mV."""
     workdir = Path(workdir)
@@ -156,21 +178,7 @@ def model_trips_mv(parameters: Parameters, workdir) -> list[float]:
         raise ModelError(f"the trip bench failed (status {completed.returncode}):\n"
                          f"{completed.stdout[-2000:]}{completed.stderr[-2000:]}")
 
-    trips: dict[int, float] = {}
-    for line in completed.stdout.splitlines():
-        if not line.startswith("trip_code"):
-            continue
-        match = TRIP_LINE.fullmatch(line.strip())
-        if match is None:
-            raise ModelError(f"unreadable trip line: {line!r}")
-        code = int(match.group(1))
-        if code >= CODES or code in trips:
-            raise ModelError(f"unexpected trip line: {line!r}")
-        trips[code] = float(match.group(2))
-    missing = [code for code in range(CODES) if code not in trips]
-    if missing:
-        raise ModelError(f"no trip point for codes {missing} in the trip bench's output")
-    return [trips[code] for code in range(CODES)]
+    return read_trip_lines(completed.stdout, "the trip bench's output")
 
 
 # TESTER

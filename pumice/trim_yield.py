@@ -13,8 +13,9 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from pumice import trim
-from pumice.model import CODES, SEARCH_VCM, UNITS, ModelTester, Parameters, Units, trip_law_mv
+from pumice import measure, trim
+from pumice.model import (CODES, SEARCH_VCM, UNITS, ModelError, ModelTester, Parameters, Units, read_trip_lines,
+                          trip_law_mv)
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -29,7 +30,6 @@ MIDDLE_UNITS = 2 * UNITS   # every unit of both sides switches between codes 7 a
 PROCESSES = 3
 LISTED_REJECTS = 10
 
-TRIP_LINE = re.compile(r"trip_code(\d+)_mv\s*=\s*(\S+)")
 SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.MULTILINE | re.IGNORECASE)
 
 
@@ -84,40 +84,23 @@ def read_parameters(model_runs, corner) -> Parameters:
     if not isinstance(given, dict):
         raise InputError(f"{path} has no parameters")
 
-    values = {}
-    for field in fields(Parameters):
-        if field.name not in given:
-            raise InputError(f"{path} has no parameter {field.name}")
-        value = given[field.name]
-        if field.name == "seed":
-            if isinstance(value, bool) or not isinstance(value, int):
-                raise InputError(f"{path}: seed {value!r} is not an integer")
-        elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise InputError(f"{path}: {field.name} {value!r} is not a finite number")
-        values[field.name] = value if field.name == "seed" else float(value)
-    return Parameters(**values)
+    missing = [field.name for field in fields(Parameters) if field.name not in given]
+    if missing:
+        raise InputError(f"{path} has no parameter {', '.join(missing)}")
+    try:
+        return Parameters(**{field.name: given[field.name] for field in fields(Parameters)})
+    except ValueError as error:
+        raise InputError(f"{path}: {error}") from None
 
 
 def read_trips(path) -> tuple[float, ...]:
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path} is missing")
-    trips = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.startswith("trip_code"):
-            continue
-        match = TRIP_LINE.fullmatch(line.strip())
-        try:
-            code, value = int(match.group(1)), float(match.group(2))
-        except (AttributeError, ValueError):
-            raise InputError(f"{path}, line {number}: cannot read {line!r}") from None
-        if not math.isfinite(value) or not 0 <= code < CODES or code in trips:
-            raise InputError(f"{path}, line {number}: unexpected {line!r}")
-        trips[code] = value
-    missing = [code for code in range(CODES) if code not in trips]
-    if missing:
-        raise InputError(f"{path} has no trip point for codes {missing}")
-    return tuple(trips[code] for code in range(CODES))
+    try:
+        return tuple(read_trip_lines(path.read_text(), path))
+    except ModelError as error:
+        raise InputError(str(error)) from None
 
 
 def read_samples(dnl_runs, corner) -> list[Sample]:
@@ -231,7 +214,7 @@ def trim_corners(parameters_by_corner: dict, parts: list[Part]) -> dict:
 # SUMMARY
 
 def model_lsb_mv(parameters: Parameters) -> float:
-    return (trip_law_mv(parameters, CODES - 1) - trip_law_mv(parameters, 0)) / (CODES - 1)
+    return measure.end_lsb(trip_law_mv(parameters, 0), trip_law_mv(parameters, CODES - 1))
 
 
 def cal_shift_mv(parameters: Parameters, code: int) -> float:

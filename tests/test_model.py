@@ -79,7 +79,9 @@ def test_overrides_name_the_top():
     assert arguments[:2] == ["-P", "pumice_tester.VOS_MV=-1.5"]
     assert arguments[-2:] == ["-P", "pumice_tester.SEED=3"]
     with pytest.raises(ValueError):
-        Parameters(noise_mv=float("nan")).overrides("pumice_tester")
+        Parameters(noise_mv=float("nan"))
+    with pytest.raises(ValueError):
+        Parameters(seed=1.5)
 
 
 # TRIM SEARCH ON THE MODEL
