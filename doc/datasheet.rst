@@ -262,30 +262,34 @@ Layout
 
 .. figure:: pumice_latch.png
 
-   pumice_latch, 8200.8 um2 as drawn by layout/pumice_latch.tcl: common-centroid input pairs and
+   pumice_latch, 8200.8 um2 (layout area, CI run of commit e364433) as drawn by layout/pumice_latch.tcl: common-centroid input pairs and
    tail units, and the trim units in four lines about a common centroid.
 
 .. figure:: pumice_srlatch.png
 
-   pumice_srlatch, 57.8 um2 as drawn by layout/pumice_srlatch.tcl.
+   pumice_srlatch, 57.8 um2 (layout area, same run) as drawn by layout/pumice_srlatch.tcl.
 
 Known limitations
 -----------------
 
 These rows are not met on the extracted core, and signoff/pending lists them with their reasons.
-The design notes record the attempts on each.
+The design notes record the attempts on each. The figures below come from the CI run of commit
+e364433 on the extracted core, unless they say otherwise.
 
 - Clock to output at 2 mV overdrive: met at 0.9 and 1.15 V common mode at every corner, missed at
-  ss_cold and 1.4 V. The latch output's own fall, limited by the tail current into the drain
+  ss_cold and 1.4 V (1.99 ns). The latch output's own fall, limited by the tail current into the drain
   nodes' wiring, takes most of the time.
 - Threshold error: the threshold steps carry a gain error of the threshold pair against the sense
-  pair, from about 0.89 at ff_hot to 1.07 at ss_cold, so the 60 mV threshold is off by up to
+  pair, from about 0.89 at ff_hot to 1.07 at ss_cold (``sim threshold`` of commit 79efd71, design
+  notes, Rows still open), so the 60 mV threshold is off by up to
   6.75 mV against the project's 3 mV row. At ff_hot and 0.9 V some threshold points show a
   decision memory of about 0.5 to 1 mV, which the slow ramp sees as a toggling output.
-- The latch's own resolve time (its own configuration) is above its 0.8 ns budget.
+- The latch's own resolve time (its own configuration) is 1.37 ns at ss_cold, above its 0.8 ns
+  budget.
 - Trim residual: the step between codes 7 and 8 carries the mismatch of all 30 units, about 0.2 of
-  an LSB rms against the 0.1 budgeted, so the model's trim-yield records put 0.7 to 3.4 % of parts
-  at ff_hot above 5 mV of residual offset at 1.15 V. The 8 mismatch samples of the offset row pass
+  an LSB rms against the 0.1 budgeted (trim_dnl samples of commit b495109), so the model's
+  trim-yield records put 0.7 to 3.4 % of parts at ff_hot above 5 mV of residual offset at 1.15 V
+  (model figures). The 8 mismatch samples of the offset row pass
   at every corner (3.25 mV at worst).
 - The model compares trip points at THR 0 and 1.15 V only, and takes the threshold as the string's
   nominal 20 mV steps, so it does not carry the threshold gain error above.

@@ -171,7 +171,8 @@ there showed.
      - threshold_error_mismatch and threshold_undecided_mismatch on three fixed-seed samples at every
        corner, at 0.9 and 1.4 V.
      - No. The mismatch rows of the threshold bench moved to a sweep outside CI
-       (``make threshold-mismatch``). Its one run gave 1.75 to 8.25 mV, worst at ss_cold and 1.4 V,
+       (``make threshold-mismatch``). Its one run (clean clone of commit e494bd9, extracted core) gave
+       1.75 to 8.25 mV, worst at ss_cold and 1.4 V,
        against 3 mV, mostly the gain error that the nominal part shows too.
    * - S5
      - Unclocked tails at about 55 uA and a larger threshold side on XP and XN leave the delay line

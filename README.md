@@ -65,9 +65,10 @@ every transistor figure is "extracted core". The model rows compare the model wi
 The LSB is 4.63, 5.66 and 7.01 mV at ss_cold, tt and ff_hot, and the reach, the trimmed offsets
 and the threshold points are settled trip points (see below). The delay is met at 0.9 and 1.15 V
 at every corner (1.68 ns at worst) and misses at ss_cold and 1.4 V, where the latch output takes
-1.38 ns from CKI to half VDD against the 0.80 ns of its budget. The threshold error is a gain
+1.38 ns from CKI to half VDD against the 0.80 ns of its budget (fixture run on the extracted core
+of commit 90c751c, design notes). The threshold error is a gain
 error of the threshold side against the sense pair that runs from 0.89 at ff_hot to 1.07 at
-ss_cold. At ff_hot and 0.9 V every point toggles along the slow ramp, so the threshold_error figure
+ss_cold (`sim threshold` on the extracted core of commit 79efd71). At ff_hot and 0.9 V every point toggles along the slow ramp, so the threshold_error figure
 of 0 there stands for no measured point. doc/design_notes.rst keeps the drawings, the sizing rounds,
 the crossings and every attempt on the open rows, and signoff/pending lists every row and part that
 is not met or not built. The threshold errors on mismatch samples are a sweep outside CI
@@ -123,8 +124,9 @@ make test       # the model's Icarus testbench, then the tests of the trim proce
                 # the trim-yield record, the measurements and the ngspice binding
 ```
 
-`make typical` prints each figure and leaves its decks and logs under build/signoff/, about 10
-minutes on 8 cores. It exits non-zero while a row misses at tt, which the threshold rows now do.
+`make typical` prints each figure and leaves its decks and logs under build/signoff/. It has not
+been timed since the model bench joined it, whose run at tt took about 8 minutes in the CI run of
+commit e364433. It exits non-zero while a row misses at tt, which the threshold rows now do.
 The whole sign-off over corners and mismatch is `.ci/run`, which builds the netlists and layouts,
 runs `make test`, then `signoff run` on every configuration in signoff/ (pumice.toml for the macro,
 pumice_latch.toml and pumice_srlatch.toml for the drawn cells: DRC, LVS, extraction and each cell's
