@@ -262,7 +262,7 @@ Layout
 
 .. figure:: pumice_latch.png
 
-   pumice_latch, 8200.8 um2 (layout area, CI run of commit e364433) as drawn by layout/pumice_latch.tcl: common-centroid input pairs and
+   pumice_latch, 8200.8 um2 (layout area, CI run of commit 76cbd42) as drawn by layout/pumice_latch.tcl: common-centroid input pairs and
    tail units, and the trim units in four lines about a common centroid.
 
 .. figure:: pumice_srlatch.png
@@ -274,7 +274,7 @@ Known limitations
 
 These rows are not met on the extracted core, and signoff/pending lists them with their reasons.
 The design notes record the attempts on each. The figures below come from the CI run of commit
-e364433 on the extracted core, unless they say otherwise.
+76cbd42 on the extracted core, unless they say otherwise.
 
 - Clock to output at 2 mV overdrive: met at 0.9 and 1.15 V common mode at every corner, missed at
   ss_cold and 1.4 V (1.99 ns). The latch output's own fall, limited by the tail current into the drain

@@ -912,6 +912,10 @@ the faulty latch. Read from the times of their files, the other benches' runs to
 141 s (function), 148 s (power), 156 s (ramp), 125 s (trim), 187 s (trim_dnl), 197 s (trim_range)
 and 216 s (threshold) on average, against the table above. At 235 CPU minutes a 2-core machine
 would come close to its 120-minute limit.
+The last run of ``.ci/run``, of commit 76cbd42 in a clean clone with an empty HOME (25 December
+2026), after the model's parsing and parameter checks were merged into one place each, took 29.7
+minutes and 204 CPU minutes on a less loaded machine, ended the same way and gave the same figure
+for every row. The README and the datasheet's table give its figures.
 
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested

@@ -36,8 +36,8 @@ bench of the macro simulates them as extracted.
 Results
 -------
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit e364433 with an
-empty HOME on 25 December 2026 (33.9 minutes on 8 cores; corners tt, ss_cold and ff_hot). It ended
+The figures below come from one whole run of `.ci/run` in a clean clone of commit 76cbd42 with an
+empty HOME on 25 December 2026 (29.7 minutes on 8 cores; corners tt, ss_cold and ff_hot). It ended
 with pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch SIGNOFF PASS, and the three
 planted faults were caught. pumice_latch and pumice_srlatch are extracted from their layouts
 (capacitance only) and pumice_ladder and pumice_clkdrv are schematics with estimated wire loads, so
