@@ -132,6 +132,28 @@ def clock_to_output(time, clock, out, vdd, after, direction) -> float:
     return response - edge
 
 
+def commit_drop(time, drain_p, drain_n, regen_p, regen_n, vdd, after, split_fraction=0.1) -> float:
+    """Fall of the drain nodes' common mode below vdd when the regenerative outputs first split.
+
+    The stage commits at the first instant after `after` at which its two outputs differ by
+    split_fraction of vdd.
+    """
+    time, drain_p = _waveform(time, drain_p, "drain_p")
+    _, drain_n = _waveform(time, drain_n, "drain_n")
+    _, regen_p = _waveform(time, regen_p, "regen_p")
+    _, regen_n = _waveform(time, regen_n, "regen_n")
+    vdd = _number("vdd", vdd)
+    if vdd <= 0:
+        raise MeasureError(f"vdd is {vdd:g}, not positive")
+    split = np.abs(regen_p - regen_n)
+    try:
+        instant = crossing_time(time, split, split_fraction * vdd, "rise", after)
+    except MeasureError as error:
+        raise MeasureError(f"regenerative outputs: {error}") from None
+    common = (np.interp(instant, time, drain_p) + np.interp(instant, time, drain_n)) / 2
+    return vdd - float(common)
+
+
 def slower_edge(rise_delay, fall_delay) -> float:
     rise_delay = _number("rise delay", rise_delay)
     fall_delay = _number("fall delay", fall_delay)

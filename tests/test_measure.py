@@ -416,3 +416,39 @@ def test_step_trip_needs_both_decisions():
         measure.step_trip([0.0, 1.0], [0, 0])
     with pytest.raises(measure.MeasureError, match="differ in length"):
         measure.step_trip([0.0, 1.0], [0, 1, 1])
+
+
+# COMMIT DROP
+
+def _commit_waves(split_at):
+    time = np.linspace(0, 2e-9, 2001)
+    common = 1.8 - 0.5e9 * time                     # the drain nodes fall 0.5 V a ns
+    drain_p, drain_n = common - 0.01, common + 0.01
+    regen = np.clip((time - split_at) * 4e9, 0, 1.8)  # one output rises from split_at
+    return time, drain_p, drain_n, regen, np.zeros_like(time)
+
+
+def test_commit_drop_known_split():
+    time, drain_p, drain_n, regen_p, regen_n = _commit_waves(0.8e-9)
+    # the split reaches 0.18 V 45 ps after it starts
+    drop = measure.commit_drop(time, drain_p, drain_n, regen_p, regen_n, 1.8, 0.0)
+    assert drop == pytest.approx(0.5e9 * 0.845e-9, abs=1e-4)
+
+
+def test_commit_drop_either_output_wins():
+    time, drain_p, drain_n, regen_p, regen_n = _commit_waves(0.4e-9)
+    first = measure.commit_drop(time, drain_p, drain_n, regen_p, regen_n, 1.8, 0.0)
+    second = measure.commit_drop(time, drain_n, drain_p, regen_n, regen_p, 1.8, 0.0)
+    assert first == pytest.approx(second) == pytest.approx(0.5e9 * 0.445e-9, abs=1e-4)
+
+
+def test_commit_drop_without_split_raises():
+    time, drain_p, drain_n, regen_p, regen_n = _commit_waves(0.8e-9)
+    with pytest.raises(measure.MeasureError, match="regenerative outputs"):
+        measure.commit_drop(time, drain_p, drain_n, regen_n, regen_n, 1.8, 0.0)
+
+
+def test_commit_drop_missing_waveform_raises():
+    time, drain_p, drain_n, regen_p, regen_n = _commit_waves(0.8e-9)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.commit_drop(time, drain_p, None, regen_p, regen_n, 1.8, 0.0)

@@ -12,64 +12,75 @@ PORTS = [
 ]
 
 # SIZES
-BIAS_W, BIAS_L = 16.0, 4.0         # one mirror unit, 10 uA, 0.14 V to saturate at ss_cold
-TAIL_UNITS = 6                     # each tail, about 60 uA
+BIAS_W, BIAS_L = 8.0, 4.0          # one mirror unit, 5 uA, 0.14 V to saturate at ss_cold
+BIAS_UNITS = 2                     # IBIAS
+TAIL_UNITS = 9                     # each tail, 45 uA
 PAIR_MODEL = "nfet_01v8_lvt"       # sense tail headroom at 0.9 V
-PAIR_L = 1.0                       # threshold devices and units
-THRESHOLD_W, THRESHOLD_NF = 12.0, 4
-UNIT_W = 1.0                       # 1 um2 of gate
-SENSE_W, SENSE_L, SENSE_NF = 11.0, 0.5, 2
+PAIR_L = 2.0                       # sense pair, threshold devices and units alike
+UNIT_W = 1.0                       # 2 um2 of gate
+THRESHOLD_W, THRESHOLD_NF = 19.0, 4
+SENSE_W, SENSE_NF = 27.0, 4        # threshold device, 7.5 units and the CAL unit
 SWITCH_W = 1.0
-LATCH_NW, LATCH_NL = 2.0, 0.15
-LATCH_PW, LATCH_PL = 1.0, 0.15
-PRECHARGE_W = 1.0
-PRECHARGE_X_W = 3.0
+PRECHARGE_W = 3.0
+HOLD_W, HOLD_L = 1.0, 0.5
+REGEN_NW, REGEN_PW = 0.5, 1.0
+REGEN_TAIL_W = 2.0
 INV_NW, INV_PW = 0.42, 0.84
+OUT_NW, OUT_PW = 0.65, 1.3
 
 cell = Cell("pumice_latch", PORTS, "gen_latch.py")
 nfet, pfet = cell.nfet, cell.pfet
 
 
 # BIAS
-nfet("MBIAS", "IBIAS", "IBIAS", "VSS", BIAS_W, BIAS_L, note="mirror unit, long for the tail ratio")
+for unit in range(BIAS_UNITS):
+    nfet(f"MBIAS{unit}", "IBIAS", "IBIAS", "VSS", BIAS_W, BIAS_L, note="mirror unit, long for the tail ratio" if unit == 0 else "")
 cell.mim("CBIAS", "IBIAS", "VSS", 20, 20, note="keeps kickback off the bias line")
 
 # TAILS
-# The two tails are one common-centroid group of equal units, interleaved in layout, because their
-# ratio error appears as a threshold error. They are never switched and run through the precharge
-# devices in reset, so the common-source nodes stay at their operating points.
+# The two tails are one common-centroid group of equal units, because their ratio error appears as a
+# threshold error. They are never switched and run through the precharge devices in reset, so the
+# common-source nodes stay at their operating points.
 for tail in ("SENSE", "THRESHOLD"):
     for unit in range(TAIL_UNITS):
         nfet(f"MTAIL_{tail}{unit}", f"{tail}_TAIL", "IBIAS", "VSS", BIAS_W, BIAS_L,
-             note=f"{TAIL_UNITS} units, 60 uA, power budget" if unit == 0 else "")
+             note=f"{TAIL_UNITS} units, 45 uA" if unit == 0 else "")
 
 # INPUT PAIRS
-# Each pair sits in its own isolated p-well tied to its tail node. With the body on the substrate,
-# the sense pair's gm followed its common mode through the body effect and the threshold gain
-# moved by 3.6 mV at 60 mV between 0.9 and 1.4 V.
-sense = dict(w=SENSE_W, l=SENSE_L, nf=SENSE_NF, model=PAIR_MODEL, body="SENSE_TAIL")
+# The sense pair and the threshold side share type and length, and the sense pair's width is the
+# threshold side's at the middle code, so their gm/Id tracks over corners and common mode. Each pair
+# sits in its own isolated p-well tied to its tail node.
+sense = dict(w=SENSE_W, l=PAIR_L, nf=SENSE_NF, model=PAIR_MODEL, body="SENSE_TAIL")
 threshold = dict(w=THRESHOLD_W, l=PAIR_L, nf=THRESHOLD_NF, model=PAIR_MODEL, body="THRESHOLD_TAIL")
-nfet("MSENSE_P", "XP", "SNS_P", "SENSE_TAIL",
-     note="W/L 1.1 of a threshold side at code 7.5, set for a threshold gain of one at ss_cold and 0.9 V",
-     **sense)
-nfet("MSENSE_N", "XN", "SNS_N", "SENSE_TAIL", note="same as MSENSE_P", **sense)
-nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 27:12 sets the LSB and the end bend", **threshold)
-nfet("MTHRESHOLD_P", "XN", "TH_P", "THRESHOLD_TAIL", note="same as MTHRESHOLD_N", **threshold)
-
-# REGENERATION
-nfet("MLATCH_NP", "LAT_N", "LAT_P", "XP", LATCH_NW, LATCH_NL, model=PAIR_MODEL,
-     note="low threshold, regenerates before XP falls 1 V")
-nfet("MLATCH_NN", "LAT_P", "LAT_N", "XN", LATCH_NW, LATCH_NL, model=PAIR_MODEL)
-pfet("MLATCH_PP", "LAT_N", "LAT_P", "VDD", LATCH_PW, LATCH_PL)
-pfet("MLATCH_PN", "LAT_P", "LAT_N", "VDD", LATCH_PW, LATCH_PL)
+nfet("MSENSE_P", "XP", "SNS_P", "SENSE_TAIL", note="threshold device, 7.5 units and CAL", **sense)
+nfet("MSENSE_N", "XN", "SNS_N", "SENSE_TAIL", **sense)
+nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 35:19 sets the LSB and the end bend", **threshold)
+nfet("MTHRESHOLD_P", "XN", "TH_P", "THRESHOLD_TAIL", **threshold)
 
 # PRECHARGE
-# Both tails flow through the XP and XN devices in reset. At 2 um they left XP and XN short of their
-# reset level at the next edge at ss_cold and 1.4 V, and the decisions stuck on one side.
-for net in ("LAT_P", "LAT_N"):
-    pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_W, 0.15)
 for net in ("XP", "XN"):
-    pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_X_W, 0.15, note="both tails in reset, full recovery at ss_cold")
+    pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_W, 0.15, note="carries a whole tail in reset" if net == "XP" else "")
+
+# REGENERATION
+# XP and XN only drive the gates of the hold devices, which keep both outputs low until XP and XN have
+# fallen. The cross-coupled inverters run from their own clocked tail.
+nfet("MHOLD_P", "REGEN_P", "XP", "VSS", HOLD_W, HOLD_L, model=PAIR_MODEL, note="sets the commit drop")
+nfet("MHOLD_N", "REGEN_N", "XN", "VSS", HOLD_W, HOLD_L, model=PAIR_MODEL)
+nfet("MREGEN_NP", "REGEN_P", "REGEN_N", "VSS", REGEN_NW, 0.15)
+nfet("MREGEN_NN", "REGEN_N", "REGEN_P", "VSS", REGEN_NW, 0.15)
+pfet("MREGEN_PP", "REGEN_P", "REGEN_N", "REGEN_TAIL", REGEN_PW, 0.15)
+pfet("MREGEN_PN", "REGEN_N", "REGEN_P", "REGEN_TAIL", REGEN_PW, 0.15)
+pfet("MREGEN_TAIL", "REGEN_TAIL", "CKI_B", "VDD", REGEN_TAIL_W, 0.15)
+nfet("MCLOCK_N", "CKI_B", "CKI", "VSS", INV_NW, 0.15)
+pfet("MCLOCK_P", "CKI_B", "CKI", "VDD", INV_PW, 0.15)
+
+# OUTPUT INVERTERS
+# The outputs rest high in reset and the one whose hold device lets go first falls, as the SR latch
+# takes them.
+nfet("MOUT_NN", "LAT_N", "REGEN_P", "VSS", OUT_NW, 0.15)
+pfet("MOUT_PN", "LAT_N", "REGEN_P", "VDD", OUT_PW, 0.15)
+nfet("MOUT_NP", "LAT_P", "REGEN_N", "VSS", OUT_NW, 0.15)
+pfet("MOUT_PP", "LAT_P", "REGEN_N", "VDD", OUT_PW, 0.15)
 
 # TRIM UNITS
 # Each unit keeps its drain on XP or XN and its gate on the threshold input at every code, and its
@@ -82,14 +93,14 @@ switch = dict(w=SWITCH_W, l=0.15, body="THRESHOLD_TAIL")
 def trim_unit(name, drain, gate, control, note=""):
     nfet(f"MUNIT_{name}", drain, gate, f"UNIT_{name}", note=note, **unit)
     nfet(f"MSWITCH_{name}", f"UNIT_{name}", control, "THRESHOLD_TAIL",
-         note="source switch, drop about 2 mV" if note else "", **switch)
+         note="source switch" if note else "", **switch)
 
 
 for bit in range(4):
     for index in range(1 << bit):
         first = (bit, index) == (0, 0)
         trim_unit(f"A{bit}_{index}", "XN", "TH_P", f"TRIM{bit}",
-                  note="1 um2 for the step error" if first else "")
+                  note="2 um2 for the step error" if first else "")
         trim_unit(f"B{bit}_{index}", "XP", "TH_N", f"TRIM{bit}_B")
 
 # CAL UNITS
