@@ -85,8 +85,8 @@ threshold-mismatch: setup netlist layout
 # second record draws the offsets at 7.5 mV rms, the widest spread that the trim reach covers to
 # 4 sigma, because the four mismatch draws give a much narrower one.
 trim-yield: setup netlist layout
-	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ff_hot --out build/datasheet/model
-	signoff sim signoff/pumice.toml trim_dnl --corner tt,ss_cold,ff_hot --samples 4 --out build/trim_yield/dnl
+	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/datasheet/model
+	signoff sim signoff/pumice.toml trim_dnl --corner tt,ss_cold,ss_hot,ff_hot --samples 4 --out build/trim_yield/dnl
 	$(PYTHON) -m pumice.trim_yield build/datasheet/model build/trim_yield/dnl doc/trim_yield.rst doc/trim_yield.png
 	$(PYTHON) -m pumice.trim_yield build/datasheet/model build/trim_yield/dnl doc/trim_yield_stress.rst \
 		doc/trim_yield_stress.png --sigma-os-mv 7.5
@@ -98,7 +98,7 @@ trim-yield: setup netlist layout
 datasheet-plots: COMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
 datasheet-plots: TODAY := $(shell date +'%d %B %Y')
 datasheet-plots: setup netlist layout
-	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ff_hot --out build/datasheet/model
+	signoff sim signoff/pumice.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/datasheet/model
 	signoff sim signoff/pumice.toml ramp --corner tt --samples 0 --at vcm=0.9 --out build/datasheet/ramp
 	$(PYTHON) doc/plots.py build/datasheet doc "make datasheet-plots of commit $(COMMIT) on $(TODAY)"
 

@@ -28,48 +28,65 @@ XDUT vdd vss clk sns_p sns_n vref ibias vss vss vdd vss vss vss vss out pumice
 XFLOP clk out vss vss vdd vdd flop_q sky130_fd_sc_hd__dfxtp_1
 CLOAD out vss 10f
 
-* DRAIN BIAS
-* The 1e6 H inductors hold the drain nodes at DC and are open across the noise band. Their series
-* resistors are 1e15 ohm (open) for the transient and 1 ohm for .noise, and noisy=0 keeps them silent.
+* BIAS OF THE DECISION
+* The 1e6 H inductors hold the drain nodes and the regenerative stage's outputs at DC and are open across
+* the noise band. Their series resistors are 1e15 ohm (open) for the transient and 1 ohm for .noise, and
+* noisy=0 keeps them silent.
 VXP xp_bias 0 {vdd}
 LXP xp_bias xp_hold 1e6
 RXP xp_hold xdut.xlatch.xp 1e15 noisy=0
 VXN xn_bias 0 {vdd}
 LXN xn_bias xn_hold 1e6
 RXN xn_hold xdut.xlatch.xn 1e15 noisy=0
+VRP rp_bias 0 0
+LRP rp_bias rp_hold 1e6
+RRP rp_hold xdut.xlatch.regen_p 1e15 noisy=0
+VRN rn_bias 0 0
+LRN rn_bias rn_hold 1e6
+RRN rn_hold xdut.xlatch.regen_n 1e15 noisy=0
 
 .include $ROOT/spice/pumice.spice
 
 .control
 
 * INTEGRATION TIME
-* t_int runs from CKI crossing half VDD to the drain common mode falling one NMOS threshold (0.45 V)
-* below VDD, where the cross-coupled pair takes over.
-save xdut.cki xdut.xlatch.xp xdut.xlatch.xn vdd
+* t_int runs from CKI crossing half VDD to the commit of the regenerative stage, when its outputs are a
+* tenth of VDD apart. Code 8 with CAL low puts half an LSB of input on the latch, so it commits.
+save xdut.cki xdut.xlatch.xp xdut.xlatch.xn xdut.xlatch.regen_p xdut.xlatch.regen_n vdd
 tran 5p 4n
 let half = v(vdd)[0] / 2
-let take = v(vdd)[0] - 0.45
-let common = (v(xdut.xlatch.xp) + v(xdut.xlatch.xn)) / 2
+let split_level = v(vdd)[0] / 10
+let split = abs(v(xdut.xlatch.regen_p) - v(xdut.xlatch.regen_n))
 meas tran t_clock when v(xdut.cki)=$&half rise=1
-meas tran t_take when common=$&take fall=1
-let t_int = t_take - t_clock
+meas tran t_commit when split=$&split_level rise=1
+let t_int = t_commit - t_clock
 let t_middle = t_clock + t_int / 2
 meas tran v_xp find v(xdut.xlatch.xp) at=$&t_middle
 meas tran v_xn find v(xdut.xlatch.xn) at=$&t_middle
+meas tran v_rp find v(xdut.xlatch.regen_p) at=$&t_commit
+meas tran v_rn find v(xdut.xlatch.regen_n) at=$&t_commit
+let v_regen = (v_rp + v_rn) / 2
 let t_int_ns = 1e9 * t_int
 let f_band = 1 / (2 * t_int)
 set f_band = "$&f_band"
 print t_int_ns
 
-* NOISE AT MID-INTEGRATION
-* The band runs from 1 kHz to the equivalent bandwidth 1/(2 t_int), so flicker noise slower than 1 kHz
-* counts as offset drift. One point per summary keeps each device's share for the string check.
+* NOISE OF THE WHOLE DECISION
+* The drain nodes sit at mid-integration and the regenerative stage at its balanced point at commit, so
+* the output, the difference of its outputs, carries the input pairs, the trim units, the string and the
+* regenerative stage's own devices. The band runs from 1 kHz to the equivalent bandwidth 1/(2 t_int),
+* so flicker noise slower than 1 kHz counts as offset drift. One point per summary keeps each device's
+* share for the string check.
 alter vxp dc = $&v_xp
 alter vxn dc = $&v_xn
+alter vrp dc = $&v_regen
+alter vrn dc = $&v_regen
 alter rxp = 1
 alter rxn = 1
+alter rrp = 1
+alter rrn = 1
 save all
-noise v(xdut.xlatch.xp, xdut.xlatch.xn) vdiff dec 10 1k $f_band 1
+noise v(xdut.xlatch.regen_p, xdut.xlatch.regen_n) vdiff dec 10 1k $f_band 1
 let vn_mv = 1e3 * inoise_total
 
 * STRING CHECK

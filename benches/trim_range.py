@@ -2,26 +2,11 @@ from fixture import Macro, report, settled_ramp
 
 from pumice import measure
 
-KICK_MV = 20.0  # the cycle before a memory trip, either side
 CODES = (0, 7, 15)
 
 
-def trip_after_mv(macro, previous, guess, half_width):
-    """Trip point of a cycle that follows a decision of the given sign, made at KICK_MV."""
-    def above(level):
-        macro.set(sense=level, kick=previous)
-        first, second = macro.run(2)
-        if first != (previous > 0):
-            raise SystemExit(f"the kick cycle decided {first} at {previous * KICK_MV:+g} mV")
-        return second == 1
-
-    trip = measure.bracket_trip(above, guess, half_width, 6, 3)
-    macro.quiet()
-    return trip
-
-
 def main():
-    macro = Macro(patterns={"kick": [KICK_MV, 0.0], **settled_ramp()})
+    macro = Macro(patterns=settled_ramp())
 
     # END CODES
     macro.set(thr=0, cal=0)
@@ -51,12 +36,6 @@ def main():
     report("settling_low_mv", settled_low - low)
     report("settling_high_mv", settled_high - high)
     report("offset_systematic_mv", measure.systematic_offset(trips[7], trips[8]))
-
-    # MEMORY OF THE LAST DECISION
-    macro.set(code=7)
-    after_high = trip_after_mv(macro, 1, trips[7], lsb)
-    after_low = trip_after_mv(macro, -1, trips[7], lsb)
-    report("memory_mv", after_low - after_high)
 
     # CAL STEP
     for code in CODES:

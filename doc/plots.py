@@ -10,8 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ("ss_cold", "tt", "ff_hot")
-COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
+CORNERS = ("ss_cold", "tt", "ss_hot", "ff_hot")
+COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
 SIZE = (6.4, 3.8)
 DPI = 100
 

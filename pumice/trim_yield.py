@@ -20,7 +20,7 @@ from pumice.model import (CODES, SEARCH_VCM, UNITS, ModelError, ModelTester, Par
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 PARTS = 1000
 SEED = 1
 CYCLE_NS = 4.0
@@ -428,7 +428,7 @@ def write_report(path, png, command, model_runs, dnl_runs, spread, parameters_by
 # FIGURE
 
 def write_figure(path, parameters_by_corner, outcomes_by_corner, parts):
-    colours = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
+    colours = {"ss_cold": "tab:blue", "tt": "tab:green", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
     corners = list(parameters_by_corner)
     figure, (codes_axes, residual_axes) = plt.subplots(1, 2, figsize=(6.4, 3.8))
 

@@ -17,9 +17,9 @@ BIAS_UNITS = 2                     # IBIAS
 TAIL_UNITS = 9                     # each tail, 45 uA
 PAIR_MODEL = "nfet_01v8_lvt"       # sense tail headroom at 0.9 V
 PAIR_L = 2.0                       # sense pair, threshold devices and units alike
-UNIT_W = 1.0                       # 2 um2 of gate
-THRESHOLD_W, THRESHOLD_NF = 19.0, 4
-SENSE_W, SENSE_NF = 27.0, 4        # threshold device, 7.5 units and the CAL unit
+UNIT_W = 1.0                       # 2 um2 of gate, and the finger width of both pairs
+THRESHOLD_W, THRESHOLD_NF = 15.0, 15
+SENSE_W, SENSE_NF = 23.0, 23       # threshold device, 7.5 units and the CAL unit
 SWITCH_W = 1.0
 PRECHARGE_W = 3.0
 HOLD_W, HOLD_L = 1.0, 0.5
@@ -54,7 +54,7 @@ sense = dict(w=SENSE_W, l=PAIR_L, nf=SENSE_NF, model=PAIR_MODEL, body="SENSE_TAI
 threshold = dict(w=THRESHOLD_W, l=PAIR_L, nf=THRESHOLD_NF, model=PAIR_MODEL, body="THRESHOLD_TAIL")
 nfet("MSENSE_P", "XP", "SNS_P", "SENSE_TAIL", note="threshold device, 7.5 units and CAL", **sense)
 nfet("MSENSE_N", "XN", "SNS_N", "SENSE_TAIL", **sense)
-nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 35:19 sets the LSB and the end bend", **threshold)
+nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 30:15 sets the LSB and the end bend", **threshold)
 nfet("MTHRESHOLD_P", "XN", "TH_P", "THRESHOLD_TAIL", **threshold)
 
 # PRECHARGE
