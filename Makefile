@@ -15,7 +15,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	trim-yield datasheet-plots datasheet-table clean
 
 PYTHON ?= python3
-BENCHES := function trim_range trim trim_dnl delay ramp threshold noise power model
+BENCHES := function trim_range trim trim_dnl delay memory ramp threshold noise power model
 
 all: netlist
 
@@ -72,9 +72,13 @@ test: setup model-test
 typical: setup netlist layout
 	signoff sim signoff/pumice.toml $(BENCHES) --corner tt --samples 2
 
-# The crossings of the specification's ranges, once, outside CI (about 3 minutes on 8 cores).
+# The crossings of the specification's ranges, once, outside CI, on the schematics and on the extracted core.
+# Each run keeps its own folder, and the second runs even when the first ends in a miss.
 crossings: setup netlist layout
-	signoff run crossings/pumice_crossings.toml
+	status=0; \
+	signoff run crossings/pumice_crossings.toml || status=$$?; \
+	signoff run crossings/pumice_crossings_extracted.toml || status=$$?; \
+	exit $$status
 
 # The threshold errors on mismatch samples, nine long runs on the extracted latch, outside CI.
 threshold-mismatch: setup netlist layout
