@@ -3,44 +3,47 @@ cellname rename (UNNAMED) $cell_name
 snap internal
 
 # SIZES
-set bias_w 16.0
+set bias_w 8.0
 set bias_l 4.0
-set tail_units 6
-set pair_l 1.0
-set sense_w 11.0
-set sense_l 0.5
-set sense_nf 4                              ;# drawn fingers, two in the schematic
-set threshold_w 12.0
-set threshold_nf 4
+set tail_pairs 5                            ;# unit pairs on each tail row
+set pair_l 2.0
+set sense_w 27.0
+set threshold_w 19.0
+set pair_nf 4
 set unit_w 1.0
-set unit_l 1.0
-set switch_w 1.0
-set latch_nw 2.0
-set latch_nl 0.15
-set latch_pw 1.0
-set latch_pl 0.15
-set precharge_w 1.0
-set precharge_x_w 3.0
+set switch_l 0.15
+set precharge_w 3.0
 set inv_nw 0.42
 set inv_pw 0.84
 set cbias_w 20.0
 set cbias_l 20.0
+set fine_w 11.5                             ;# empty room for the fine trim at each outer end
+
+# REGENERATIVE STAGE SIZES
+set hold_w 1.0
+set hold_l 0.5
+set regen_nw 0.5
+set regen_pw 1.0
+set regen_tail_w 2.0
+set clock_nw 0.42
+set clock_pw 0.84
+set out_nw 0.65
+set out_pw 1.3
 
 # THRESHOLD SIDE GATES
 set threshold_pair {XP TH_N XN TH_P}        ;# MTHRESHOLD_N drain and gate, then MTHRESHOLD_P
-array set unit_side {A {XN TH_P} B {XP TH_N}}
 
 # Channel tracks follow this order. The pairs nest about the tails, so each net of a pair has its
 # partner's neighbours.
-set order {VSS VDD IBIAS CKI TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL CAL_B
-           TH_P SNS_P LAT_P XP SENSE_TAIL THRESHOLD_TAIL XN LAT_N SNS_N TH_N}
+set order {VSS VDD IBIAS CKI CKI_B REGEN_TAIL TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B
+           CAL CAL_B TH_P SNS_P LAT_P REGEN_P XP SENSE_TAIL THRESHOLD_TAIL XN REGEN_N LAT_N SNS_N TH_N}
 
-# Metal3 columns right of the devices. VSS is leftmost so that the MIM bottom plate reaches it without
-# crossing another column. The input pairs have static neighbours (VDD and TRIM0), because a tail
-# beside one threshold column kicked it on every decision and moved the trip point.
-set spine_nets {VSS IBIAS CKI SENSE_TAIL THRESHOLD_TAIL VDD TH_P SNS_P SNS_N TH_N TRIM0 TRIM0_B TRIM1
-                TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL CAL_B}
-set pairs {{SNS_P SNS_N} {TH_P TH_N} {XP XN} {LAT_P LAT_N}}
+# Metal3 columns beyond the devices, on the right and on the left. VSS is leftmost on the right so
+# that the MIM bottom plate reaches it without crossing another column. The left columns serve the
+# XP side of the trim array.
+set spine_nets {VSS IBIAS CKI SENSE_TAIL THRESHOLD_TAIL VDD TH_P SNS_P SNS_N TRIM0 TRIM1 TRIM2 TRIM3}
+set left_nets {TH_N CAL CAL_B TRIM0_B TRIM1_B TRIM2_B TRIM3_B}
+set pairs {{SNS_P SNS_N} {TH_P TH_N} {XP XN} {LAT_P LAT_N} {REGEN_P REGEN_N}}
 
 proc partner {net} {
     global pairs
@@ -58,35 +61,60 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# The trim side B maps onto side A in the mirror image
+set swaps {XP XN LAT_P LAT_N SNS_P SNS_N TH_P TH_N REGEN_P REGEN_N
+           TRIM0_B TRIM0 TRIM1_B TRIM1 TRIM2_B TRIM2 TRIM3_B TRIM3 CAL VSS CAL_B VSS}
 proc swap {net} {
-    set map {XP XN XN XP LAT_P LAT_N LAT_N LAT_P SNS_P SNS_N SNS_N SNS_P TH_P TH_N TH_N TH_P}
-    if {[dict exists $map $net]} { return [dict get $map $net] }
+    global swaps
+    foreach {a b} $swaps {
+        if {$net eq $a} { return $b }
+        if {$net eq $b && $b ne "VSS"} { return $a }
+    }
     return $net
 }
 
-# Mirror image of an island, with the nets of each pair exchanged
 proc mirror {island} {
-    lassign $island kind w l tokens
+    lassign $island kind w l tokens dy spacing
     set out {}
     foreach token [lreverse $tokens] {
         set parts [split $token /]
         lset parts 0 [swap [lindex $parts 0]]
         lappend out [join $parts /]
     }
-    list $kind $w $l $out
+    list $kind $w $l $out $dy $spacing
 }
 
+# Where a gate pad and its neighbouring contact route to the same side, the gate stands 0.25 um
+# off the contacts so that their metal1 columns clear.
+set wide 0.25
+
 # DEVICE ISLANDS
-# An island is {kind w l tokens}, kind nfet, nfetlvt, pfet, ptap or ntap. A contact token NET/d or NET/u
-# routes down or up, NET/s goes to a strap over the row, NET/- is wired by hand. Gates route to the
-# row's gate side, and a gate NET/t joins its own trunk at the pad.
+# An island is {kind w l tokens dy}, kind nfet, nfetlvt, pfet, pfetlvt, ptap or ntap, raised by dy in
+# its row. Tokens alternate contact and gate. A contact NET/d or NET/u routes down or up, NET/s goes
+# to a strap over the row, NET/g to the drain strap between the input rows, NET/x is shared diffusion
+# with no cut, NET/- is li only. A gate NET/route/length/layer takes the row's side, the island's
+# length and its device by default; route t joins the net's own trunk at the pad, td and tu with the
+# pad below or above.
 proc pitch {l gap} { expr {$l + 2 * $gap + 0.17} }
 
+proc gate_length {token l} {
+    set length [lindex [split $token /] 2]
+    expr {$length eq "" ? $l : $length}
+}
+
+proc island_span {island gap} {
+    lassign $island kind w l tokens dy spacing
+    if {$spacing ne ""} { set gap $spacing }
+    set span 0.0
+    for {set index 1} {$index < [llength $tokens]} {incr index 2} {
+        set span [expr {$span + [pitch [gate_length [lindex $tokens $index] $l] $gap]}]
+    }
+    return $span
+}
+
 proc island_width {island gap} {
-    lassign $island kind w l tokens
-    if {$kind in {ptap ntap}} { return 0.34 }
-    set fingers [expr {([llength $tokens] - 1) / 2}]
-    expr {$fingers * [pitch $l $gap] + 0.29}
+    if {[lindex $island 0] in {ptap ntap}} { return 0.34 }
+    expr {[island_span $island $gap] + 0.29}
 }
 
 set columns {}
@@ -94,8 +122,9 @@ set wells {}
 
 proc island {x0 y island row gap gates well} {
     global columns wells
-    lassign $island kind w l tokens
-    set x1 [expr {$x0 - 0.145}]
+    lassign $island kind w l tokens dy spacing
+    if {$dy ne ""} { set y [expr {$y + $dy}] }
+    if {$spacing ne ""} { set gap $spacing }
     if {$kind in {ptap ntap}} {
         set x1 [expr {$x0 - 0.17}]
         set x2 [expr {$x0 + 0.17}]
@@ -108,35 +137,39 @@ proc island {x0 y island row gap gates well} {
         lappend wells [list $well $x1 $y $x2 [expr {$y + $w}] $kind]
         return $x2
     }
-    array set layers {nfet {ndiff ndc nfet} nfetlvt {ndiff ndc nfetlvt} pfet {pdiff pdc pfet}}
+    array set layers {nfet {ndiff ndc nfet} nfetlvt {ndiff ndc nfetlvt} pfet {pdiff pdc pfet} pfetlvt {pdiff pdc pfetlvt}}
     lassign $layers($kind) diffusion cut fet
-    set step [pitch $l $gap]
-    set fingers [expr {([llength $tokens] - 1) / 2}]
-    set x2 [expr {$x0 + $fingers * $step + 0.145}]
+    set x1 [expr {$x0 - 0.145}]
+    set x2 [expr {$x0 + [island_span $island $gap] + 0.145}]
     rect $diffusion $x1 $y $x2 [expr {$y + $w}]
     lappend wells [list $well $x1 $y $x2 [expr {$y + $w}] $kind]
+    set x $x0
     for {set index 0} {$index < [llength $tokens]} {incr index} {
         set parts [split [lindex $tokens $index] /]
-        set net [lindex $parts 0]
-        set k [expr {$index / 2}]
+        lassign $parts net route
         if {$index % 2 == 0} {
-            set x [expr {$x0 + $k * $step}]
+            if {$route eq "x"} continue
             rect $cut [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
-            lappend columns [list $row contact $net [lindex $parts 1] $x [expr {$y + 0.06}] [expr {$y + $w - 0.06}]]
-        } else {
-            set x [expr {$x0 + $k * $step + 0.085 + $gap + $l / 2.0}]
-            set pad [expr {$gates eq "d" ? $y - 0.45 : $y + $w + 0.45}]
-            set half [expr {max($l, 0.27) / 2.0}]
-            set bottom [expr {min($y - 0.13, $pad - 0.165)}]
-            set top [expr {max($y + $w + 0.13, $pad + 0.165)}]
-            rect poly [expr {$x - $l / 2.0}] $bottom [expr {$x + $l / 2.0}] $top
-            rect poly [expr {$x - $half}] [expr {$pad - 0.165}] [expr {$x + $half}] [expr {$pad + 0.165}]
-            rect $fet [expr {$x - $l / 2.0}] $y [expr {$x + $l / 2.0}] [expr {$y + $w}]
-            if {[lindex $parts 1] ne "-"} {
-                rect pc [expr {$x - 0.085}] [expr {$pad - 0.085}] [expr {$x + 0.085}] [expr {$pad + 0.085}]
-                set route [expr {[lindex $parts 1] eq "t" ? "t" : $gates}]
-                lappend columns [list $row gate $net $route $x $pad $pad]
-            }
+            lappend columns [list $row contact $net $route $x [expr {$y + 0.06}] [expr {$y + $w - 0.06}]]
+            continue
+        }
+        set length [gate_length [lindex $tokens $index] $l]
+        set gx [expr {$x + 0.085 + $gap + $length / 2.0}]
+        set x [expr {$x + [pitch $length $gap]}]
+        set side $gates
+        if {$route in {d u}} { set side $route }
+        if {[string length $route] == 2} { set side [string index $route 1] }
+        set pad [expr {$side eq "d" ? $y - 0.45 : $y + $w + 0.45}]
+        set half [expr {max($length, 0.27) / 2.0}]
+        set bottom [expr {min($y - 0.13, $pad - 0.165)}]
+        set top [expr {max($y + $w + 0.13, $pad + 0.165)}]
+        rect poly [expr {$gx - $length / 2.0}] $bottom [expr {$gx + $length / 2.0}] $top
+        rect poly [expr {$gx - $half}] [expr {$pad - 0.165}] [expr {$gx + $half}] [expr {$pad + 0.165}]
+        set layer [lindex $parts 3]
+        rect [expr {$layer eq "" ? $fet : $layer}] [expr {$gx - $length / 2.0}] $y [expr {$gx + $length / 2.0}] [expr {$y + $w}]
+        if {$route ne "-"} {
+            rect pc [expr {$gx - 0.085}] [expr {$pad - 0.085}] [expr {$gx + 0.085}] [expr {$pad + 0.085}]
+            lappend columns [list $row gate $net [expr {[string index $route 0] eq "t" ? "t" : $side}] $gx $pad $pad]
         }
     }
     return $x2
@@ -154,14 +187,12 @@ proc row_nets {islands gates side} {
     foreach island $islands {
         lassign $island kind w l tokens
         for {set index 0} {$index < [llength $tokens]} {incr index} {
-            set parts [split [lindex $tokens $index] /]
-            set net [lindex $parts 0]
-            if {$kind in {ptap ntap} || $index % 2 == 0} {
-                set route [lindex $parts 1]
-            } else {
-                set route [expr {[lindex $parts 1] eq "t" ? "t" : $gates}]
+            lassign [split [lindex $tokens $index] /] net route
+            if {$index % 2 == 1 && $kind ni {ptap ntap}} {
+                if {[string length $route] == 2} continue
+                if {$route ni {d u t -}} { set route $gates }
             }
-            if {$route eq $side && $net ni $nets} { lappend nets $net }
+            if {[string match *$side* $route] && $route ne "-" && $net ni $nets} { lappend nets $net }
         }
     }
     return $nets
@@ -188,7 +219,7 @@ proc sequence {nets} {
 }
 
 # Places a row and returns its bottom y. The x list gives each island's first contact, or is empty
-# for a centred row.
+# for a centred row. The well is one name or one per island.
 proc row {row islands gates well {xs {}} {extra 0.0} {gap 0.09} {shared {}} {reserve {}}} {
     global cursor rows track_pitch alias
     set below [llength [sequence [row_nets $islands $gates d]]]
@@ -201,19 +232,23 @@ proc row {row islands gates well {xs {}} {extra 0.0} {gap 0.09} {shared {}} {res
     if {$below > 0} { set y [expr {$y + 1.0 + ($below - 1) * $track_pitch + 0.35}] }
     if {$gates eq "d" && $below == 0} { set y [expr {$y + 0.8}] }
     set height 0.0
-    foreach island $islands { set height [expr {max($height, [lindex $island 1])}] }
+    foreach island $islands {
+        set dy [lindex $island 4]
+        set height [expr {max($height, [lindex $island 1] + ($dy eq "" ? 0 : $dy))}]
+    }
+    if {[llength $well] == 1} { set well [lrepeat [llength $islands] $well] }
     if {$xs eq {}} {
         set total [expr {-0.3}]
         foreach island $islands { set total [expr {$total + [island_width $island $gap] + 0.3}] }
         set x [expr {-$total / 2.0}]
         foreach island $islands {
             set start [expr {[lindex $island 0] in {ptap ntap} ? $x + 0.17 : $x + 0.145}]
-            set x [expr {[island $start $y $island $row $gap $gates $well] + 0.3}]
+            lappend xs $start
+            set x [expr {$x + [island_width $island $gap] + 0.3}]
         }
-    } else {
-        foreach island $islands start $xs {
-            island $start $y $island $row $gap $gates $well
-        }
+    }
+    foreach island $islands start $xs kind $well {
+        island $start $y $island $row $gap $gates $kind
     }
     set top [expr {$y + $height}]
     lappend rows [list $row $y $top]
@@ -227,27 +262,49 @@ proc row {row islands gates well {xs {}} {extra 0.0} {gap 0.09} {shared {}} {res
     return $y
 }
 
-proc dummy {kind w l net} { list $kind $w $l [list $net/u $net $net/u] }
+proc tap {kind w net {side u} {dy 0}} { list $kind $w 0 [list $net/$side] $dy }
+proc dummy {kind w l net {side u} {dy 0}} { list $kind $w $l [list $net/$side $net $net/$side] $dy }
 
-# A pair row holds its fingers in ABBA groups with the sources at the ends, where the dummies
-# join on the source contact. Dummies in an isolated p-well are tied to its tail, not to VSS, because
-# n+ on VSS in a well that sits at the tail voltage would be a forward-biased diode at the upper
-# common modes.
-proc pair_row {nf drain_a gate_a drain_b gate_b source w l kind} {
-    set tokens [list $source/u $source $source/u]
-    for {set group 0} {$group < $nf} {incr group} {
-        if {$group % 4 in {0 3}} {
-            lappend tokens $gate_a $drain_a/s $gate_a $source/u
-        } else {
-            lappend tokens $gate_b $drain_b/s $gate_b $source/u
-        }
+# Islands laid side by side from the right end x leftward, and their first contacts
+proc pack_left {islands right {spacing 0.3} {gap 0.09}} {
+    set xs {}
+    set x $right
+    foreach island [lreverse $islands] {
+        set x [expr {$x - [island_width $island $gap]}]
+        lappend xs [expr {$x + ([lindex $island 0] in {ptap ntap} ? 0.17 : 0.145)}]
+        set x [expr {$x - $spacing}]
     }
-    lappend tokens $source $source/u
-    set finger [expr {$w / $nf}]
-    list [tap ptap $finger $source] [list $kind $finger $l $tokens] [tap ptap $finger $source]
+    list [lreverse $xs] $x
 }
 
-proc tap {kind w net {side u}} { list $kind $w 0 [list $net/$side] }
+# Mirror image of islands placed at xs
+proc mirror_row {islands xs {gap 0.09}} {
+    set out {}
+    set out_xs {}
+    foreach island [lreverse $islands] x [lreverse $xs] {
+        lappend out [mirror $island]
+        lappend out_xs [expr {-$x - ([lindex $island 0] in {ptap ntap} ? 0 : [island_span $island $gap])}]
+    }
+    list $out $out_xs
+}
+
+# A pair row holds its fingers in ABBA groups with the sources at the ends, where the dummies
+# join on the source contact. The drains go to the straps between the two input rows. Dummies in
+# an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a well that sits at the
+# tail voltage would be a forward-biased diode at the upper common modes.
+proc pair_row {nf drain_a gate_a drain_b gate_b source w l kind side} {
+    set tokens [list $source/$side $source $source/$side]
+    for {set group 0} {$group < $nf} {incr group} {
+        if {$group % 4 in {0 3}} {
+            lappend tokens $gate_a $drain_a/g $gate_a $source/$side
+        } else {
+            lappend tokens $gate_b $drain_b/g $gate_b $source/$side
+        }
+    }
+    lappend tokens $source $source/$side
+    set finger [expr {$w / $nf}]
+    list [tap ptap $finger $source $side] [list $kind $finger $l $tokens 0] [tap ptap $finger $source $side]
+}
 
 # CODE INVERTERS
 # The inverters sit below the tails, away from the latch, so that the code lines stay off XP, XN and
@@ -265,221 +322,169 @@ foreach net {TRIM0 TRIM1 TRIM2 TRIM3 CAL} {
 lappend islands [tap ptap $inv_nw VSS]
 row code_n $islands d sub
 
+# TRIM LINES
+# Side B (XP, TH_N) is drawn left of the input pairs and side A (XN, TH_P) right of them as its
+# mirror image. Each side has two lines level with the input rows, the lower one raised to the top
+# of its row, so that both reach the drain strap between the rows. A unit and its source switch share
+# diffusion, and two units share each drain, so a slot costs 2.85 um. Slot k of the lower line and
+# slot 7 - k of the upper one take the same bit, which gives every bit the side's centroid. The CAL
+# unit stands opposite the bit 0 unit, and the idle unit, whose drain is VDD, ends the upper line
+# opposite a dummy.
+set slots(lo) {3 2 3 0 3 2 3 1 DUMMY}
+set slots(hi) {1 3 2 3 CAL 3 2 3 IDLE}
+array set next {0 0 1 0 2 0 3 0}
+
+# Source switch, shared diffusion and unit, from the tail contact toward the drain
+proc slot_tokens {slot} {
+    global next switch_l
+    switch $slot {
+        DUMMY { return [list THRESHOLD_TAIL//$switch_l/nfet THRESHOLD_TAIL/s THRESHOLD_TAIL] }
+        IDLE { return [list CAL_B//$switch_l/nfet UNIT_CAL_IDLE/x TH_N] }
+        CAL { return [list CAL//$switch_l/nfet UNIT_CAL/x TH_N] }
+    }
+    set name B${slot}_$next($slot)
+    incr next($slot)
+    list TRIM${slot}_B//$switch_l/nfet UNIT_$name/x TH_N
+}
+
+# A line's islands, left to right, for the left side
+proc trim_line {line dy side} {
+    global slots unit_w pair_l
+    set last [lindex $slots($line) end]
+    set tokens [list [expr {$last eq "IDLE" ? "VDD/$side" : "THRESHOLD_TAIL/s"}]]
+    lappend tokens {*}[lreverse [slot_tokens $last]]
+    for {set stack 3} {$stack >= 0} {incr stack -1} {
+        set outer [slot_tokens [lindex $slots($line) [expr {2 * $stack + 1}]]]
+        set inner [slot_tokens [lindex $slots($line) [expr {2 * $stack}]]]
+        lappend tokens THRESHOLD_TAIL/s {*}$outer XP/g {*}[lreverse $inner]
+    }
+    lappend tokens THRESHOLD_TAIL/s
+    set end [dummy nfetlvt $unit_w $pair_l THRESHOLD_TAIL s $dy]
+    list [tap ptap $unit_w THRESHOLD_TAIL s$side $dy] $end [list nfetlvt $unit_w $pair_l $tokens $dy] $end \
+        [tap ptap $unit_w THRESHOLD_TAIL s$side $dy]
+}
+
+# INPUT ROWS
+# The threshold pair and the lower trim lines share one isolated p-well tied to THRESHOLD_TAIL. The
+# sense pair sits above in its own well tied to SENSE_TAIL, between the precharge pfets, which stand
+# in the n-well strips that part it from the upper trim lines. XP and XN run on two straps between the
+# rows, so the drains of all four devices and every unit reach them directly.
+lassign $threshold_pair drain_n gate_n drain_p gate_p
+set threshold [pair_row $pair_nf $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $threshold_w $pair_l nfetlvt d]
+set sense [pair_row $pair_nf XP SNS_P XN SNS_N SENSE_TAIL $sense_w $pair_l nfetlvt u]
+set centre_half [expr {([island_width [lindex $sense 1] 0.09] + 2 * 0.64) / 2.0}]
+set precharge [list pfet $precharge_w 0.15 {XP/g CKI VDD/u} 0 $wide]
+set precharge_x [expr {-$centre_half - 1.0 - [island_width $precharge 0.09] + 0.145}]
+set trim_edge [expr {$precharge_x - 0.145 - 1.0}]
+
+set threshold_finger [expr {$threshold_w / $pair_nf}]
+set lo [trim_line lo [expr {$threshold_finger - $unit_w}] d]
+set hi [trim_line hi 0 u]
+lassign [pack_left $lo $trim_edge] lo_xs trim_left
+lassign [pack_left $hi $trim_edge] hi_xs
+lassign [mirror_row $lo $lo_xs] lo_right lo_right_xs
+lassign [mirror_row $hi $hi_xs] hi_right hi_right_xs
+set centre_x [expr {-$centre_half + 0.17}]
+set threshold_xs [list $centre_x [expr {$centre_x + 0.17 + 0.3 + 0.145}] [expr {-$centre_x}]]
+set sense_xs $threshold_xs
+
+# REGENERATIVE STAGE
+# One compact block above the input rows, mirrored about the axis. The nfet row routes up and the
+# pfet row down, each into a channel of its own, and REGEN_P, REGEN_N, CKI_B and the outputs join
+# the two on metal3 trunks by the axis. A shared channel shorted wires that met from both rows.
+# Devices are listed from the axis outward for the left side; centre devices sit on the axis. The
+# hold gates take their pads below the row, on the XP and XN trunks.
+set regen_n_centre [list [list nfet $clock_nw 0.15 {VSS/d CKI CKI_B/u} 0 $wide]]
+set regen_n_side [list \
+    [list nfet $regen_nw 0.15 {VSS/d REGEN_N REGEN_P/u} 0 $wide] \
+    [list nfetlvt $hold_w $hold_l {REGEN_P/u XP/td VSS/d} 0 0.35] \
+    [list nfet $out_nw 0.15 {LAT_N/u REGEN_P VSS/d} 0 $wide] \
+    [tap ptap $out_nw VSS d]]
+set regen_p_centre [list [list pfet [expr {$regen_tail_w / 2.0}] 0.15 {VDD/u CKI_B REGEN_TAIL/d CKI_B VDD/u} 0 $wide]]
+set regen_p_side [list \
+    [list pfet $regen_pw 0.15 {REGEN_P/d REGEN_N REGEN_TAIL/d} 0 $wide] \
+    [list pfet [expr {$clock_pw / 2.0}] 0.15 {CKI_B/d CKI VDD/u} 0 $wide] \
+    [list pfet $out_pw 0.15 {LAT_N/d REGEN_P VDD/u} 0 $wide] \
+    [tap ntap $out_pw VDD u]]
+
+# A centred group and its mirrored sides
+proc block_row {centre side} {
+    set width -0.3
+    foreach island $centre { set width [expr {$width + [island_width $island 0.09] + 0.3}] }
+    set x [expr {-$width / 2.0}]
+    set xs {}
+    foreach island $centre {
+        lappend xs [expr {$x + 0.145}]
+        set x [expr {$x + [island_width $island 0.09] + 0.3}]
+    }
+    lassign [pack_left [lreverse $side] [expr {-$width / 2.0 - 0.3}]] side_xs
+    lassign [mirror_row [lreverse $side] $side_xs] right right_xs
+    list [concat [lreverse $side] $centre $right] [concat $side_xs $xs $right_xs]
+}
+lassign [block_row $regen_n_centre $regen_n_side] regen_n regen_n_xs
+lassign [block_row $regen_p_centre $regen_p_side] regen_p regen_p_xs
+
+# XP and XN rise on metal3 trunks at the hold gates, so the hold gate pads are their only taps above
+# the straps.
+set hold [lsearch -index 3 -glob $regen_n *XP/td*]
+set hold_x [expr {[lindex $regen_n_xs $hold] + 0.085 + [lindex $regen_n $hold 5] + $hold_l / 2.0}]
+set trunk [list XP [expr {$hold_x - 0.6}] XN [expr {0.6 - $hold_x}] CKI_B 0.0 REGEN_P -0.8 REGEN_N 0.8 \
+               LAT_N -1.6 LAT_P 1.6]
+proc column_x {net} {
+    global trunk spine_nets spine left_nets left_spine
+    if {[dict exists $trunk $net]} { return [dict get $trunk $net] }
+    if {$net in $left_nets} { return [expr {$left_spine - [lsearch -exact $left_nets $net] * 0.8}] }
+    if {$net in $spine_nets} { return [expr {$spine + [lsearch -exact $spine_nets $net] * 0.8}] }
+    return ""
+}
+
 # TAIL MIRRORS
-# Sense (S) and threshold (T) units share a VSS source in pairs, ST TS ST on one row and TS ST TS on
-# the next, so that both tails have the same centroid in x and in y. The 16 um units need a tap
-# between pairs for the latch-up rule.
+# Sense (S) and threshold (T) units share a VSS source in pairs, ST TS BB ST TS on one row and
+# TS ST ST ST TS on the next, so that the tails share a centroid in y and lie within a tenth of a
+# unit of each other in x. The bias diode (B) takes the middle of the first row. Each pair has a tap
+# beside it for the latch-up rule.
+set layout [list {SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL IBIAS IBIAS SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL} \
+                 {SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL SENSE_TAIL THRESHOLD_TAIL SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL}]
 for {set line 0} {$line < 2} {incr line} {
     set islands [list [tap ptap $bias_w VSS] [dummy nfet $bias_w $bias_l VSS]]
-    for {set index 0} {$index < $tail_units / 2} {incr index} {
-        if {($index + $line) % 2 == 0} {
-            set left SENSE_TAIL
-            set right THRESHOLD_TAIL
-        } else {
-            set left THRESHOLD_TAIL
-            set right SENSE_TAIL
-        }
-        if {$index > 0} { lappend islands [tap ptap $bias_w VSS] }
-        lappend islands [list nfet $bias_w $bias_l [list $left/u IBIAS VSS/u IBIAS $right/u]]
+    foreach {left right} [lindex $layout $line] {
+        lappend islands [tap ptap $bias_w VSS] [list nfet $bias_w $bias_l [list $left/u IBIAS VSS/u IBIAS $right/u] 0]
     }
-    lappend islands [dummy nfet $bias_w $bias_l VSS] [tap ptap $bias_w VSS]
-    row tail$line $islands d sub
-}
-
-# BIAS
-row bias [list [tap ptap $bias_w VSS] [dummy nfet $bias_w $bias_l VSS] \
-              [list nfet $bias_w $bias_l {IBIAS/u IBIAS VSS/u}] \
-              [dummy nfet $bias_w $bias_l VSS] [tap ptap $bias_w VSS]] d sub
-
-# TRIM UNITS
-# Four lines of nine places. Lines 0 and 3 hold side A and lines 1 and 2 side B, so each line has one
-# drain net, carried on a metal2 strap over the line, and one gate net. A group set at (c, 0) also
-# takes (-c, 3), and side B takes (-c, 1) and (c, 2), so every bit's units on either side have the
-# array's centroid. Bit 0 has one unit a side and takes the middle of lines 0 and 1, with dummies
-# in the middle of lines 2 and 3. Each switch sits beside its unit in the row on the far side of
-# the line, its drain straight over the unit's source.
-set lines 4
-set last 5                                  ;# end dummies, taps beyond
-set layout_groups {{-4 3} {-3 2} {-2 3} {-1 1} {1 3} {2 2} {3 3} {4 CAL}}
-set places [list [list 0 0 A 0] [list 1 0 B 0] [list 2 0 - DUMMY] [list 3 0 - DUMMY]]
-foreach slot $layout_groups {
-    lassign $slot column group
-    if {$group eq "CAL"} {
-        lappend places [list 3 -$column A CAL_MIRROR] [list 0 $column A CAL_IDLE_MIRROR]
-        lappend places [list 1 -$column B CAL] [list 2 $column B CAL_IDLE]
-    } else {
-        lappend places [list 0 $column A $group] [list 3 [expr {-$column}] A $group]
-        lappend places [list 1 [expr {-$column}] B $group] [list 2 $column B $group]
-    }
-}
-array set next {A0 0 A1 0 A2 0 A3 0 B0 0 B1 0 B2 0 B3 0}
-
-proc unit_nets {side group} {
-    global unit_side next
-    switch $group {
-        DUMMY { return [list DUMMY THRESHOLD_TAIL THRESHOLD_TAIL THRESHOLD_TAIL] }
-    }
-    lassign $unit_side($side) drain gate
-    switch $group {
-        CAL { return [list CAL $drain $gate CAL] }
-        CAL_IDLE { return [list CAL_IDLE VDD $gate CAL_B] }
-        CAL_MIRROR { return [list CAL_MIRROR $drain $gate VSS] }
-        CAL_IDLE_MIRROR { return [list CAL_IDLE_MIRROR VDD $gate VSS] }
-    }
-    set index $next($side$group)
-    incr next($side$group)
-    set control [expr {$side eq "A" ? "TRIM$group" : "TRIM${group}_B"}]
-    list $side${group}_$index $drain $gate $control
-}
-
-set unit_pitch 2.2
-set tap_bars {}
-set reach_x [expr {$unit_l / 2.0 + 0.175}]
-set finger_w $unit_w
-set switch_gap 0.29
-set sources {}
-
-# Even lines have their switches below and route their units up, odd lines the other way round, so
-# the two unit rows of a pair share one channel for the gate lines. The lines of a pair sit a half
-# pitch apart, so that the wires of one pass between those of the other.
-for {set line 0} {$line < $lines} {incr line} {
-    set out [expr {$line % 2 == 0 ? "d" : "u"}]
-    set in [expr {$line % 2 == 0 ? "u" : "d"}]
-    set offset [expr {($line % 2 - 0.5) * $unit_pitch / 2.0}]
-    set units {}
-    set unit_xs {}
-    set switches {}
-    set switch_xs {}
-    set placed {}
-    set entries {}
-    foreach place $places {
-        if {[lindex $place 0] == $line} { lappend entries $place }
-    }
-    foreach column [list -$last $last] { lappend entries [list $line $column - DUMMY] }
-    foreach place [lsort -index 1 -integer $entries] {
-        lassign $place place_line column side group
-        lassign [unit_nets $side $group] unit drain gate control
-        set x [expr {$column * $unit_pitch + $offset}]
-        if {$unit eq "DUMMY"} {
-            set tokens [list THRESHOLD_TAIL/$in THRESHOLD_TAIL THRESHOLD_TAIL/-]
-            set switch [list THRESHOLD_TAIL/$out THRESHOLD_TAIL THRESHOLD_TAIL/$out]
-            lappend placed [list $unit $x THRESHOLD_TAIL]
-        } else {
-            set route [expr {$drain in {XP XN} ? "s" : $in}]
-            set tokens [list $drain/$route $gate UNIT_$unit/-]
-            set switch [list UNIT_$unit/- $control THRESHOLD_TAIL/$out]
-            lappend placed [list $unit $x $gate]
-        }
-        lappend units [list nfetlvt $finger_w $unit_l $tokens]
-        lappend unit_xs [expr {$x - $reach_x}]
-        lappend switches [list nfet $switch_w 0.15 $switch]
-        lappend switch_xs [expr {$x + $reach_x}]
-        if {$column < $last} {
-            lappend switches [tap ptap $switch_w THRESHOLD_TAIL -]
-            lappend switch_xs [expr {$x + $reach_x + 1.5}]
-            lappend tap_bars [list $line [expr {$x + $reach_x + 0.9}] [expr {$x + $reach_x + 1.5}]]
-        }
-    }
-    foreach column [list [expr {-$last - 1}] [expr {$last + 1}]] {
-        lappend units [tap ptap $finger_w THRESHOLD_TAIL $in]
-        lappend unit_xs [expr {$column * $unit_pitch + $offset}]
-    }
-    set line_units($line) $units
-    set line_unit_xs($line) $unit_xs
-    set line_switches($line) $switches
-    set line_switch_xs($line) $switch_xs
-    set line_placed($line) $placed
-}
-
-# Lines 1 and 2 share the channel between their switch rows. Their wires interleave because each tap
-# is strapped to its switch in the row and sends no wire of its own.
-set extra 2.6
-set shared {}
-for {set line 0} {$line < $lines} {incr line 2} {
-    set upper [expr {$line + 1}]
-    set reserve [row_nets $line_units($upper) d d]
-    set switch_row_y($line) [row switches$line $line_switches($line) d pocket_t $line_switch_xs($line) $extra $switch_gap $shared]
-    set unit_y [row units$line $line_units($line) u pocket_t $line_unit_xs($line) 1.0 0.09 {} $reserve]
-    foreach unit $line_placed($line) {
-        lassign $unit unit_name x gate
-        lappend sources [list $unit_name $x $unit_y $switch_row_y($line) 0]
-    }
-    set unit_y [row units$upper $line_units($upper) d pocket_t $line_unit_xs($upper) 0.0 0.09 units$line,u]
+    lappend islands [tap ptap $bias_w VSS] [dummy nfet $bias_w $bias_l VSS] [tap ptap $bias_w VSS]
     set reserve {}
-    if {$upper + 1 < $lines} { set reserve [row_nets $line_switches([expr {$upper + 1}]) d d] }
-    set switch_row_y($upper) [row switches$upper $line_switches($upper) u pocket_t $line_switch_xs($upper) 1.0 $switch_gap {} $reserve]
-    foreach unit $line_placed($upper) {
-        lassign $unit unit_name x gate
-        lappend sources [list $unit_name $x $unit_y $switch_row_y($upper) 1]
-    }
-    set extra 0.0
-    set shared switches$upper,u
-}
-foreach bar $tap_bars {
-    lassign $bar line x1 x2
-    rect m1 [expr {$x1 - 0.13}] [expr {$switch_row_y($line) + 0.2}] [expr {$x2 + 0.13}] [expr {$switch_row_y($line) + $switch_w - 0.2}]
+    if {$line == 1} { set reserve [row_nets [concat $lo $threshold $lo_right] d d] }
+    row tail$line $islands d sub {} 0.0 0.09 {} $reserve
 }
 
-# THRESHOLD PAIR
-lassign $threshold_pair drain_n gate_n drain_p gate_p
-row threshold [pair_row $threshold_nf $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $threshold_w $pair_l nfetlvt] \
-    d pocket_t {} 0.5
+# The input rows
+set band_gap 1.8
+set strap_y(XN) [expr {$band_gap / 2.0 - 0.3}]
+set strap_y(XP) [expr {$band_gap / 2.0 + 0.3}]
+set lower_y [row lower [concat $lo $threshold $lo_right] d [concat [lrepeat 5 pocket_t] [lrepeat 3 pocket_t] [lrepeat 5 pocket_t]] \
+                 [concat $lo_xs $threshold_xs $lo_right_xs] 0.0 0.09 tail1,u]
+set strap_y(XN) [expr {$cursor + $strap_y(XN)}]
+set strap_y(XP) [expr {$cursor + $strap_y(XP)}]
+row upper [concat $hi [list $precharge] $sense [list [mirror $precharge]] $hi_right] u \
+    [concat [lrepeat 5 pocket_tl] nwell_x [lrepeat 3 pocket_s] nwell_x [lrepeat 5 pocket_tr]] \
+    [concat $hi_xs $precharge_x $sense_xs [expr {-$precharge_x - [island_span $precharge 0.09]}] $hi_right_xs] \
+    $band_gap
 
-# SENSE PAIR
-row sense [pair_row $sense_nf XP SNS_P XN SNS_N SENSE_TAIL $sense_w $sense_l nfetlvt] d pocket_s {} 0.5
-
-# LATCH NFETS
-# The cross-coupled pair sits either side of the axis, and the taps go outward from it. No output
-# uses a channel: the latch gates join the trunks at their pads and the drains go on straps, so
-# LAT_P and LAT_N never run beside each other or beside the CKI track.
-proc outward {left right spacing gap} {
-    set islands {}
-    set xs {}
-    set x [expr {-$spacing / 2.0}]
-    foreach island $left {
-        set x [expr {$x - [island_width $island $gap]}]
-        lappend islands $island
-        lappend xs [expr {$x + ([lindex $island 0] in {ptap ntap} ? 0.17 : 0.145)}]
-        set x [expr {$x - $spacing}]
-    }
-    set x [expr {$spacing / 2.0}]
-    foreach island $right {
-        lappend islands $island
-        lappend xs [expr {$x + ([lindex $island 0] in {ptap ntap} ? 0.17 : 0.145)}]
-        set x [expr {$x + [island_width $island $gap] + $spacing}]
-    }
-    list $islands $xs
-}
-
-set latch_np [list nfetlvt $latch_nw $latch_nl {XP/s LAT_P/t LAT_N/s}]
-set left [list $latch_np [tap ptap $latch_nw VSS]]
-set right [list [mirror $latch_np] [tap ptap $latch_nw VSS]]
-lassign [outward $left $right 0.7 0.09] islands xs
-row nlatch $islands d sub $xs 0.3
-
-# PFETS
-set latch_pp [list pfet $latch_pw $latch_pl {VDD/u LAT_P/t LAT_N/s}]
-set reset_lat [list pfet $precharge_w 0.15 {LAT_P/s CKI VDD/u}]
-set reset_x [list pfet $precharge_x_w 0.15 {XP/s CKI VDD/u}]
-set left [list $latch_pp $reset_lat $reset_x [tap ntap $precharge_x_w VDD]]
-set right [list [mirror $latch_pp] [mirror $reset_lat] [mirror $reset_x] [tap ntap $precharge_x_w VDD]]
-lassign [outward $left $right 0.5 0.09] islands xs
-row pfets $islands d nwell $xs 0.0
+# The stage's two rows
+row regen_n $regen_n u sub $regen_n_xs
+row regen_p $regen_p d nwell $regen_p_xs
 
 # WIRING
-# Every net that a row routes gets one metal2 track per channel, run to its metal3 column or trunk.
-# Both nets of a pair get the same track length, the same wire lengths and the same column height.
+# Every net that a row routes gets one metal2 track per channel, run to its metal3 column or trunk,
+# or only across its own devices where it has neither. Both nets of a pair get the same track
+# length, the same wire lengths and the same column height.
 set right_edge 0.0
-foreach well $wells { set right_edge [expr {max($right_edge, [lindex $well 3])}] }
-set spine [expr {$right_edge + 2.0}]
-# XP, XN, LAT_P and LAT_N rise on metal3 trunks either side of the axis, over the devices, so their
-# tracks stay as short as their rows.
-set trunk {XP -3.0 XN 3.0 LAT_P -0.8 LAT_N 0.8}
-proc column_x {net} {
-    global trunk spine_nets spine
-    if {[dict exists $trunk $net]} { return [dict get $trunk $net] }
-    expr {$spine + [lsearch -exact $spine_nets $net] * 0.8}
+set left_edge 0.0
+foreach well $wells {
+    set right_edge [expr {max($right_edge, [lindex $well 3])}]
+    set left_edge [expr {min($left_edge, [lindex $well 1])}]
 }
+set spine [expr {max($right_edge, -$left_edge) + $fine_w + 2.0}]
+set left_spine [expr {-$spine}]
 
 array set span {}
 array set reach {}
@@ -489,6 +494,17 @@ proc channel {row side} {
     if {[info exists alias($row,$side)]} { return $alias($row,$side) }
     return $row,$side
 }
+proc extend {net y} {
+    global reach
+    foreach member [list $net [partner $net]] {
+        if {![info exists reach($member)]} { set reach($member) [list $y $y] }
+        set reach($member) [list [expr {min([lindex $reach($member) 0], $y)}] [expr {max([lindex $reach($member) 1], $y)}]]
+    }
+}
+proc channel_route {route} {
+    foreach side {d u} { if {[string match *$side* $route]} { return $side } }
+    return ""
+}
 foreach entry $rows {
     lassign $entry row y top
     foreach side {d u} {
@@ -497,13 +513,12 @@ foreach entry $rows {
         set nets {}
         foreach column $columns {
             lassign $column column_row type net route x
-            if {$route ne "d" && $route ne "u"} continue
-            if {[channel $column_row $route] ne $key || $net in $nets} continue
+            set route [channel_route $route]
+            if {$route eq "" || [channel $column_row $route] ne $key || $net in $nets} continue
             lappend nets $net
         }
         set index 0
-        set slots [sequence $nets]
-        foreach net $slots {
+        foreach net [sequence $nets] {
             set track($key,$net) [expr {$side eq "d" ? $y - 1.0 - $index * $track_pitch : $top + 1.0 + $index * $track_pitch}]
             incr index
         }
@@ -514,7 +529,7 @@ foreach column $columns {
     lassign $column row type net route x y1 y2
     if {$type eq "contact"} {
         rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
-        if {[string match UNIT_* $net]} continue
+        if {$route eq "-"} continue
         rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
         set low [expr {$y1 - 0.06}]
         set high [expr {$y2 + 0.06}]
@@ -524,13 +539,26 @@ foreach column $columns {
         set low [expr {$y1 - 0.145}]
         set high [expr {$y1 + 0.145}]
     }
-    if {$route in {d u}} {
-        set key [channel $row $route],$net
+    if {[string match *s* $route]} {
+        set strap [expr {$x < -$centre_half ? "left" : ($x > $centre_half ? "right" : "centre")}]
+        lappend strap_x($row,$net,$strap) $x
+        set strap_level($row,$net,$strap) [expr {($y1 + $y2) / 2.0}]
+    }
+    if {$route eq "g"} {
+        set ty $strap_y($net)
+        set low [expr {min($low, $ty - 0.16)}]
+        set high [expr {max($high, $ty + 0.16)}]
+        rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
+        lappend gap_x($net) $x
+    }
+    set side [channel_route $route]
+    if {$side ne ""} {
+        set key [channel $row $side],$net
         set ty $track($key)
         set low [expr {min($low, $ty - 0.16)}]
         set high [expr {max($high, $ty + 0.16)}]
         # A pair net's wire runs on to its partner's track, so both cross the same tracks.
-        set other [channel $row $route],[partner $net]
+        set other [channel $row $side],[partner $net]
         if {$net ne [partner $net] && [info exists track($other)]} {
             set low [expr {min($low, $track($other) - 0.16)}]
             set high [expr {max($high, $track($other) + 0.16)}]
@@ -552,10 +580,7 @@ foreach column $columns {
         rect m2 [expr {min($vx, $tx) - 0.25}] [expr {$y1 - 0.15}] [expr {max($vx, $tx) + 0.25}] [expr {$y1 + 0.15}]
         rect via2 [expr {$tx - 0.14}] [expr {$y1 - 0.14}] [expr {$tx + 0.14}] [expr {$y1 + 0.14}]
         rect m3 [expr {$tx - 0.2}] [expr {$y1 - 0.2}] [expr {$tx + 0.2}] [expr {$y1 + 0.2}]
-        foreach member [list $net [partner $net]] {
-            if {![info exists reach($member)]} { set reach($member) [list $y1 $y1] }
-            set reach($member) [list [expr {min([lindex $reach($member) 0], $y1)}] [expr {max([lindex $reach($member) 1], $y1)}]]
-        }
+        extend $net $y1
     }
     rect m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
 }
@@ -568,96 +593,49 @@ foreach key [array names span] {
     foreach member [list $net [partner $net]] {
         if {![info exists span($base,$member)]} continue
         lassign $span($base,$member) low high
-        set x1 [expr {min($x1, $low, [column_x $member])}]
-        set x2 [expr {max($x2, $high, [column_x $member])}]
+        set xs [list $low $high]
+        if {[column_x $member] ne ""} { lappend xs [column_x $member] }
+        set x1 [expr {min($x1, [tcl::mathfunc::min {*}$xs])}]
+        set x2 [expr {max($x2, [tcl::mathfunc::max {*}$xs])}]
     }
     set ty $track($key)
     rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] [expr {$x2 + 0.25}] [expr {$ty + 0.15}]
     set sx [column_x $net]
+    if {$sx eq ""} {
+        set label_at($net) [list [expr {($x1 + $x2) / 2.0}] $ty]
+        continue
+    }
     rect via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
-    foreach member [list $net [partner $net]] {
-        if {![info exists reach($member)]} { set reach($member) [list $ty $ty] }
-        set reach($member) [list [expr {min([lindex $reach($member) 0], $ty)}] [expr {max([lindex $reach($member) 1], $ty)}]]
+    extend $net $ty
+}
+
+# STRAPS
+# The tail contacts of each trim line share a strap over the line.
+foreach key [array names strap_x] {
+    set y $strap_level($key)
+    set xs $strap_x($key)
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.15}]
+    foreach x $xs {
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 }
 
-# DRAIN STRAPS
-# XP and XN leave each pair row on metal2 straps along its two edges, as far apart as the drain
-# contacts allow. All unit lines have straps of one length, so that XP and XN see the same metal.
-# The latch rows carry all four drain nets. Their output straps sit at fixed heights, on the 1 um
-# pfet drains at the foot of the pfet row.
-set strap_levels {pfets {LAT_P 0.2 LAT_N 0.8 XP 2.0 XN 2.0} nlatch {LAT_P 0.3 LAT_N 1.7 XP 1.0 XN 1.0}}
-set strap_reach 0.0
-foreach column $columns {
-    lassign $column row type net route x
-    if {$route ne "s"} continue
-    lappend strap_x($row,$net) $x
-    if {$net ni [array get strap_nets $row]} { lappend strap_nets($row) $net }
-    if {[string match units* $row]} {
-        set strap_reach [expr {max($strap_reach, abs($x), abs([column_x $net]))}]
-    }
-}
-foreach row [array names strap_nets] {
-    set entry [lindex $rows [lsearch -index 0 $rows $row]]
-    lassign $entry row bottom top
-    set nets [lsort $strap_nets($row)]
-    set span_x $strap_reach
-    if {![string match units* $row]} {
-        set span_x 0.0
-        foreach net $nets {
-            foreach x [concat $strap_x($row,$net) [column_x $net]] { set span_x [expr {max($span_x, abs($x))}] }
-        }
-    }
-    set index 1
-    foreach net $nets {
-        if {[llength $nets] == 1} {
-            set y [expr {($bottom + $top) / 2.0}]
-        } else {
-            set y [expr {$bottom + 0.2 + ($top - $bottom - 0.4) * ($index - 1) / ([llength $nets] - 1.0)}]
-        }
-        if {[dict exists $strap_levels $row]} { set y [expr {$bottom + [dict get $strap_levels $row $net]}] }
-        incr index
-        # Rows with interleaved drains take straps across the whole row. In a mirrored row each
-        # strap stops at its own trunk and never passes under the other.
-        if {[regexp {^(units|threshold|sense)} $row]} {
-            set x1 [expr {-$span_x}]
-            set x2 $span_x
-        } else {
-            set xs [concat $strap_x($row,$net) [column_x $net]]
-            set x1 [tcl::mathfunc::min {*}$xs]
-            set x2 [tcl::mathfunc::max {*}$xs]
-        }
-        rect m2 [expr {$x1 - 0.25}] [expr {$y - 0.15}] [expr {$x2 + 0.25}] [expr {$y + 0.15}]
-        foreach x $strap_x($row,$net) {
-            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-        }
-        set sx [column_x $net]
-        rect via2 [expr {$sx - 0.14}] [expr {$y - 0.14}] [expr {$sx + 0.14}] [expr {$y + 0.14}]
-        foreach member [list $net [partner $net]] {
-            if {![info exists reach($member)]} { set reach($member) [list $y $y] }
-            set reach($member) [list [expr {min([lindex $reach($member) 0], $y)}] [expr {max([lindex $reach($member) 1], $y)}]]
-        }
-    }
-}
-
-# UNIT SOURCES
-# One local interconnect wire joins each unit's source to its switch. It has no metal1, so the drain
-# strap above it sees only the thin li edge.
-foreach source $sources {
-    lassign $source unit x unit_y switch_y line
-    if {$line == 0} {
-        set edge [expr {$unit_y + 0.12}]
-        set far [expr {$switch_y + $switch_w - 0.12}]
-    } else {
-        set edge [expr {$unit_y + $finger_w - 0.12}]
-        set far [expr {$switch_y + 0.12}]
-    }
-    rect li [expr {$x + $reach_x - 0.085}] [expr {min($edge, $far)}] [expr {$x + $reach_x + 0.085}] [expr {max($edge, $far)}]
+# XP and XN straps are mirror images. Each runs from its own trim side to its farthest drain in the
+# pairs, and the trunk drops onto it.
+set xp_x1 [expr {min([tcl::mathfunc::min {*}$gap_x(XP)], -[tcl::mathfunc::max {*}$gap_x(XN)])}]
+set xp_x2 [expr {max([tcl::mathfunc::max {*}$gap_x(XP)], -[tcl::mathfunc::min {*}$gap_x(XN)])}]
+foreach net {XP XN} x1 [list $xp_x1 [expr {-$xp_x2}]] x2 [list $xp_x2 [expr {-$xp_x1}]] {
+    set y $strap_y($net)
+    rect m2 [expr {$x1 - 0.25}] [expr {$y - 0.15}] [expr {$x2 + 0.25}] [expr {$y + 0.15}]
+    set tx [column_x $net]
+    rect via2 [expr {$tx - 0.14}] [expr {$y - 0.14}] [expr {$tx + 0.14}] [expr {$y + 0.14}]
+    extend $net $y
+    set label_at($net) [list [expr {$x1 + 1.0}] $y]
 }
 
 # WELLS
-# The sense pair and the threshold side each sit in an isolated p-well tied to its own tail, inside
-# one deep n-well whose n-well ring runs on into the pfet well.
+# The pockets are isolated p-wells inside one deep n-well, whose n-well ring and strips hold the
+# precharge pfets and run on into the stage's pfet well.
 proc bounds {name margin} {
     global wells
     set box {}
@@ -671,20 +649,26 @@ proc bounds {name margin} {
     lassign $box x1 y1 x2 y2
     list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
 }
-set holes [list [bounds pocket_t 0.4] [bounds pocket_s 0.4]]
-lassign [lindex $holes 0] hx1 hy1 hx2 hy2
-lassign [lindex $holes 1] sx1 sy1 sx2 sy2
-set dx1 [expr {min($hx1, $sx1) - 1.03}]
-set dy1 [expr {$hy1 - 1.03}]
-set dx2 [expr {max($hx2, $sx2) + 1.03}]
-set dy2 [expr {$sy2 + 1.03}]
+set holes {}
+foreach pocket {pocket_t pocket_tl pocket_s pocket_tr} { lappend holes [bounds $pocket 0.4] }
+set dx1 1e9
+set dy1 1e9
+set dx2 -1e9
+set dy2 -1e9
+foreach hole $holes {
+    lassign $hole x1 y1 x2 y2
+    set dx1 [expr {min($dx1, $x1 - 1.03)}]
+    set dy1 [expr {min($dy1, $y1 - 1.03)}]
+    set dx2 [expr {max($dx2, $x2 + 1.03)}]
+    set dy2 [expr {max($dy2, $y2 + 1.03)}]
+}
 rect dnwell $dx1 $dy1 $dx2 $dy2
-# A strip up the right side joins the ring to the pfet well, so the pfet taps hold both.
 lassign [bounds nwell 0.18] px1 py1 px2 py2
 set nx1 [expr {min($dx1 - 0.4, $px1)}]
 set nx2 [expr {max($dx2 + 0.4, $px2)}]
 rect nwell [expr {$dx1 - 0.4}] [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] [expr {$dy2 + 0.4}]
 rect nwell [expr {$dx2 - 1.03}] $dy2 [expr {$dx2 + 0.4}] $py1
+rect nwell [expr {$dx1 - 0.4}] $dy2 [expr {$dx1 + 1.03}] $py1
 rect nwell $nx1 $py1 $nx2 $py2
 lassign [bounds nwell_code 0.18] cx1 cy1 cx2 cy2
 rect nwell $cx1 $cy1 $cx2 $cy2
@@ -699,8 +683,8 @@ foreach hole $holes {
 # The bottom plate is VSS and reaches the VSS column directly in metal3; the top plate goes up to
 # metal4 and over to the IBIAS column.
 lassign [lindex $rows [lsearch -index 0 $rows tail0]] row tail_y
-set cap_x1 [expr {-$right_edge + 1.0}]
-set cap_y1 [expr {$tail_y}]
+set cap_x1 [expr {-$cbias_w / 2.0}]
+set cap_y1 $tail_y
 set cap_x2 [expr {$cap_x1 + $cbias_w}]
 set cap_y2 [expr {$cap_y1 + $cbias_l}]
 rect m3 [expr {$cap_x1 - 0.14}] [expr {$cap_y1 - 0.14}] [expr {$cap_x2 + 0.14}] [expr {$cap_y2 + 0.14}]
@@ -713,12 +697,12 @@ set ibias_x [column_x IBIAS]
 set strap [expr {($cap_y1 + $cap_y2) / 2.0}]
 rect m4 [expr {$cap_x2 - 1.0}] [expr {$strap - 0.5}] [expr {$ibias_x + 0.3}] [expr {$strap + 0.5}]
 rect via3 [expr {$ibias_x - 0.16}] [expr {$strap - 0.16}] [expr {$ibias_x + 0.16}] [expr {$strap + 0.16}]
-set reach(IBIAS) [list [expr {min([lindex $reach(IBIAS) 0], $strap)}] [expr {max([lindex $reach(IBIAS) 1], $strap)}]]
+extend IBIAS $strap
 
 # GUARD RING
-set ring_x1 [expr {min($nx1, $cap_x1, [lindex [bounds sub 0] 0], $cx1) - 1.5}]
+set ring_x1 [expr {[column_x [lindex $left_nets end]] - 1.5}]
 set ring_x2 [expr {[column_x [lindex $spine_nets end]] + 1.5}]
-set ring_y1 [expr {min($dy1 - 0.4, [lindex [bounds sub 0] 1], $cap_y1, $cy1 - 1.2) - 3.0}]
+set ring_y1 [expr {min([lindex [bounds sub 0] 1], $cy1 - 1.2) - 3.0}]
 set ring_y2 [expr {max($py2, $cursor) + 1.5}]
 foreach {x1 y1 x2 y2} [list $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 0.34}] \
                            $ring_x1 [expr {$ring_y2 - 0.34}] $ring_x2 $ring_y2 \
@@ -737,25 +721,36 @@ set ring_mid [expr {$ring_y1 + 0.17}]
 rect m2 [expr {$vss_x - 0.25}] [expr {$ring_mid - 0.15}] [expr {$vss_x + 0.25}] [expr {$ring_mid + 0.15}]
 rect via1 [expr {$vss_x - 0.13}] [expr {$ring_mid - 0.13}] [expr {$vss_x + 0.13}] [expr {$ring_mid + 0.13}]
 rect via2 [expr {$vss_x - 0.14}] [expr {$ring_mid - 0.14}] [expr {$vss_x + 0.14}] [expr {$ring_mid + 0.14}]
-set reach(VSS) [list $ring_mid [lindex $reach(VSS) 1]]
+extend VSS $ring_mid
 
 # SPINE
-# The trunks are as narrow as the via2 enclosure allows, to keep capacitance off the drain and
-# output nodes.
-foreach net [concat $spine_nets [dict keys $trunk]] {
+# The trunks are as narrow as the via2 enclosure allows, to keep capacitance off the drain nodes.
+foreach net [concat $spine_nets $left_nets [dict keys $trunk]] {
     lassign $reach($net) y1 y2
     set x [column_x $net]
     set half [expr {[dict exists $trunk $net] ? 0.165 : 0.2}]
     rect m3 [expr {$x - $half}] [expr {min($y1 - 0.25, $y2 - 0.55)}] [expr {$x + $half}] [expr {$y2 + 0.25}]
 }
 
-# PORTS
-foreach net {VDD VSS CKI SNS_P SNS_N TH_P TH_N TRIM3 TRIM2 TRIM1 TRIM0 CAL IBIAS LAT_P LAT_N} {
+# PORTS AND LABELS
+foreach net {VDD VSS CKI SNS_P SNS_N TH_P TH_N TRIM3 TRIM2 TRIM1 TRIM0 CAL IBIAS} {
     set x [column_x $net]
     set y2 [expr {[lindex $reach($net) 1] + 0.25}]
     box [u [expr {$x - 0.2}]] [u [expr {$y2 - 0.4}]] [u [expr {$x + 0.2}]] [u $y2]
     label $net c metal3
     port make
+}
+foreach net {LAT_P LAT_N REGEN_P REGEN_N} {
+    set x [column_x $net]
+    set y [expr {[lindex $reach($net) 1] + 0.05}]
+    box [u [expr {$x - 0.165}]] [u [expr {$y - 0.2}]] [u [expr {$x + 0.165}]] [u $y]
+    label $net c metal3
+    if {$net in {LAT_P LAT_N}} { port make }
+}
+foreach net {XP XN} {
+    lassign $label_at($net) x y
+    box [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $net c metal2
 }
 
 select top cell
