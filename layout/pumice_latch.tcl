@@ -102,12 +102,17 @@ proc gate_length {token l} {
     expr {$length eq "" ? $l : $length}
 }
 
+# A shared node keeps a low-threshold gate 0.65 um from a standard one, for the LVTN spacing.
+set series_extra 0.3
+
 proc island_span {island gap} {
+    global series_extra
     lassign $island kind w l tokens dy spacing
     if {$spacing ne ""} { set gap $spacing }
     set span 0.0
     for {set index 1} {$index < [llength $tokens]} {incr index 2} {
         set span [expr {$span + [pitch [gate_length [lindex $tokens $index] $l] $gap]}]
+        if {[lindex [split [lindex $tokens $index+1] /] 1] eq "x"} { set span [expr {$span + $series_extra}] }
     }
     return $span
 }
@@ -121,7 +126,7 @@ set columns {}
 set wells {}
 
 proc island {x0 y island row gap gates well} {
-    global columns wells
+    global columns wells series_extra
     lassign $island kind w l tokens dy spacing
     if {$dy ne ""} { set y [expr {$y + $dy}] }
     if {$spacing ne ""} { set gap $spacing }
@@ -148,7 +153,10 @@ proc island {x0 y island row gap gates well} {
         set parts [split [lindex $tokens $index] /]
         lassign $parts net route
         if {$index % 2 == 0} {
-            if {$route eq "x"} continue
+            if {$route eq "x"} {
+                set x [expr {$x + $series_extra}]
+                continue
+            }
             rect $cut [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
             lappend columns [list $row contact $net $route $x [expr {$y + 0.06}] [expr {$y + $w - 0.06}]]
             continue
@@ -329,7 +337,7 @@ row code_n $islands d sub
 # diffusion, and two units share each drain, so a slot costs 2.85 um. Slot k of the lower line and
 # slot 7 - k of the upper one take the same bit, which gives every bit the side's centroid. The CAL
 # unit stands opposite the bit 0 unit, and the idle unit, whose drain is VDD, ends the upper line
-# opposite a dummy.
+# opposite a dummy. A tap splits each line in two for the latch-up rule.
 set slots(lo) {3 2 3 0 3 2 3 1 DUMMY}
 set slots(hi) {1 3 2 3 CAL 3 2 3 IDLE}
 array set next {0 0 1 0 2 0 3 0}
@@ -353,15 +361,20 @@ proc trim_line {line dy side} {
     set last [lindex $slots($line) end]
     set tokens [list [expr {$last eq "IDLE" ? "VDD/$side" : "THRESHOLD_TAIL/s"}]]
     lappend tokens {*}[lreverse [slot_tokens $last]]
+    set islands {}
     for {set stack 3} {$stack >= 0} {incr stack -1} {
         set outer [slot_tokens [lindex $slots($line) [expr {2 * $stack + 1}]]]
         set inner [slot_tokens [lindex $slots($line) [expr {2 * $stack}]]]
         lappend tokens THRESHOLD_TAIL/s {*}$outer XP/g {*}[lreverse $inner]
+        if {$stack == 2} {
+            lappend islands [list nfetlvt $unit_w $pair_l [concat $tokens THRESHOLD_TAIL/s] $dy] [tap ptap $unit_w THRESHOLD_TAIL s $dy]
+            set tokens {}
+        }
     }
-    lappend tokens THRESHOLD_TAIL/s
+    lappend islands [list nfetlvt $unit_w $pair_l [concat $tokens THRESHOLD_TAIL/s] $dy]
     set end [dummy nfetlvt $unit_w $pair_l THRESHOLD_TAIL s $dy]
-    list [tap ptap $unit_w THRESHOLD_TAIL s$side $dy] $end [list nfetlvt $unit_w $pair_l $tokens $dy] $end \
-        [tap ptap $unit_w THRESHOLD_TAIL s$side $dy]
+    set tap [tap ptap $unit_w THRESHOLD_TAIL s$side $dy]
+    concat [list $tap $end] $islands [list $end $tap]
 }
 
 # INPUT ROWS
@@ -375,7 +388,9 @@ set sense [pair_row $pair_nf XP SNS_P XN SNS_N SENSE_TAIL $sense_w $pair_l nfetl
 set centre_half [expr {([island_width [lindex $sense 1] 0.09] + 2 * 0.64) / 2.0}]
 set precharge [list pfet $precharge_w 0.15 {XP/g CKI VDD/u} 0 $wide]
 set precharge_x [expr {-$centre_half - 1.0 - [island_width $precharge 0.09] + 0.145}]
-set trim_edge [expr {$precharge_x - 0.145 - 1.0}]
+set precharge_tap [tap ntap $precharge_w VDD u]
+set precharge_tap_x [expr {$precharge_x - 0.145 - 0.3 - 0.17}]
+set trim_edge [expr {$precharge_tap_x - 0.17 - 1.0}]
 
 set threshold_finger [expr {$threshold_w / $pair_nf}]
 set lo [trim_line lo [expr {$threshold_finger - $unit_w}] d]
@@ -451,22 +466,21 @@ for {set line 0} {$line < 2} {incr line} {
         lappend islands [tap ptap $bias_w VSS] [list nfet $bias_w $bias_l [list $left/u IBIAS VSS/u IBIAS $right/u] 0]
     }
     lappend islands [tap ptap $bias_w VSS] [dummy nfet $bias_w $bias_l VSS] [tap ptap $bias_w VSS]
-    set reserve {}
-    if {$line == 1} { set reserve [row_nets [concat $lo $threshold $lo_right] d d] }
-    row tail$line $islands d sub {} 0.0 0.09 {} $reserve
+    row tail$line $islands d sub
 }
 
 # The input rows
 set band_gap 1.8
 set strap_y(XN) [expr {$band_gap / 2.0 - 0.3}]
 set strap_y(XP) [expr {$band_gap / 2.0 + 0.3}]
-set lower_y [row lower [concat $lo $threshold $lo_right] d [concat [lrepeat 5 pocket_t] [lrepeat 3 pocket_t] [lrepeat 5 pocket_t]] \
-                 [concat $lo_xs $threshold_xs $lo_right_xs] 0.0 0.09 tail1,u]
+row lower [concat $lo $threshold $lo_right] d pocket_t [concat $lo_xs $threshold_xs $lo_right_xs]
 set strap_y(XN) [expr {$cursor + $strap_y(XN)}]
 set strap_y(XP) [expr {$cursor + $strap_y(XP)}]
-row upper [concat $hi [list $precharge] $sense [list [mirror $precharge]] $hi_right] u \
-    [concat [lrepeat 5 pocket_tl] nwell_x [lrepeat 3 pocket_s] nwell_x [lrepeat 5 pocket_tr]] \
-    [concat $hi_xs $precharge_x $sense_xs [expr {-$precharge_x - [island_span $precharge 0.09]}] $hi_right_xs] \
+set count [llength $hi]
+row upper [concat $hi [list $precharge_tap $precharge] $sense [list [mirror $precharge] $precharge_tap] $hi_right] u \
+    [concat [lrepeat $count pocket_tl] nwell_x nwell_x [lrepeat 3 pocket_s] nwell_x nwell_x [lrepeat $count pocket_tr]] \
+    [concat $hi_xs $precharge_tap_x $precharge_x $sense_xs [expr {-$precharge_x - [island_span $precharge 0.09]}] \
+         [expr {-$precharge_tap_x}] $hi_right_xs] \
     $band_gap
 
 # The stage's two rows
