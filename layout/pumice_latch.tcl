@@ -92,7 +92,7 @@ set wide 0.25
 # An island is {kind w l tokens dy}, kind nfet, nfetlvt, pfet, pfetlvt, ptap or ntap, raised by dy in
 # its row. Tokens alternate contact and gate. A contact NET/d or NET/u routes down or up, NET/s goes
 # to a strap over the row, NET/g to the drain strap between the input rows, NET/x is shared diffusion
-# with no cut, NET/- is li only. A gate NET/route/length/layer takes the row's side, the island's
+# with no cut, lengthened as below (NET/sx strapped), NET/- is li only. A gate NET/route/length/layer takes the row's side, the island's
 # length and its device by default; route t joins the net's own trunk at the pad, td and tu with the
 # pad below or above.
 proc pitch {l gap} { expr {$l + 2 * $gap + 0.17} }
@@ -112,7 +112,7 @@ proc island_span {island gap} {
     set span 0.0
     for {set index 1} {$index < [llength $tokens]} {incr index 2} {
         set span [expr {$span + [pitch [gate_length [lindex $tokens $index] $l] $gap]}]
-        if {[lindex [split [lindex $tokens $index+1] /] 1] eq "x"} { set span [expr {$span + $series_extra}] }
+        if {[string match *x* [lindex [split [lindex $tokens $index+1] /] 1]]} { set span [expr {$span + $series_extra}] }
     }
     return $span
 }
@@ -153,10 +153,8 @@ proc island {x0 y island row gap gates well} {
         set parts [split [lindex $tokens $index] /]
         lassign $parts net route
         if {$index % 2 == 0} {
-            if {$route eq "x"} {
-                set x [expr {$x + $series_extra}]
-                continue
-            }
+            if {[string match *x* $route]} { set x [expr {$x + $series_extra}] }
+            if {$route eq "x"} continue
             rect $cut [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
             lappend columns [list $row contact $net $route $x [expr {$y + 0.06}] [expr {$y + $w - 0.06}]]
             continue
@@ -346,7 +344,7 @@ array set next {0 0 1 0 2 0 3 0}
 proc slot_tokens {slot} {
     global next switch_l
     switch $slot {
-        DUMMY { return [list THRESHOLD_TAIL//$switch_l/nfet THRESHOLD_TAIL/s THRESHOLD_TAIL] }
+        DUMMY { return [list THRESHOLD_TAIL//$switch_l/nfet THRESHOLD_TAIL/sx THRESHOLD_TAIL] }
         IDLE { return [list CAL_B//$switch_l/nfet UNIT_CAL_IDLE/x TH_N] }
         CAL { return [list CAL//$switch_l/nfet UNIT_CAL/x TH_N] }
     }
