@@ -22,11 +22,14 @@ THRESHOLD_W, THRESHOLD_NF = 15.0, 15
 SENSE_W, SENSE_NF = 23.0, 23       # threshold device, 7.5 units and the CAL unit
 SWITCH_W = 1.0
 PRECHARGE_W = 3.0
-HOLD_W, HOLD_L = 1.0, 0.5
-REGEN_NW, REGEN_PW = 0.5, 1.0
-REGEN_TAIL_W = 2.0
+INPUT_MODEL = "pfet_01v8_lvt"      # about 0.6 V of threshold at ss_cold, against 1 V for pfet_01v8
+INPUT_W, INPUT_L = 12.0, 0.35      # shortest lvt; wider commits sooner at ss_cold and later at ff_hot
+FEED_W = 2.0                       # wider only loads REGEN
+CROSS_MODEL, CROSS_NW = "nfet_01v8", 1.0  # lvt commits early at ff_hot, narrower lets ss_hot float up
+RESET_W = 0.42
+GATE_NW, GATE_PW = 0.84, 0.84
 INV_NW, INV_PW = 0.42, 0.84
-OUT_NW, OUT_PW = 0.65, 1.3
+OUT_NW, OUT_PW = 0.84, 1.0         # trips lower than 0.65/1.3, for the ss_cold delay
 
 cell = Cell("pumice_latch", PORTS, "gen_latch.py")
 nfet, pfet = cell.nfet, cell.pfet
@@ -62,21 +65,26 @@ for net in ("XP", "XN"):
     pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_W, 0.15, note="carries a whole tail in reset" if net == "XP" else "")
 
 # REGENERATION
-# XP and XN only drive the gates of the hold devices, which keep both outputs low until XP and XN have
-# fallen. The cross-coupled inverters run from their own clocked tail.
-nfet("MHOLD_P", "REGEN_P", "XP", "VSS", HOLD_W, HOLD_L, model=PAIR_MODEL, note="sets the commit drop")
-nfet("MHOLD_N", "REGEN_N", "XN", "VSS", HOLD_W, HOLD_L, model=PAIR_MODEL)
-nfet("MREGEN_NP", "REGEN_P", "REGEN_N", "VSS", REGEN_NW, 0.15)
-nfet("MREGEN_NN", "REGEN_N", "REGEN_P", "VSS", REGEN_NW, 0.15)
-pfet("MREGEN_PP", "REGEN_P", "REGEN_N", "REGEN_TAIL", REGEN_PW, 0.15)
-pfet("MREGEN_PN", "REGEN_N", "REGEN_P", "REGEN_TAIL", REGEN_PW, 0.15)
-pfet("MREGEN_TAIL", "REGEN_TAIL", "CKI_B", "VDD", REGEN_TAIL_W, 0.15)
-nfet("MCLOCK_N", "CKI_B", "CKI", "VSS", INV_NW, 0.15)
-pfet("MCLOCK_P", "CKI_B", "CKI", "VDD", INV_PW, 0.15)
+# The input pfets have their sources on VDD, so each sees the whole drop of its drain node. GATE is the
+# NAND of CKI and the other side's output: it opens the feed switch for the evaluation and closes it on
+# the losing side once the winner's output inverter has switched, so no path conducts after the
+# decision. FEED is reset to VDD, and at the rising edge its charge lifts both REGEN nodes by 0.35 to
+# 0.6 V in common mode, which shortens the ss_cold commit. Left floating in reset, FEED kept a few mV
+# of the last decision, which that lift carried into the next one.
+for side, drain, other in (("P", "XP", "LAT_P"), ("N", "XN", "LAT_N")):
+    pfet(f"MINPUT_{side}", f"FEED_{side}", drain, "VDD", INPUT_W, INPUT_L, model=INPUT_MODEL,
+         note="sets the commit drop" if side == "P" else "")
+    pfet(f"MFEED_{side}", f"REGEN_{side}", f"GATE_{side}", f"FEED_{side}", FEED_W, 0.15)
+    pfet(f"MFEED_RESET_{side}", f"FEED_{side}", "CKI", "VDD", RESET_W, 0.15)
+    nfet(f"MRESET_{side}", f"REGEN_{side}", f"GATE_{side}", "VSS", RESET_W, 0.15)
+    pfet(f"MGATE_CLOCK_P_{side}", f"GATE_{side}", "CKI", "VDD", GATE_PW, 0.15)
+    pfet(f"MGATE_OTHER_P_{side}", f"GATE_{side}", other, "VDD", GATE_PW, 0.15)
+    nfet(f"MGATE_CLOCK_N_{side}", f"GATE_{side}", "CKI", f"GATE_STACK_{side}", GATE_NW, 0.15)
+    nfet(f"MGATE_OTHER_N_{side}", f"GATE_STACK_{side}", other, "VSS", GATE_NW, 0.15)
+nfet("MCROSS_P", "REGEN_P", "REGEN_N", "VSS", CROSS_NW, 0.15, model=CROSS_MODEL)
+nfet("MCROSS_N", "REGEN_N", "REGEN_P", "VSS", CROSS_NW, 0.15, model=CROSS_MODEL)
 
 # OUTPUT INVERTERS
-# The outputs rest high in reset and the one whose hold device lets go first falls, as the SR latch
-# takes them.
 nfet("MOUT_NN", "LAT_N", "REGEN_P", "VSS", OUT_NW, 0.15)
 pfet("MOUT_PN", "LAT_N", "REGEN_P", "VDD", OUT_PW, 0.15)
 nfet("MOUT_NP", "LAT_P", "REGEN_N", "VSS", OUT_NW, 0.15)

@@ -9,6 +9,7 @@ SYMBOLS = {
     "nfet_01v8": "sky130_fd_pr/nfet_01v8.sym",
     "nfet_01v8_lvt": "sky130_fd_pr/nfet_01v8_lvt.sym",
     "pfet_01v8": "sky130_fd_pr/pfet_01v8.sym",
+    "pfet_01v8_lvt": "sky130_fd_pr/pfet_01v8_lvt.sym",
     "cap_mim_m3_1": "sky130_fd_pr/cap_mim_m3_1.sym",
     "res_high_po": "sky130_fd_pr/res_high_po.sym",
     "capa": "devices/capa.sym",
@@ -48,8 +49,8 @@ class Cell:
     def nfet(self, name, d, g, s, w, l, nf=1, note="", body="VSS", model="nfet_01v8"):
         self._mos(model, name, d, g, s, body, w, l, nf, note)
 
-    def pfet(self, name, d, g, s, w, l, nf=1, note="", body="VDD"):
-        self._mos("pfet_01v8", name, d, g, s, body, w, l, nf, note)
+    def pfet(self, name, d, g, s, w, l, nf=1, note="", body="VDD", model="pfet_01v8"):
+        self._mos(model, name, d, g, s, body, w, l, nf, note)
 
     def _mos(self, kind, name, d, g, s, b, w, l, nf, note):
         attributes = f"name={name} W={w} L={l} nf={nf} mult=1 model={kind} spiceprefix=X"
