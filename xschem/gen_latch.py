@@ -14,12 +14,12 @@ PORTS = [
 # SIZES
 BIAS_W, BIAS_L = 8.0, 4.0          # one mirror unit, 5 uA, 0.14 V to saturate at ss_cold
 BIAS_UNITS = 2                     # IBIAS
-TAIL_UNITS = 9                     # each tail, 45 uA
+TAIL_UNITS = 10                    # each tail, 50 uA
 PAIR_MODEL = "nfet_01v8_lvt"       # sense tail headroom at 0.9 V
 PAIR_L = 2.0                       # sense pair, threshold devices and units alike
 UNIT_W = 1.0                       # 2 um2 of gate, and the finger width of both pairs
-THRESHOLD_W, THRESHOLD_NF = 15.0, 15
-SENSE_W, SENSE_NF = 23.0, 23       # threshold device, 7.5 units and the CAL unit
+THRESHOLD_W, THRESHOLD_NF = 18.0, 18
+SENSE_W, SENSE_NF = 25.0, 25       # threshold device, 7.5 units and the CAL unit
 SWITCH_W = 1.0
 PRECHARGE_W = 3.0
 INPUT_MODEL = "pfet_01v8_lvt"      # about 0.6 V of threshold at ss_cold, against 1 V for pfet_01v8
@@ -47,7 +47,7 @@ cell.mim("CBIAS", "IBIAS", "VSS", 20, 20, note="keeps kickback off the bias line
 for tail in ("SENSE", "THRESHOLD"):
     for unit in range(TAIL_UNITS):
         nfet(f"MTAIL_{tail}{unit}", f"{tail}_TAIL", "IBIAS", "VSS", BIAS_W, BIAS_L,
-             note=f"{TAIL_UNITS} units, 45 uA" if unit == 0 else "")
+             note=f"{TAIL_UNITS} units, 50 uA" if unit == 0 else "")
 
 # INPUT PAIRS
 # The sense pair and the threshold side share type and length, and the sense pair's width is the
@@ -57,7 +57,7 @@ sense = dict(w=SENSE_W, l=PAIR_L, nf=SENSE_NF, model=PAIR_MODEL, body="SENSE_TAI
 threshold = dict(w=THRESHOLD_W, l=PAIR_L, nf=THRESHOLD_NF, model=PAIR_MODEL, body="THRESHOLD_TAIL")
 nfet("MSENSE_P", "XP", "SNS_P", "SENSE_TAIL", note="threshold device, 7.5 units and CAL", **sense)
 nfet("MSENSE_N", "XN", "SNS_N", "SENSE_TAIL", **sense)
-nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 30:15 sets the LSB and the end bend", **threshold)
+nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 33:18 sets the LSB and the end bend", **threshold)
 nfet("MTHRESHOLD_P", "XN", "TH_P", "THRESHOLD_TAIL", **threshold)
 
 # PRECHARGE
