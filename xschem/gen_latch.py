@@ -14,12 +14,12 @@ PORTS = [
 # SIZES
 BIAS_W, BIAS_L = 8.0, 4.0          # one mirror unit, 5 uA, 0.14 V to saturate at ss_cold
 BIAS_UNITS = 2                     # IBIAS
-TAIL_UNITS = 10                    # each tail, 50 uA
+TAIL_UNITS = 10                    # each tail, 50 uA, for the integration time at ss_cold
 PAIR_MODEL = "nfet_01v8_lvt"       # sense tail headroom at 0.9 V
 PAIR_L = 2.0                       # sense pair, threshold devices and units alike
 UNIT_W = 1.0                       # 2 um2 of gate, and the finger width of both pairs
-THRESHOLD_W, THRESHOLD_NF = 18.0, 18
-SENSE_W, SENSE_NF = 25.0, 25       # threshold device, 7.5 units and the CAL unit
+THRESHOLD_W, THRESHOLD_NF = 18.0, 18  # LSB from 4.5 mV at ss_cold to 6.5 mV at ff_hot
+SENSE_W, SENSE_NF = 25.0, 25       # the threshold side at the middle code, to the nearest finger
 SWITCH_W = 1.0
 PRECHARGE_W = 3.0
 INPUT_MODEL = "pfet_01v8_lvt"      # about 0.6 V of threshold at ss_cold, against 1 V for pfet_01v8
@@ -51,11 +51,13 @@ for tail in ("SENSE", "THRESHOLD"):
 
 # INPUT PAIRS
 # The sense pair and the threshold side share type and length, and the sense pair's width is the
-# threshold side's at the middle code, so their gm/Id tracks over corners and common mode. Each pair
-# sits in its own isolated p-well tied to its tail node.
+# threshold side's at the middle code, so their gm/Id tracks over corners and common mode. Both are
+# made of 1 um fingers, the units' width, because a 1 um device carries only about 61 % of a wide
+# one's current per um at ss_cold and the width ratio would not hold. Each pair sits in its own
+# isolated p-well tied to its tail node.
 sense = dict(w=SENSE_W, l=PAIR_L, nf=SENSE_NF, model=PAIR_MODEL, body="SENSE_TAIL")
 threshold = dict(w=THRESHOLD_W, l=PAIR_L, nf=THRESHOLD_NF, model=PAIR_MODEL, body="THRESHOLD_TAIL")
-nfet("MSENSE_P", "XP", "SNS_P", "SENSE_TAIL", note="threshold device, 7.5 units and CAL", **sense)
+nfet("MSENSE_P", "XP", "SNS_P", "SENSE_TAIL", note="1 um fingers, as the units", **sense)
 nfet("MSENSE_N", "XN", "SNS_N", "SENSE_TAIL", **sense)
 nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 33:18 sets the LSB and the end bend", **threshold)
 nfet("MTHRESHOLD_P", "XN", "TH_P", "THRESHOLD_TAIL", **threshold)
