@@ -309,6 +309,135 @@ Source resistance at TH_P and TH_N
    for TH_N, and at ff_hot 3.86 to 4.04 against 3.74 (scratch copies of the ladder testbench with the
    corner's models and voltages).
 
+Third latch
+-----------
+
+The third latch keeps the second latch's input stage (two pairs on precharged XP and XN, tails that
+are never switched, switched-width trim on the threshold side) and moves the regeneration to a stage
+of its own, which XP and XN drive only at its input devices' gates. The sense pair and the threshold
+side are now the same device (nfet_01v8_lvt, L = 2 um, 1 um fingers) on equal tails. Unless a line
+says otherwise, a figure in this section comes from ``signoff sim`` of a scratch configuration (the
+macro with the latch as a schematic and the SR latch extracted), run on 25 December 2026 on the
+generator named, with estimated drawing loads added to the latch schematic for the run: 20 fF on each
+of XP and XN and 3 fF between them, 3 fF on each of REGEN_P and REGEN_N and 1 fF between them, 4 fF on
+each of LAT_P and LAT_N. These loads are not in the committed schematic, because the latch is drawn.
+
+Integration chain
+   We worked the chain at each corner before the regenerative stage was sized, from the unit up.
+
+   - Unit area. A unit's current error is its threshold mismatch times gm/Id. The second latch's
+     trim_dnl samples gave a unit spread of 0.079 of a unit for 1 um2 units at a gm/Id near 18, so
+     the step between codes 7 and 8 (30 units) had about 0.22 LSB. Units of 1/2 um (2 um2) at the
+     new pairs' gm/Id (16.4 at ss_cold, 11.4 to 12.3 at ss_hot and ff_hot, from DC runs of the kit's
+     models at 22.5 uA a side) give about 0.14 LSB at ss_cold and 0.10 LSB at the hot corners, where
+     the LSB is largest and the yield is decided. Larger units were not taken, because each unit's
+     width lands on XP or XN at every code (16 units a side).
+   - Pair widths. The LSB is about 2u / (W_mid gm/Id), with u the unit width and W_mid the threshold
+     side's width at the middle code. With the kit's gm/Id that puts W_mid near 25 um for 4.5 mV at
+     ss_cold, so the threshold device is 18 um and the sense pair 25 um.
+   - Capacitance. The devices alone put 37 fF on each of XP and XN at tt and 41 fF at ss_hot (the
+     slope of the drain common mode after the edge, first-cut stage, no wire loads), and the input
+     pfets of the chosen stage add their gates as they turn on. The drawing's wiring adds 15 to
+     20 fF, and the zero-cross fine array will add two to four unit widths of drain (2 to 3 fF).
+   - Tail current. Tails of 45 uA put 45 uA into each drain node, so the drain nodes fall about 0.8
+     to 0.9 V/ns with the wiring in place. The tails are now 50 uA (see below).
+   - Time to the commit drop. The stage must commit after about 0.35 to 0.6 V of drop, 0.4 to 0.7 ns
+     at those rates. The floor at 1.4 V common mode (the sense tail node, 0.80 V at ss_cold and 0.87 V
+     at ss_hot) leaves 0.82 and 0.75 V of drop.
+
+Narrow units
+   The first cut drew the threshold device and the sense pair as wide fingers (19 and 27 um, four
+   fingers) beside 1 um units. Its LSB was 2.44 mV at ss_cold and 4.46 mV at ss_hot (``sim
+   trim_range``, first cut, no wire loads), against about 4.2 and 6.0 mV from the DC gm/Id. A 1 um
+   wide nfet_01v8_lvt at L = 2 um carries only 61 % of a wide device's current per um at ss_cold and
+   86 % at ss_hot (DC at Vgs = 0.6 V), so the units were weaker than their width said, by an amount
+   that moves with temperature. Both pairs are now made of 1 um fingers, so every finger and every
+   unit follow the same law. The LSB then rose to 4.05 mV at ss_cold with a 16 um threshold device
+   and a 24 um sense pair.
+
+Kickback settling with the hold stage
+   With the first cut's regenerative stage (hold nfets gated by XP and XN), the settled end-code trip
+   points lay 7 to 11 mV inside the bisected ones at 1.15 V (``settling_low_mv`` of trim_range at
+   ss_cold and ss_hot), so the settled LSB was about a fifth below the bisected one. With the chosen
+   stage the two agree within 0.25 to 1.25 mV, and the LSB was sized on the settled figure.
+
+Regenerative stage
+   Two families were explored in parallel on the first cut's input stage (threshold device 19 um,
+   sense pair 27 um, four fingers each), each with the same runs. Delays are the delay bench's slower
+   edge at 1.4 V and the drops are its commit drop (the fall of the drain common mode when the
+   stage's outputs are a tenth of VDD apart).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - delay at ss_hot / ss_cold / tt / ff_hot, ns
+        - drop at ss_hot / ss_cold / ff_hot, V
+        - power at tt, uW
+        - threshold error at ss_hot, 1.4 V, mV
+      * - first cut: lvt hold nfets 1/0.5 um, cross-coupled inverters on a 2 um clocked pfet tail
+        - 2.21 / not run / not run / 1.82
+        - 0.69 / not run / 0.92
+        - 362.3
+        - 2.75
+      * - hold stage kept: nfet_01v8 hold devices 2/1 um with a series stop device gated from the
+          output inverter, 2 um cross-coupled pfets on an 8 um tail, reset clears
+        - 1.67 / 1.70 / 1.43 / 1.16
+        - 0.52 / 0.58 / 0.42
+        - 378.3
+        - 7.25
+      * - pfet-input stage kept: pfet_01v8_lvt inputs 12/0.35 um on VDD, feed switches opened by the
+          NAND of CKI and the other side's output, cross-coupled nfet_01v8 1/0.15 um
+        - 1.42 / 1.76 / 1.23 / 0.87
+        - 0.52 / 0.74 / 0.32
+        - 321.7
+        - 6.25
+
+   The hold stage commits in a narrower band of drops (0.42 to 0.59 V over the corners), but until it
+   commits the pull-up current runs through both hold devices, about 180 to 250 uA for about 1 ns at
+   tt, and no size of it brought the macro under 350 uW at the drop it needs. The pfet-input stage
+   draws no current once it has decided and is 56 uW lower, so it was kept. Its drop spreads from
+   0.32 V at ff_hot to 0.78 V at ss_cold, because the low-threshold pfet's threshold moves from about
+   0.1 to 0.6 V over the corners. No size of it narrowed that band: wider inputs commit earlier at
+   ss_cold and at ff_hot alike, and hold devices added to it pushed the ff_hot drop up but cost 0.25 to
+   0.35 ns at ss_cold. The low ff_hot drop gives the input stage a gain of about 2.3 at commit, so
+   the stage's own offset referred to the input is near 1 mV sigma there (estimate from the input
+   pfets' area, 12 x 0.35 um, alone).
+
+   Failures met on the way, each found in the runs above:
+
+   - Late commit of the first cut. Its pull-up (2 um tail, 1 um pfets) was weak against the hold
+     devices, so XP fell almost to the tail node before they let go (0.69 V at ss_hot, 0.92 V at
+     ff_hot, 2.2 ns at ss_hot).
+   - Backwards decisions with long hold devices (L of 1.5 to 4 um). At ff_hot the pfets outran them
+     even with XP at VDD, and the stage resolved on what the falling drain nodes coupled through the
+     large hold gates, with the wrong sign. The kept hold devices are 1 um long.
+   - A long, weak clocked tail (2/1 um) let XP and XN reach the tail nodes at ss_hot and ss_cold
+     before the stage committed, and every decision came out high.
+   - Series cross-coupled pfets above or below the pfet inputs (pfet_01v8, about 1 V of threshold at
+     ss_cold) were nearly off once the outputs rose, so the inputs now sit on VDD with nothing above
+     them.
+   - Cross-coupled nfets alone left the losing input pfet on against them for the rest of the
+     evaluation, 65 uA at tt. Each side's feed switch is now closed by the NAND of CKI and the other
+     side's output, so the loser's path opens once the winner's output inverter has switched.
+   - A floating FEED node kept about 2 mV of the last decision, which the common-mode lift at the
+     clock edge carried into the next one (memory of -2.09 mV at tt). A 0.42 um pfet resets it to
+     VDD, and the memory fell to 0.26 mV at 1.15 V.
+   - Weak low-threshold cross-coupled nfets and a low-threshold output inverter let REGEN rise in
+     common mode at ss_hot until both latch outputs dipped, the loser to 0.90 V. nfet_01v8 1 um
+     cross-coupled devices and a 0.84/1.0 um inverter keep the loser at 1.32 V or above.
+
+Sizing on the chosen stage
+   With the pfet-input stage on the 1 um finger pairs (threshold device 15 um, sense pair 23 um, tails
+   45 uA), the delay was 1.70, 1.38, 1.20 and 0.86 ns at ss_cold, ss_hot, tt and ff_hot (1.4 V), the
+   power 321.7 uW, the memory 0.06 to 0.22 mV and the noise estimate at ff_hot 0.92 mV. The LSB was
+   5.36, 7.12 and 7.44 mV at ss_cold, ss_hot and ff_hot, above the window, because the end-code
+   settling that had shrunk the first cut's LSB was gone. A threshold device of 18 um with a 25 um
+   sense pair brought it to 4.52 and 6.29 mV (ss_cold, ff_hot) and a reach of 33.9 mV, and raised the
+   delay at ss_cold to 1.74 ns. Tails of 50 uA took it back to 1.63 ns (1.34 ns at ss_hot, 0.83 ns at
+   ff_hot, commit drop 0.34 to 0.80 V) for 339.6 uW at tt, with an LSB of 4.54 mV at ss_cold and
+   6.52 mV at ff_hot.
+
 Layout
 ------
 
