@@ -7,12 +7,11 @@ set bias_w 8.0
 set bias_l 4.0
 set tail_pairs 5                            ;# unit pairs on each tail row
 set pair_l 2.0
-set sense_w 27.0
-set threshold_w 19.0
-set pair_nf 4
+set sense_nf 23                             ;# 1 um fingers, the trim unit's width
+set threshold_nf 15
 set unit_w 1.0
 set switch_l 0.15
-set precharge_w 3.0
+set precharge_w 1.5                         ;# two fingers on one drain
 set inv_nw 0.42
 set inv_pw 0.84
 set cbias_w 20.0
@@ -20,30 +19,30 @@ set cbias_l 20.0
 set fine_w 11.5                             ;# empty room for the fine trim at each outer end
 
 # REGENERATIVE STAGE SIZES
-set hold_w 1.0
-set hold_l 0.5
-set regen_nw 0.5
-set regen_pw 1.0
-set regen_tail_w 2.0
-set clock_nw 0.42
-set clock_pw 0.84
-set out_nw 0.65
-set out_pw 1.3
+set input_w 2.0                             ;# six fingers of the 12 um input pfet
+set input_l 0.35
+set feed_w 2.0
+set reset_w 0.42
+set gate_nw 0.84
+set gate_pw 0.84
+set cross_w 1.0
+set out_nw 0.84
+set out_pw 1.0
 
 # THRESHOLD SIDE GATES
 set threshold_pair {XP TH_N XN TH_P}        ;# MTHRESHOLD_N drain and gate, then MTHRESHOLD_P
 
 # Channel tracks follow this order. The pairs nest about the tails, so each net of a pair has its
 # partner's neighbours.
-set order {VSS VDD IBIAS CKI CKI_B REGEN_TAIL TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B
-           CAL CAL_B TH_P SNS_P LAT_P REGEN_P XP SENSE_TAIL THRESHOLD_TAIL XN REGEN_N LAT_N SNS_N TH_N}
+set order {VSS VDD IBIAS CKI TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL CAL_B
+           TH_P SNS_P FEED_P GATE_P LAT_P REGEN_P XP SENSE_TAIL THRESHOLD_TAIL XN REGEN_N LAT_N GATE_N FEED_N SNS_N TH_N}
 
 # Metal3 columns beyond the devices, on the right and on the left. VSS is leftmost on the right so
 # that the MIM bottom plate reaches it without crossing another column. The left columns serve the
 # XP side of the trim array.
 set spine_nets {VSS IBIAS CKI SENSE_TAIL THRESHOLD_TAIL VDD TH_P SNS_P SNS_N TRIM0 TRIM1 TRIM2 TRIM3}
 set left_nets {TH_N CAL CAL_B TRIM0_B TRIM1_B TRIM2_B TRIM3_B}
-set pairs {{SNS_P SNS_N} {TH_P TH_N} {XP XN} {LAT_P LAT_N} {REGEN_P REGEN_N}}
+set pairs {{SNS_P SNS_N} {TH_P TH_N} {XP XN} {LAT_P LAT_N} {REGEN_P REGEN_N} {GATE_P GATE_N} {FEED_P FEED_N}}
 
 proc partner {net} {
     global pairs
@@ -62,7 +61,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # The trim side B maps onto side A in the mirror image
-set swaps {XP XN LAT_P LAT_N SNS_P SNS_N TH_P TH_N REGEN_P REGEN_N
+set swaps {XP XN LAT_P LAT_N SNS_P SNS_N TH_P TH_N REGEN_P REGEN_N GATE_P GATE_N FEED_P FEED_N GATE_STACK_P GATE_STACK_N
            TRIM0_B TRIM0 TRIM1_B TRIM1 TRIM2_B TRIM2 TRIM3_B TRIM3 CAL VSS CAL_B VSS}
 proc swap {net} {
     global swaps
@@ -294,22 +293,30 @@ proc mirror_row {islands xs {gap 0.09}} {
     list $out $out_xs
 }
 
-# A pair row holds its fingers in ABBA groups with the sources at the ends, where the dummies
-# join on the source contact. The drains go to the straps between the two input rows. Dummies in
-# an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a well that sits at the
-# tail voltage would be a forward-biased diode at the upper common modes.
+# A pair row holds nf fingers of each device, one on each end drain and the rest in alternating
+# pairs about shared sources, so that the two centroids lie a 23rd of a finger pitch apart at most.
+# The drains go to the straps between the two input rows. The dummies stand apart from the end
+# drains. Dummies in an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a
+# well that sits at the tail voltage would be a forward-biased diode at the upper common modes.
 proc pair_row {nf drain_a gate_a drain_b gate_b source w l kind side} {
-    set tokens [list $source/$side $source $source/$side]
-    for {set group 0} {$group < $nf} {incr group} {
-        if {$group % 4 in {0 3}} {
-            lappend tokens $gate_a $drain_a/g $gate_a $source/$side
-        } else {
+    set tokens [list $drain_a/g $gate_a $source/$side]
+    for {set group 0} {$group < $nf - 1} {incr group} {
+        if {$group % 2 == 0} {
             lappend tokens $gate_b $drain_b/g $gate_b $source/$side
+        } else {
+            lappend tokens $gate_a $drain_a/g $gate_a $source/$side
         }
     }
-    lappend tokens $source $source/$side
-    set finger [expr {$w / $nf}]
-    list [tap ptap $finger $source $side] [list $kind $finger $l $tokens 0] [tap ptap $finger $source $side]
+    lappend tokens $gate_b $drain_b/g
+    set end [dummy $kind $w $l $source $side]
+    list [tap ptap $w $source $side] $end [list $kind $w $l $tokens 0] $end [tap ptap $w $source $side]
+}
+
+# Islands centred on the axis, and their first contacts
+proc centred {islands {spacing 0.3}} {
+    set width [expr {-$spacing}]
+    foreach island $islands { set width [expr {$width + [island_width $island 0.09] + $spacing}] }
+    lindex [pack_left $islands [expr {$width / 2.0}] $spacing] 0
 }
 
 # CODE INVERTERS
@@ -381,44 +388,44 @@ proc trim_line {line dy side} {
 # in the n-well strips that part it from the upper trim lines. XP and XN run on two straps between the
 # rows, so the drains of all four devices and every unit reach them directly.
 lassign $threshold_pair drain_n gate_n drain_p gate_p
-set threshold [pair_row $pair_nf $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $threshold_w $pair_l nfetlvt d]
-set sense [pair_row $pair_nf XP SNS_P XN SNS_N SENSE_TAIL $sense_w $pair_l nfetlvt u]
-set centre_half [expr {([island_width [lindex $sense 1] 0.09] + 2 * 0.64) / 2.0}]
-set precharge [list pfet $precharge_w 0.15 {XP/g CKI VDD/u} 0 $wide]
-set precharge_x [expr {-$centre_half - 1.0 - [island_width $precharge 0.09] + 0.145}]
+set threshold [pair_row $threshold_nf $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $unit_w $pair_l nfetlvt d]
+set sense [pair_row $sense_nf XP SNS_P XN SNS_N SENSE_TAIL $unit_w $pair_l nfetlvt u]
+set threshold_xs [centred $threshold]
+set sense_xs [centred $sense]
+set centre_half [expr {-[lindex $sense_xs 0] + 0.17}]
+set precharge [list pfet $precharge_w 0.15 {VDD/u CKI XP/g CKI VDD/u} 0 $wide]
+set precharge_x [expr {-$centre_half - 1.0 - [island_width $precharge $wide] + 0.145}]
 set precharge_tap [tap ntap $precharge_w VDD u]
 set precharge_tap_x [expr {$precharge_x - 0.145 - 0.3 - 0.17}]
 set trim_edge [expr {$precharge_tap_x - 0.17 - 1.0}]
 
-set threshold_finger [expr {$threshold_w / $pair_nf}]
-set lo [trim_line lo [expr {$threshold_finger - $unit_w}] d]
+set lo [trim_line lo 0 d]
 set hi [trim_line hi 0 u]
 lassign [pack_left $lo $trim_edge] lo_xs trim_left
 lassign [pack_left $hi $trim_edge] hi_xs
 lassign [mirror_row $lo $lo_xs] lo_right lo_right_xs
 lassign [mirror_row $hi $hi_xs] hi_right hi_right_xs
-set centre_x [expr {-$centre_half + 0.17}]
-set threshold_xs [list $centre_x [expr {$centre_x + 0.17 + 0.3 + 0.145}] [expr {-$centre_x}]]
-set sense_xs $threshold_xs
 
 # REGENERATIVE STAGE
-# One compact block above the input rows, mirrored about the axis. The nfet row routes up and the
-# pfet row down, each into a channel of its own, and REGEN_P, REGEN_N, CKI_B and the outputs join
-# the two on metal3 trunks by the axis. A shared channel shorted wires that met from both rows.
-# Devices are listed from the axis outward for the left side; centre devices sit on the axis. The
-# hold gates take their pads below the row, on the XP and XN trunks.
-set regen_n_centre [list [list nfet $clock_nw 0.15 {VSS/d CKI CKI_B/u} 0 $wide]]
-set regen_n_side [list \
-    [list nfet $regen_nw 0.15 {VSS/d REGEN_N REGEN_P/u} 0 $wide] \
-    [list nfetlvt $hold_w $hold_l {REGEN_P/u XP/td VSS/d} 0 0.35] \
-    [list nfet $out_nw 0.15 {LAT_N/u REGEN_P VSS/d} 0 $wide] \
-    [tap ptap $out_nw VSS d]]
-set regen_p_centre [list [list pfet [expr {$regen_tail_w / 2.0}] 0.15 {VDD/u CKI_B REGEN_TAIL/d CKI_B VDD/u} 0 $wide]]
-set regen_p_side [list \
-    [list pfet $regen_pw 0.15 {REGEN_P/d REGEN_N REGEN_TAIL/d} 0 $wide] \
-    [list pfet [expr {$clock_pw / 2.0}] 0.15 {CKI_B/d CKI VDD/u} 0 $wide] \
-    [list pfet $out_pw 0.15 {LAT_N/d REGEN_P VDD/u} 0 $wide] \
-    [tap ntap $out_pw VDD u]]
+# Two rows above the input rows, mirrored about the axis: the pfets route up and the nfets down,
+# each into a channel of its own, and the nets that both rows share join on metal3 trunks. A shared
+# channel shorted wires that met from both rows. Devices are listed from the axis outward for the
+# left side, and the cross-coupled pair sits on the axis. The input pfet takes its gate pads below
+# the row, where XP and XN rise to them on their own trunks, so its contacts all route up.
+set input [list pfetlvt $input_w $input_l [concat [lrepeat 3 VDD/u XP/td FEED_P/u XP/td] VDD/u] 0]
+set stage_p_side [list \
+    [list pfet $out_pw 0.15 {VDD/u REGEN_P LAT_N/u} 0 $wide] \
+    [list pfet $feed_w 0.15 {FEED_P/u GATE_P REGEN_P/u} 0 $wide] \
+    $input \
+    [list pfet $reset_w 0.15 {VDD/u CKI FEED_P/u} 0 $wide] \
+    [list pfet $gate_pw 0.15 {VDD/u CKI GATE_P/u LAT_P VDD/u} 0 $wide] \
+    [tap ntap $gate_pw VDD u]]
+set stage_n_centre [list [list nfet $cross_w 0.15 {REGEN_P/d REGEN_N VSS/u REGEN_P REGEN_N/d} 0 $wide]]
+set stage_n_side [list \
+    [list nfet $reset_w 0.15 {VSS/u GATE_P REGEN_P/d} 0 $wide] \
+    [list nfet $out_nw 0.15 {VSS/u REGEN_P LAT_N/d} 0 $wide] \
+    [list nfet $gate_nw 0.15 {VSS/u LAT_P GATE_STACK_P/x CKI GATE_P/d} 0 $wide] \
+    [tap ptap $gate_nw VSS u]]
 
 # A centred group and its mirrored sides
 proc block_row {centre side} {
@@ -434,15 +441,9 @@ proc block_row {centre side} {
     lassign [mirror_row [lreverse $side] $side_xs] right right_xs
     list [concat [lreverse $side] $centre $right] [concat $side_xs $xs $right_xs]
 }
-lassign [block_row $regen_n_centre $regen_n_side] regen_n regen_n_xs
-lassign [block_row $regen_p_centre $regen_p_side] regen_p regen_p_xs
+lassign [block_row {} $stage_p_side] stage_p stage_p_xs
+lassign [block_row $stage_n_centre $stage_n_side] stage_n stage_n_xs
 
-# XP and XN rise on metal3 trunks at the hold gates, so the hold gate pads are their only taps above
-# the straps.
-set hold [lsearch -index 3 -glob $regen_n *XP/td*]
-set hold_x [expr {[lindex $regen_n_xs $hold] + 0.085 + [lindex $regen_n $hold 5] + $hold_l / 2.0}]
-set trunk [list XP [expr {$hold_x - 0.6}] XN [expr {0.6 - $hold_x}] CKI_B 0.0 REGEN_P -0.8 REGEN_N 0.8 \
-               LAT_N -1.6 LAT_P 1.6]
 proc column_x {net} {
     global trunk spine_nets spine left_nets left_spine
     if {[dict exists $trunk $net]} { return [dict get $trunk $net] }
@@ -476,14 +477,31 @@ set strap_y(XN) [expr {$cursor + $strap_y(XN)}]
 set strap_y(XP) [expr {$cursor + $strap_y(XP)}]
 set count [llength $hi]
 row upper [concat $hi [list $precharge_tap $precharge] $sense [list [mirror $precharge] $precharge_tap] $hi_right] u \
-    [concat [lrepeat $count pocket_tl] nwell_x nwell_x [lrepeat 3 pocket_s] nwell_x nwell_x [lrepeat $count pocket_tr]] \
+    [concat [lrepeat $count pocket_tl] nwell_x nwell_x [lrepeat [llength $sense] pocket_s] nwell_x nwell_x [lrepeat $count pocket_tr]] \
     [concat $hi_xs $precharge_tap_x $precharge_x $sense_xs [expr {-$precharge_x - [island_span $precharge 0.09]}] \
          [expr {-$precharge_tap_x}] $hi_right_xs] \
     $band_gap
 
-# The stage's two rows
-row regen_n $regen_n u sub $regen_n_xs
-row regen_p $regen_p d nwell $regen_p_xs
+# STAGE ROWS
+row stage_p $stage_p u nwell $stage_p_xs 0.8
+row stage_n $stage_n d sub $stage_n_xs
+
+# Trunks on the left, mirrored on the right
+proc stage_columns {row type net} {
+    global columns
+    set xs {}
+    foreach column $columns {
+        lassign $column column_row column_type column_net route x
+        if {$column_row eq $row && $column_type eq $type && $column_net eq $net && $x < 0} { lappend xs $x }
+    }
+    lsort -real $xs
+}
+set input_gates [stage_columns stage_p gate XP]
+set trunk [dict create XP [expr {([lindex $input_gates 0] + [lindex $input_gates end]) / 2.0}]]
+dict set trunk REGEN_P -1.2
+dict set trunk LAT_N -2.0
+dict set trunk GATE_P -2.9
+foreach net {XP REGEN_P GATE_P LAT_N} { dict set trunk [partner $net] [expr {-[dict get $trunk $net]}] }
 
 # WIRING
 # Every net that a row routes gets one metal2 track per channel, run to its metal3 column or trunk,
@@ -499,6 +517,7 @@ set spine [expr {max($right_edge, -$left_edge) + $fine_w + 2.0}]
 set left_spine [expr {-$spine}]
 
 array set span {}
+set stage_nets {REGEN_P GATE_P FEED_P}      ;# tracks of their own length, mirrored
 array set reach {}
 array set track {}
 proc channel {row side} {
@@ -526,14 +545,27 @@ foreach entry $rows {
         foreach column $columns {
             lassign $column column_row type net route x
             set route [channel_route $route]
-            if {$route eq "" || [channel $column_row $route] ne $key || $net in $nets} continue
-            lappend nets $net
+            if {$route eq "" || [channel $column_row $route] ne $key} continue
+            if {$net ni $nets} { lappend nets $net }
+            lappend reach_x($key,$net) $x
+        }
+        # A stage net and its mirror image take one track where their wires stay a micron apart.
+        set shared {}
+        foreach net $stage_nets {
+            set other [partner $net]
+            if {$net ni $nets || $other ni $nets} continue
+            set xs [concat $reach_x($key,$net) [column_x $net]]
+            if {[tcl::mathfunc::max {*}$xs] < -0.5} {
+                lappend shared $other
+                set nets [lsearch -all -inline -not -exact $nets $other]
+            }
         }
         set index 0
         foreach net [sequence $nets] {
             set track($key,$net) [expr {$side eq "d" ? $y - 1.0 - $index * $track_pitch : $top + 1.0 + $index * $track_pitch}]
             incr index
         }
+        foreach net $shared { set track($key,$net) $track($key,[partner $net]) }
     }
 }
 
@@ -602,7 +634,9 @@ foreach key [array names span] {
     set base [join [lrange [split $key ,] 0 end-1] ,]
     set x1 1e9
     set x2 -1e9
-    foreach member [list $net [partner $net]] {
+    set members [list $net [partner $net]]
+    if {$net in $stage_nets || [partner $net] in $stage_nets} { set members [list $net] }
+    foreach member $members {
         if {![info exists span($base,$member)]} continue
         lassign $span($base,$member) low high
         set xs [list $low $high]
