@@ -295,10 +295,10 @@ proc mirror_row {islands xs {gap 0.09}} {
 
 # A pair row holds nf fingers of each device, one on each end drain and the rest in alternating
 # pairs about shared sources, so that the two centroids lie a 23rd of a finger pitch apart at most.
-# The drains go to the straps between the two input rows. The dummies stand apart from the end
-# drains. Dummies in an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a
+# The drains go to the straps between the two input rows. Taps part the row at the sources after
+# the fingers in splits, for the latch-up rule, and the dummies stand apart from the end drains. Dummies in an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a
 # well that sits at the tail voltage would be a forward-biased diode at the upper common modes.
-proc pair_row {nf drain_a gate_a drain_b gate_b source w l kind side} {
+proc pair_row {nf splits drain_a gate_a drain_b gate_b source w l kind side} {
     set tokens [list $drain_a/g $gate_a $source/$side]
     for {set group 0} {$group < $nf - 1} {incr group} {
         if {$group % 2 == 0} {
@@ -308,8 +308,15 @@ proc pair_row {nf drain_a gate_a drain_b gate_b source w l kind side} {
         }
     }
     lappend tokens $gate_b $drain_b/g
+    set tap [tap ptap $w $source $side]
     set end [dummy $kind $w $l $source $side]
-    list [tap ptap $w $source $side] $end [list $kind $w $l $tokens 0] $end [tap ptap $w $source $side]
+    set islands [list $tap $end]
+    set start 0
+    foreach finger $splits {
+        lappend islands [list $kind $w $l [lrange $tokens $start [expr {2 * $finger}]] 0] $tap
+        set start [expr {2 * $finger}]
+    }
+    lappend islands [list $kind $w $l [lrange $tokens $start end] 0] $end $tap
 }
 
 # Islands centred on the axis, and their first contacts
@@ -388,8 +395,8 @@ proc trim_line {line dy side} {
 # in the n-well strips that part it from the upper trim lines. XP and XN run on two straps between the
 # rows, so the drains of all four devices and every unit reach them directly.
 lassign $threshold_pair drain_n gate_n drain_p gate_p
-set threshold [pair_row $threshold_nf $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $unit_w $pair_l nfetlvt d]
-set sense [pair_row $sense_nf XP SNS_P XN SNS_N SENSE_TAIL $unit_w $pair_l nfetlvt u]
+set threshold [pair_row $threshold_nf {7 15 23} $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $unit_w $pair_l nfetlvt d]
+set sense [pair_row $sense_nf {9 19 27 37} XP SNS_P XN SNS_N SENSE_TAIL $unit_w $pair_l nfetlvt u]
 set threshold_xs [centred $threshold]
 set sense_xs [centred $sense]
 set centre_half [expr {-[lindex $sense_xs 0] + 0.17}]
