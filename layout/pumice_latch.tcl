@@ -35,7 +35,7 @@ set threshold_pair {XP TH_N XN TH_P}        ;# MTHRESHOLD_N drain and gate, then
 # Channel tracks follow this order. The pairs nest about the tails, so each net of a pair has its
 # partner's neighbours.
 set order {VSS VDD IBIAS CKI TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL CAL_B
-           TH_P SNS_P FEED_P GATE_P LAT_P REGEN_P XP SENSE_TAIL THRESHOLD_TAIL XN REGEN_N LAT_N GATE_N FEED_N SNS_N TH_N}
+           TH_P SNS_P LAT_P FEED_P GATE_P REGEN_P XP SENSE_TAIL THRESHOLD_TAIL XN REGEN_N GATE_N FEED_N LAT_N SNS_N TH_N}
 
 # Metal3 columns beyond the devices, on the right and on the left. VSS is leftmost on the right so
 # that the MIM bottom plate reaches it without crossing another column. The left columns serve the
@@ -223,12 +223,24 @@ proc sequence {nets} {
     return $slots
 }
 
+# The stage's nets and their mirror images share a track where their wires stay apart. The nets
+# listed take their partners' tracks.
+set stage_nets {REGEN_P GATE_P FEED_P}      ;# tracks of their own length, mirrored
+array set shared_nets {stage_p,u {REGEN_N GATE_N FEED_N} stage_n,d {GATE_N}}
+proc shared_tracks {key nets} {
+    global shared_nets
+    if {![info exists shared_nets($key)]} { return {} }
+    lmap net $shared_nets($key) { expr {$net in $nets && [partner $net] in $nets ? $net : [continue]} }
+}
+
 # Places a row and returns its bottom y. The x list gives each island's first contact, or is empty
 # for a centred row. The well is one name or one per island.
 proc row {row islands gates well {xs {}} {extra 0.0} {gap 0.09} {shared {}} {reserve {}}} {
     global cursor rows track_pitch alias
-    set below [llength [sequence [row_nets $islands $gates d]]]
-    set above [llength [sequence [concat [row_nets $islands $gates u] $reserve]]]
+    set below [row_nets $islands $gates d]
+    set above [concat [row_nets $islands $gates u] $reserve]
+    set below [llength [sequence [lmap net $below { expr {$net in [shared_tracks $row,d $below] ? [continue] : $net} }]]]
+    set above [llength [sequence [lmap net $above { expr {$net in [shared_tracks $row,u $above] ? [continue] : $net} }]]]
     if {$shared ne {}} {
         set alias($row,d) $shared
         set below 0
@@ -476,12 +488,16 @@ for {set line 0} {$line < 2} {incr line} {
 }
 
 # The input rows
-set band_gap 1.8
-set strap_y(XN) [expr {$band_gap / 2.0 - 0.3}]
-set strap_y(XP) [expr {$band_gap / 2.0 + 0.3}]
+proc strap_at {net x} {
+    global strap_y
+    expr {($x < 0) == ($net eq "XP") ? $strap_y(hi) : $strap_y(lo)}
+}
+set band_gap 3.0
+set strap_y(lo) 0.55
+set strap_y(hi) [expr {$band_gap - 0.55}]
 row lower [concat $lo $threshold $lo_right] d pocket_t [concat $lo_xs $threshold_xs $lo_right_xs]
-set strap_y(XN) [expr {$cursor + $strap_y(XN)}]
-set strap_y(XP) [expr {$cursor + $strap_y(XP)}]
+set strap_y(lo) [expr {$cursor + $strap_y(lo)}]
+set strap_y(hi) [expr {$cursor + $strap_y(hi)}]
 set count [llength $hi]
 row upper [concat $hi [list $precharge_tap $precharge] $sense [list [mirror $precharge] $precharge_tap] $hi_right] u \
     [concat [lrepeat $count pocket_tl] nwell_x nwell_x [lrepeat [llength $sense] pocket_s] nwell_x nwell_x [lrepeat $count pocket_tr]] \
@@ -506,9 +522,9 @@ proc stage_columns {row type net} {
 set input_gates [stage_columns stage_p gate XP]
 set trunk [dict create XP [expr {([lindex $input_gates 0] + [lindex $input_gates end]) / 2.0}]]
 dict set trunk REGEN_P -1.2
-dict set trunk LAT_N -2.0
+dict set trunk LAT_P -2.0
 dict set trunk GATE_P -2.9
-foreach net {XP REGEN_P GATE_P LAT_N} { dict set trunk [partner $net] [expr {-[dict get $trunk $net]}] }
+foreach net {XP REGEN_P GATE_P LAT_P} { dict set trunk [partner $net] [expr {-[dict get $trunk $net]}] }
 
 # WIRING
 # Every net that a row routes gets one metal2 track per channel, run to its metal3 column or trunk,
@@ -524,7 +540,6 @@ set spine [expr {max($right_edge, -$left_edge) + $fine_w + 2.0}]
 set left_spine [expr {-$spine}]
 
 array set span {}
-set stage_nets {REGEN_P GATE_P FEED_P}      ;# tracks of their own length, mirrored
 array set reach {}
 array set track {}
 proc channel {row side} {
@@ -554,19 +569,9 @@ foreach entry $rows {
             set route [channel_route $route]
             if {$route eq "" || [channel $column_row $route] ne $key} continue
             if {$net ni $nets} { lappend nets $net }
-            lappend reach_x($key,$net) $x
         }
-        # A stage net and its mirror image take one track where their wires stay a micron apart.
-        set shared {}
-        foreach net $stage_nets {
-            set other [partner $net]
-            if {$net ni $nets || $other ni $nets} continue
-            set xs [concat $reach_x($key,$net) [column_x $net]]
-            if {[tcl::mathfunc::max {*}$xs] < -0.5} {
-                lappend shared $other
-                set nets [lsearch -all -inline -not -exact $nets $other]
-            }
-        }
+        set shared [shared_tracks $key $nets]
+        set nets [lmap net $nets { expr {$net in $shared ? [continue] : $net} }]
         set index 0
         foreach net [sequence $nets] {
             set track($key,$net) [expr {$side eq "d" ? $y - 1.0 - $index * $track_pitch : $top + 1.0 + $index * $track_pitch}]
@@ -581,6 +586,10 @@ foreach column $columns {
     if {$type eq "contact"} {
         rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
         if {$route eq "-"} continue
+        # A drain contact takes metal1 only at its strap end, off the gates beside it.
+        if {$route eq "g"} {
+            if {[strap_at $net $x] > $y2} { set y1 [expr {$y2 - 0.17}] } else { set y2 [expr {$y1 + 0.17}] }
+        }
         rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
         set low [expr {$y1 - 0.06}]
         set high [expr {$y2 + 0.06}]
@@ -596,7 +605,7 @@ foreach column $columns {
         set strap_level($row,$net,$strap) [expr {($y1 + $y2) / 2.0}]
     }
     if {$route eq "g"} {
-        set ty $strap_y($net)
+        set ty [strap_at $net $x]
         set low [expr {min($low, $ty - 0.16)}]
         set high [expr {max($high, $ty + 0.16)}]
         rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
@@ -674,16 +683,31 @@ foreach key [array names strap_x] {
 }
 
 # XP and XN straps are mirror images. Each runs from its own trim side to its farthest drain in the
-# pairs, and the trunk drops onto it.
+# pairs, and the trunk drops onto it. XP keeps to the upper edge of the band on the left and to the
+# lower edge on the right, and XN the reverse, so that every drain on the near side of the band
+# reaches its strap directly and the straps stay 1.6 um apart. XP changes sides on metal2 at the
+# axis, where both rows have taps, and XN crosses it there on metal3.
 set xp_x1 [expr {min([tcl::mathfunc::min {*}$gap_x(XP)], -[tcl::mathfunc::max {*}$gap_x(XN)])}]
 set xp_x2 [expr {max([tcl::mathfunc::max {*}$gap_x(XP)], -[tcl::mathfunc::min {*}$gap_x(XN)])}]
-foreach net {XP XN} x1 [list $xp_x1 [expr {-$xp_x2}]] x2 [list $xp_x2 [expr {-$xp_x1}]] {
-    set y $strap_y($net)
-    rect m2 [expr {$x1 - 0.25}] [expr {$y - 0.15}] [expr {$x2 + 0.25}] [expr {$y + 0.15}]
+set low $strap_y(lo)
+set high $strap_y(hi)
+set middle [expr {($low + $high) / 2.0}]
+rect m2 [expr {$xp_x1 - 0.25}] [expr {$high - 0.15}] 0.15 [expr {$high + 0.15}]
+rect m2 -0.15 [expr {$low - 0.15}] 0.15 [expr {$high + 0.15}]
+rect m2 -0.15 [expr {$low - 0.15}] [expr {$xp_x2 + 0.25}] [expr {$low + 0.15}]
+rect m2 [expr {-$xp_x2 - 0.25}] [expr {$low - 0.15}] -0.55 [expr {$low + 0.15}]
+rect m2 0.55 [expr {$high - 0.15}] [expr {-$xp_x1 + 0.25}] [expr {$high + 0.15}]
+foreach {x y} [list -0.8 $low 0.8 $high] {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.2}] [expr {min($y, $middle) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $middle) + 0.2}]
+}
+rect m3 -1.0 [expr {$middle - 0.2}] 1.0 [expr {$middle + 0.2}]
+foreach net {XP XN} x1 [list $xp_x1 [expr {-$xp_x2}]] {
     set tx [column_x $net]
+    set y [strap_at $net $tx]
     rect via2 [expr {$tx - 0.14}] [expr {$y - 0.14}] [expr {$tx + 0.14}] [expr {$y + 0.14}]
     extend $net $y
-    set label_at($net) [list [expr {$x1 + 1.0}] $y]
+    set label_at($net) [list [expr {$x1 + 1.0}] [strap_at $net $x1]]
 }
 
 # WELLS
