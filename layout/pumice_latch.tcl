@@ -122,10 +122,11 @@ proc island_width {island gap} {
 }
 
 set columns {}
+set links {}
 set wells {}
 
 proc island {x0 y island row gap gates well} {
-    global columns wells series_extra
+    global columns wells series_extra links
     lassign $island kind w l tokens dy spacing
     if {$dy ne ""} { set y [expr {$y + $dy}] }
     if {$spacing ne ""} { set gap $spacing }
@@ -172,7 +173,11 @@ proc island {x0 y island row gap gates well} {
         rect poly [expr {$gx - $half}] [expr {$pad - 0.165}] [expr {$gx + $half}] [expr {$pad + 0.165}]
         set layer [lindex $parts 3]
         rect [expr {$layer eq "" ? $fet : $layer}] [expr {$gx - $length / 2.0}] $y [expr {$gx + $length / 2.0}] [expr {$y + $w}]
-        if {$route ne "-"} {
+        if {[string index $route 0] eq "l"} {
+            rect pc [expr {$gx - 0.085}] [expr {$pad - 0.085}] [expr {$gx + 0.085}] [expr {$pad + 0.085}]
+            rect li [expr {$gx - 0.085}] [expr {$pad - 0.165}] [expr {$gx + 0.085}] [expr {$pad + 0.165}]
+            lappend links [list $row $net $gx $pad]
+        } elseif {$route ne "-"} {
             rect pc [expr {$gx - 0.085}] [expr {$pad - 0.085}] [expr {$gx + 0.085}] [expr {$pad + 0.085}]
             lappend columns [list $row gate $net [expr {[string index $route 0] eq "t" ? "t" : $side}] $gx $pad $pad]
         }
@@ -195,7 +200,7 @@ proc row_nets {islands gates side} {
             lassign [split [lindex $tokens $index] /] net route
             if {$index % 2 == 1 && $kind ni {ptap ntap}} {
                 if {[string length $route] == 2} continue
-                if {$route ni {d u t -}} { set route $gates }
+                if {$route ni {d u t - l}} { set route $gates }
             }
             if {[string match *$side* $route] && $route ne "-" && $net ni $nets} { lappend nets $net }
         }
@@ -226,7 +231,7 @@ proc sequence {nets} {
 # The stage's nets and their mirror images share a track where their wires stay apart. The nets
 # listed take their partners' tracks.
 set stage_nets {REGEN_P GATE_P FEED_P}      ;# tracks of their own length, mirrored
-array set shared_nets {stage_p,u {REGEN_N GATE_N FEED_N} stage_n,d {GATE_N}}
+array set shared_nets {stage_p,u {REGEN_N GATE_N FEED_N} stage_n,d {REGEN_N GATE_N}}
 proc shared_tracks {key nets} {
     global shared_nets
     if {![info exists shared_nets($key)]} { return {} }
@@ -439,15 +444,15 @@ set stage_p_side [list \
     [list pfet $reset_w 0.15 {VDD/u CKI FEED_P/u} 0 $wide] \
     [list pfet $gate_pw 0.15 {VDD/u CKI GATE_P/u LAT_P VDD/u} 0 $wide] \
     [tap ntap $gate_pw VDD u]]
-set stage_n_centre [list [list nfet $cross_w 0.15 {REGEN_P/d REGEN_N VSS/u REGEN_P REGEN_N/d} 0 $wide]]
+set stage_n_centre [list [list nfet $cross_w 0.15 {REGEN_P/d REGEN_N/lu VSS/u REGEN_P/l REGEN_N/d} 0 $wide]]
 set stage_n_side [list \
     [list nfet $reset_w 0.15 {VSS/u GATE_P REGEN_P/d} 0 $wide] \
     [list nfet $out_nw 0.15 {VSS/u REGEN_P LAT_N/d} 0 $wide] \
     [list nfet $gate_nw 0.15 {VSS/u LAT_P GATE_STACK_P/x CKI GATE_P/d} 0 $wide] \
     [tap ptap $gate_nw VSS u]]
 
-# A centred group and its mirrored sides
-proc block_row {centre side} {
+# A centred group and its mirrored sides, clear of the axis by at least clear
+proc block_row {centre side {clear 0.0}} {
     set width -0.3
     foreach island $centre { set width [expr {$width + [island_width $island 0.09] + 0.3}] }
     set x [expr {-$width / 2.0}]
@@ -456,11 +461,11 @@ proc block_row {centre side} {
         lappend xs [expr {$x + 0.145}]
         set x [expr {$x + [island_width $island 0.09] + 0.3}]
     }
-    lassign [pack_left [lreverse $side] [expr {-$width / 2.0 - 0.3}]] side_xs
+    lassign [pack_left [lreverse $side] [expr {-max($width / 2.0, $clear) - 0.3}]] side_xs
     lassign [mirror_row [lreverse $side] $side_xs] right right_xs
     list [concat [lreverse $side] $centre $right] [concat $side_xs $xs $right_xs]
 }
-lassign [block_row {} $stage_p_side] stage_p stage_p_xs
+lassign [block_row {} $stage_p_side 0.6] stage_p stage_p_xs
 lassign [block_row $stage_n_centre $stage_n_side] stage_n stage_n_xs
 
 proc column_x {net} {
@@ -507,7 +512,20 @@ row upper [concat $hi [list $precharge_tap $precharge] $sense [list [mirror $pre
 
 # STAGE ROWS
 row stage_p $stage_p u nwell $stage_p_xs 0.8
-row stage_n $stage_n d sub $stage_n_xs
+row stage_n $stage_n d sub $stage_n_xs 0.1
+
+# CROSS-COUPLED PAIR
+# Each gate reaches the far drain on local interconnect, one above the row and one below, so that
+# REGEN_P and REGEN_N stay on their own sides in the channel.
+foreach link $links {
+    lassign $link row net gx pad
+    foreach column $columns {
+        lassign $column column_row type column_net route x y1 y2
+        if {$column_row ne $row || $type ne "contact" || $column_net ne $net || abs($x - $gx) > 1.5} continue
+        rect li [expr {min($x, $gx) - 0.085}] [expr {$pad - 0.085}] [expr {max($x, $gx) + 0.085}] [expr {$pad + 0.085}]
+        rect li [expr {$x - 0.085}] [expr {min($pad, $y1) - 0.085}] [expr {$x + 0.085}] [expr {max($pad, $y2) + 0.085}]
+    }
+}
 
 # Trunks on the left, mirrored on the right
 proc stage_columns {row type net} {
@@ -521,9 +539,9 @@ proc stage_columns {row type net} {
 }
 set input_gates [stage_columns stage_p gate XP]
 set trunk [dict create XP [expr {([lindex $input_gates 0] + [lindex $input_gates end]) / 2.0}]]
-dict set trunk REGEN_P -1.2
-dict set trunk LAT_P -2.0
-dict set trunk GATE_P -2.9
+dict set trunk REGEN_P -1.45
+dict set trunk LAT_P -2.25
+dict set trunk GATE_P -3.05
 foreach net {XP REGEN_P GATE_P LAT_P} { dict set trunk [partner $net] [expr {-[dict get $trunk $net]}] }
 
 # WIRING
@@ -540,6 +558,19 @@ set spine [expr {max($right_edge, -$left_edge) + $fine_w + 2.0}]
 set left_spine [expr {-$spine}]
 
 array set span {}
+
+# LAT_P and LAT_N cross the axis in both stage channels. Each takes its own track on the left and its
+# partner's on the right, so that they see the same neighbours; LAT_P changes tracks on metal2 at
+# the axis on metal1 and LAT_N hops over it on metal3, both on the axis so that they keep clear of
+# the REGEN trunks alike.
+set crossing {LAT_P LAT_N}
+set hop 0.56
+proc track_at {key net x} {
+    global track crossing
+    set other $key,[partner $net]
+    if {$net in $crossing && $x > 0 && [info exists track($other)]} { return $track($other) }
+    return $track($key,$net)
+}
 array set reach {}
 array set track {}
 proc channel {row side} {
@@ -614,12 +645,12 @@ foreach column $columns {
     set side [channel_route $route]
     if {$side ne ""} {
         set key [channel $row $side],$net
-        set ty $track($key)
+        set ty [track_at [channel $row $side] $net $x]
         set low [expr {min($low, $ty - 0.16)}]
         set high [expr {max($high, $ty + 0.16)}]
         # A pair net's wire runs on to its partner's track, so both cross the same tracks.
         set other [channel $row $side],[partner $net]
-        if {$net ne [partner $net] && [info exists track($other)]} {
+        if {$net ne [partner $net] && [info exists track($other)] && $net ni $crossing} {
             set low [expr {min($low, $track($other) - 0.16)}]
             set high [expr {max($high, $track($other) + 0.16)}]
         }
@@ -661,8 +692,31 @@ foreach key [array names span] {
         set x2 [expr {max($x2, [tcl::mathfunc::max {*}$xs])}]
     }
     set ty $track($key)
-    rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] [expr {$x2 + 0.25}] [expr {$ty + 0.15}]
     set sx [column_x $net]
+    if {$net in $crossing && [info exists track($base,[partner $net])]} {
+        set other $track($base,[partner $net])
+        if {$net eq "LAT_P"} {
+            rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] 0.16 [expr {$ty + 0.15}]
+            rect m2 -0.16 [expr {$other - 0.15}] [expr {$x2 + 0.25}] [expr {$other + 0.15}]
+            rect m1 -0.13 [expr {min($ty, $other) - 0.16}] 0.13 [expr {max($ty, $other) + 0.16}]
+            foreach y [list $ty $other] { rect via1 -0.13 [expr {$y - 0.13}] 0.13 [expr {$y + 0.13}] }
+        } else {
+            rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] [expr {-$hop + 0.25}] [expr {$ty + 0.15}]
+            rect m2 [expr {$hop - 0.25}] [expr {$other - 0.15}] [expr {$x2 + 0.25}] [expr {$other + 0.15}]
+            foreach x [list -$hop $hop] y [list $ty $other] {
+                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+                rect m3 [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+            }
+            rect m3 -$hop [expr {$ty - 0.205}] 0.205 [expr {$ty + 0.205}]
+            rect m3 -0.205 [expr {min($ty, $other) - 0.205}] 0.205 [expr {max($ty, $other) + 0.205}]
+            rect m3 -0.205 [expr {$other - 0.205}] $hop [expr {$other + 0.205}]
+        }
+        set ty [track_at $base $net $sx]
+        rect via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
+        extend $net $ty
+        continue
+    }
+    rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] [expr {$x2 + 0.25}] [expr {$ty + 0.15}]
     if {$sx eq ""} {
         set label_at($net) [list [expr {($x1 + $x2) / 2.0}] $ty]
         continue
