@@ -503,9 +503,9 @@ set strap_y(hi) [expr {$band_gap - 0.55}]
 row lower [concat $lo $threshold $lo_right] d pocket_t [concat $lo_xs $threshold_xs $lo_right_xs]
 set strap_y(lo) [expr {$cursor + $strap_y(lo)}]
 set strap_y(hi) [expr {$cursor + $strap_y(hi)}]
-set count [llength $hi]
 row upper [concat $hi [list $precharge_tap $precharge] $sense [list [mirror $precharge] $precharge_tap] $hi_right] u \
-    [concat [lrepeat $count pocket_tl] nwell_x nwell_x [lrepeat [llength $sense] pocket_s] nwell_x nwell_x [lrepeat $count pocket_tr]] \
+    [concat [lrepeat [llength $hi] pocket_tl] nwell_x nwell_x [lrepeat [llength $sense] pocket_s] nwell_x nwell_x \
+         [lrepeat [llength $hi_right] pocket_tr]] \
     [concat $hi_xs $precharge_tap_x $precharge_x $sense_xs [expr {-$precharge_x - [island_span $precharge 0.09]}] \
          [expr {-$precharge_tap_x}] $hi_right_xs] \
     $band_gap
