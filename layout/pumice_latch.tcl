@@ -436,18 +436,19 @@ lassign [mirror_row $hi $hi_xs] hi_right hi_right_xs
 # channel shorted wires that met from both rows. Devices are listed from the axis outward for the
 # left side, and the cross-coupled pair sits on the axis. The input pfet takes its gate pads below
 # the row, where XP and XN rise to them on their own trunks, so its contacts all route up.
+set apart 0.35                              ;# gate to contact beside REGEN, against the Miller coupling
 set input [list pfetlvt $input_w $input_l [concat [lrepeat 3 VDD/u XP/td FEED_P/u XP/td] VDD/u] 0]
 set stage_p_side [list \
-    [list pfet $out_pw 0.15 {VDD/u REGEN_P LAT_N/u} 0 $wide] \
-    [list pfet $feed_w 0.15 {FEED_P/u GATE_P REGEN_P/u} 0 $wide] \
+    [list pfet $out_pw 0.15 {VDD/u REGEN_P LAT_N/u} 0 $apart] \
+    [list pfet $feed_w 0.15 {FEED_P/u GATE_P REGEN_P/u} 0 $apart] \
     $input \
     [list pfet $reset_w 0.15 {VDD/u CKI FEED_P/u} 0 $wide] \
     [list pfet $gate_pw 0.15 {VDD/u CKI GATE_P/u LAT_P VDD/u} 0 $wide] \
     [tap ntap $gate_pw VDD u]]
-set stage_n_centre [list [list nfet $cross_w 0.15 {REGEN_P/d REGEN_N/lu VSS/u REGEN_P/l REGEN_N/d} 0 $wide]]
+set stage_n_centre [list [list nfet $cross_w 0.15 {REGEN_P/d REGEN_N/lu VSS/u REGEN_P/l REGEN_N/d} 0 0.09]]
 set stage_n_side [list \
-    [list nfet $reset_w 0.15 {VSS/u GATE_P REGEN_P/d} 0 $wide] \
-    [list nfet $out_nw 0.15 {VSS/u REGEN_P LAT_N/d} 0 $wide] \
+    [list nfet $reset_w 0.15 {VSS/u GATE_P REGEN_P/d} 0 $apart] \
+    [list nfet $out_nw 0.15 {VSS/u REGEN_P LAT_N/d} 0 $apart] \
     [list nfet $gate_nw 0.15 {VSS/u LAT_P GATE_STACK_P/x CKI GATE_P/d} 0 $wide] \
     [tap ptap $gate_nw VSS u]]
 
@@ -539,9 +540,9 @@ proc stage_columns {row type net} {
 }
 set input_gates [stage_columns stage_p gate XP]
 set trunk [dict create XP [expr {([lindex $input_gates 0] + [lindex $input_gates end]) / 2.0}]]
-dict set trunk REGEN_P -1.45
-dict set trunk LAT_P -2.25
-dict set trunk GATE_P -3.05
+dict set trunk REGEN_P -2.1
+dict set trunk LAT_P -2.9
+dict set trunk GATE_P -3.75
 foreach net {XP REGEN_P GATE_P LAT_P} { dict set trunk [partner $net] [expr {-[dict get $trunk $net]}] }
 
 # WIRING
