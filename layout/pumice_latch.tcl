@@ -618,9 +618,12 @@ foreach column $columns {
     if {$type eq "contact"} {
         rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
         if {$route eq "-"} continue
-        # A drain contact takes metal1 only at its strap end, off the gates beside it.
+        # A drain contact, and every contact in the stage, takes metal1 only at its routed end, off
+        # the gates and contacts beside it.
         if {$route eq "g"} {
             if {[strap_at $net $x] > $y2} { set y1 [expr {$y2 - 0.17}] } else { set y2 [expr {$y1 + 0.17}] }
+        } elseif {$row in {stage_p stage_n}} {
+            if {[channel_route $route] eq "u"} { set y1 [expr {$y2 - 0.17}] } else { set y2 [expr {$y1 + 0.17}] }
         }
         rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
         set low [expr {$y1 - 0.06}]
