@@ -234,8 +234,18 @@ set stage_nets {REGEN_P GATE_P FEED_P}      ;# tracks of their own length, mirro
 array set shared_nets {stage_p,u {REGEN_N GATE_N FEED_N} stage_n,d {REGEN_N GATE_N}}
 proc shared_tracks {key nets} {
     global shared_nets
-    if {![info exists shared_nets($key)]} { return {} }
-    lmap net $shared_nets($key) { expr {$net in $nets && [partner $net] in $nets ? $net : [continue]} }
+    set out {}
+    if {![info exists shared_nets($key)]} { return $out }
+    foreach net $shared_nets($key) {
+        if {$net in $nets && [partner $net] in $nets} { lappend out $net }
+    }
+    return $out
+}
+
+proc without {items drop} {
+    set out {}
+    foreach item $items { if {$item ni $drop} { lappend out $item } }
+    return $out
 }
 
 # Places a row and returns its bottom y. The x list gives each island's first contact, or is empty
@@ -244,8 +254,8 @@ proc row {row islands gates well {xs {}} {extra 0.0} {gap 0.09} {shared {}} {res
     global cursor rows track_pitch alias
     set below [row_nets $islands $gates d]
     set above [concat [row_nets $islands $gates u] $reserve]
-    set below [llength [sequence [lmap net $below { expr {$net in [shared_tracks $row,d $below] ? [continue] : $net} }]]]
-    set above [llength [sequence [lmap net $above { expr {$net in [shared_tracks $row,u $above] ? [continue] : $net} }]]]
+    set below [llength [sequence [without $below [shared_tracks $row,d $below]]]]
+    set above [llength [sequence [without $above [shared_tracks $row,u $above]]]]
     if {$shared ne {}} {
         set alias($row,d) $shared
         set below 0
@@ -313,8 +323,9 @@ proc mirror_row {islands xs {gap 0.09}} {
 # A pair row holds nf fingers of each device, one on each end drain and the rest in alternating
 # pairs about shared sources, so that the two centroids lie a 23rd of a finger pitch apart at most.
 # The drains go to the straps between the two input rows. Taps part the row at the sources after
-# the fingers in splits, for the latch-up rule, and the dummies stand apart from the end drains. Dummies in an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a
-# well that sits at the tail voltage would be a forward-biased diode at the upper common modes.
+# the fingers in splits, for the latch-up rule, and the dummies stand apart from the end drains.
+# Dummies in an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a well that
+# sits at the tail voltage would be a forward-biased diode at the upper common modes.
 proc pair_row {nf splits drain_a gate_a drain_b gate_b source w l kind side} {
     set tokens [list $drain_a/g $gate_a $source/$side]
     for {set group 0} {$group < $nf - 1} {incr group} {
@@ -493,7 +504,8 @@ for {set line 0} {$line < 2} {incr line} {
     row tail$line $islands d sub
 }
 
-# The input rows
+# The input rows. The band between them is 3 um tall, which put 1.6 um between the straps for
+# 1 fF less on XP than 1.8 um, and 4 um gained nothing more.
 proc strap_at {net x} {
     global strap_y
     expr {($x < 0) == ($net eq "XP") ? $strap_y(hi) : $strap_y(lo)}
@@ -548,7 +560,8 @@ foreach net {XP REGEN_P GATE_P LAT_P} { dict set trunk [partner $net] [expr {-[d
 # WIRING
 # Every net that a row routes gets one metal2 track per channel, run to its metal3 column or trunk,
 # or only across its own devices where it has neither. Both nets of a pair get the same track
-# length, the same wire lengths and the same column height.
+# length, the same wire lengths and the same column height, except in the stage, whose nets are
+# drawn as mirror images and keep their own lengths.
 set right_edge 0.0
 set left_edge 0.0
 foreach well $wells {
@@ -561,9 +574,9 @@ set left_spine [expr {-$spine}]
 array set span {}
 
 # LAT_P and LAT_N cross the axis in both stage channels. Each takes its own track on the left and its
-# partner's on the right, so that they see the same neighbours; LAT_P changes tracks on metal2 at
-# the axis on metal1 and LAT_N hops over it on metal3, both on the axis so that they keep clear of
-# the REGEN trunks alike.
+# partner's on the right, so that they see the same neighbours. LAT_P changes tracks on metal1 at
+# the axis and LAT_N hops over it on metal3 there, so that both keep clear of the REGEN trunks
+# alike. An uneven 0.2 fF between REGEN and LAT decided every cycle alike at ff_hot.
 set crossing {LAT_P LAT_N}
 set hop 0.56
 proc track_at {key net x} {
@@ -603,7 +616,7 @@ foreach entry $rows {
             if {$net ni $nets} { lappend nets $net }
         }
         set shared [shared_tracks $key $nets]
-        set nets [lmap net $nets { expr {$net in $shared ? [continue] : $net} }]
+        set nets [without $nets $shared]
         set index 0
         foreach net [sequence $nets] {
             set track($key,$net) [expr {$side eq "d" ? $y - 1.0 - $index * $track_pitch : $top + 1.0 + $index * $track_pitch}]
