@@ -504,8 +504,8 @@ for {set line 0} {$line < 2} {incr line} {
     row tail$line $islands d sub
 }
 
-# The input rows. The band between them is 3 um tall, which put 1.6 um between the straps for
-# 1 fF less on XP than 1.8 um, and 4 um gained nothing more.
+# The input rows. The band between them is 3 um tall, which leaves 1.6 um between the straps. At
+# 2.4 um XP took 1.2 fF more from XN, and at 3.5 um the longer drains added 0.3 fF to XP.
 proc strap_at {net x} {
     global strap_y
     expr {($x < 0) == ($net eq "XP") ? $strap_y(hi) : $strap_y(lo)}
@@ -631,10 +631,14 @@ foreach column $columns {
     if {$type eq "contact"} {
         rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
         if {$route eq "-"} continue
-        # A drain contact, and every contact in the stage, takes metal1 only at its routed end, off
-        # the gates and contacts beside it.
+        # A drain runs on local interconnect to its strap, where it steps up, because the drains that
+        # cross the other strap couple far less to it from there. Every contact in the stage takes
+        # metal1 only at its routed end, off the gates and contacts beside it.
         if {$route eq "g"} {
-            if {[strap_at $net $x] > $y2} { set y1 [expr {$y2 - 0.17}] } else { set y2 [expr {$y1 + 0.17}] }
+            set ty [strap_at $net $x]
+            rect li [expr {$x - 0.085}] [expr {min($y1, $ty - 0.165)}] [expr {$x + 0.085}] [expr {max($y2, $ty + 0.165)}]
+            set y1 [expr {$ty - 0.085}]
+            set y2 [expr {$ty + 0.085}]
         } elseif {$row in {stage_p stage_n}} {
             if {[channel_route $route] eq "u"} { set y1 [expr {$y2 - 0.17}] } else { set y2 [expr {$y1 + 0.17}] }
         }
