@@ -35,7 +35,7 @@ set threshold_pair {XP TH_N XN TH_P}        ;# MTHRESHOLD_N drain and gate, then
 # Channel tracks follow this order. The pairs nest about the tails, so each net of a pair has its
 # partner's neighbours.
 set order {VSS VDD IBIAS CKI TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL CAL_B
-           TH_P SNS_P LAT_P FEED_P GATE_P REGEN_P XP SENSE_TAIL THRESHOLD_TAIL XN REGEN_N GATE_N FEED_N LAT_N SNS_N TH_N}
+           TH_P SNS_P LAT_P FEED_P REGEN_P GATE_P XP SENSE_TAIL THRESHOLD_TAIL XN GATE_N REGEN_N FEED_N LAT_N SNS_N TH_N}
 
 # Metal3 columns beyond the devices, on the right and on the left. VSS is leftmost on the right so
 # that the MIM bottom plate reaches it without crossing another column. The left columns serve the
@@ -456,7 +456,7 @@ set stage_p_side [list \
     [list pfet $reset_w 0.15 {VDD/u CKI FEED_P/u} 0 $wide] \
     [list pfet $gate_pw 0.15 {VDD/u CKI GATE_P/u LAT_P VDD/u} 0 $wide] \
     [tap ntap $gate_pw VDD u]]
-set stage_n_centre [list [list nfet $cross_w 0.15 {REGEN_P/d REGEN_N/lu VSS/u REGEN_P/l REGEN_N/d} 0 0.09]]
+set stage_n_centre [list [list nfet $cross_w 0.15 {REGEN_P/- REGEN_N/lu VSS/u REGEN_P/l REGEN_N/-} 0 0.09]]
 set stage_n_side [list \
     [list nfet $reset_w 0.15 {VSS/u GATE_P REGEN_P/d} 0 $apart] \
     [list nfet $out_nw 0.15 {VSS/u REGEN_P LAT_N/d} 0 $apart] \
@@ -528,13 +528,14 @@ row stage_p $stage_p u nwell $stage_p_xs 0.8
 row stage_n $stage_n d sub $stage_n_xs 0.1
 
 # CROSS-COUPLED PAIR
-# Each gate reaches the far drain on local interconnect, one above the row and one below, so that
-# REGEN_P and REGEN_N stay on their own sides in the channel.
+# Each gate reaches the far drain and the reset drain beyond it on local interconnect, one above
+# the row and one below, so that REGEN_P and REGEN_N keep to their own sides in the channel and
+# end short of the LAT crossing.
 foreach link $links {
     lassign $link row net gx pad
     foreach column $columns {
         lassign $column column_row type column_net route x y1 y2
-        if {$column_row ne $row || $type ne "contact" || $column_net ne $net || abs($x - $gx) > 1.5} continue
+        if {$column_row ne $row || $type ne "contact" || $column_net ne $net || abs($x - $gx) > 2.0} continue
         rect li [expr {min($x, $gx) - 0.085}] [expr {$pad - 0.085}] [expr {max($x, $gx) + 0.085}] [expr {$pad + 0.085}]
         rect li [expr {$x - 0.085}] [expr {min($pad, $y1) - 0.085}] [expr {$x + 0.085}] [expr {max($pad, $y2) + 0.085}]
     }
