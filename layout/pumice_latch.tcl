@@ -575,9 +575,10 @@ set left_spine [expr {-$spine}]
 array set span {}
 
 # LAT_P and LAT_N cross the axis in both stage channels. Each takes its own track on the left and its
-# partner's on the right, so that they see the same neighbours. LAT_P changes tracks on metal1 at
-# the axis and LAT_N hops over it on metal3 there, so that both keep clear of the REGEN trunks
-# alike. An uneven 0.2 fF between REGEN and LAT decided every cycle alike at ff_hot.
+# partner's on the right, so that they see the same neighbours. At the axis one changes tracks on
+# metal1 and the other hops over it on metal3, LAT_P hopping in the nfet channel and LAT_N in the
+# pfet channel, because the hop adds 0.14 fF towards both REGEN nodes. An uneven 0.2 fF between
+# REGEN and LAT decided every cycle alike at ff_hot.
 set crossing {LAT_P LAT_N}
 set hop 0.56
 proc track_at {key net x} {
@@ -717,7 +718,7 @@ foreach key [array names span] {
     set sx [column_x $net]
     if {$net in $crossing && [info exists track($base,[partner $net])]} {
         set other $track($base,[partner $net])
-        if {$net eq "LAT_P"} {
+        if {$net eq [expr {$base eq "stage_p,u" ? "LAT_P" : "LAT_N"}]} {
             rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] 0.16 [expr {$ty + 0.15}]
             rect m2 -0.16 [expr {$other - 0.15}] [expr {$x2 + 0.25}] [expr {$other + 0.15}]
             rect m1 -0.13 [expr {min($ty, $other) - 0.16}] 0.13 [expr {max($ty, $other) + 0.16}]
