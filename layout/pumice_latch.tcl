@@ -91,9 +91,10 @@ set wide 0.25
 # An island is {kind w l tokens dy}, kind nfet, nfetlvt, pfet, pfetlvt, ptap or ntap, raised by dy in
 # its row. Tokens alternate contact and gate. A contact NET/d or NET/u routes down or up, NET/s goes
 # to a strap over the row, NET/g to the drain strap between the input rows, NET/x is shared diffusion
-# with no cut, lengthened as below (NET/sx strapped), NET/- is li only. A gate NET/route/length/layer takes the row's side, the island's
-# length and its device by default; route t joins the net's own trunk at the pad, td and tu with the
-# pad below or above.
+# with no cut, lengthened as below (NET/sx strapped), NET/- is li only. A gate NET/route/length/layer
+# takes the row's side, the island's length and its device by default; route t joins the net's own
+# trunk at the pad, td and tu with the pad below or above, and route l leaves the pad on li for a
+# link to the same net's contacts nearby, lu with the pad above.
 proc pitch {l gap} { expr {$l + 2 * $gap + 0.17} }
 
 proc gate_length {token l} {
