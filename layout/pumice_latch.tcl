@@ -156,8 +156,15 @@ proc island {x0 y island row gap gates well} {
         if {$index % 2 == 0} {
             if {[string match *x* $route]} { set x [expr {$x + $series_extra}] }
             if {$route eq "x"} continue
-            rect $cut [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
-            lappend columns [list $row contact $net $route $x [expr {$y + 0.06}] [expr {$y + $w - 0.06}]]
+            set y1 [expr {$y + 0.06}]
+            set y2 [expr {$y + $w - 0.06}]
+            # A drain to the band is contacted only at its end nearest the band, which keeps its local
+            # interconnect off the gates beside it.
+            if {$route eq "g"} {
+                if {$gates eq "d"} { set y1 [expr {$y2 - 0.17}] } else { set y2 [expr {$y1 + 0.17}] }
+            }
+            rect $cut [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+            lappend columns [list $row contact $net $route $x $y1 $y2]
             continue
         }
         set length [gate_length [lindex $tokens $index] $l]
