@@ -329,7 +329,7 @@ proc mirror_row {islands xs {gap 0.09}} {
 }
 
 # A pair row holds nf fingers of each device, one on each end drain and the rest in alternating
-# pairs about shared sources, so that the two centroids lie a 23rd of a finger pitch apart at most.
+# pairs about shared sources, so that the two centroids lie a finger pitch over nf apart.
 # The drains go to the straps between the two input rows. Taps part the row at the sources after
 # the fingers in splits, for the latch-up rule, and the dummies stand apart from the end drains.
 # Dummies in an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a well that
