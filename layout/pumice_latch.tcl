@@ -7,12 +7,11 @@ set bias_w 8.0
 set bias_l 4.0
 set tail_pairs 5                            ;# unit pairs on each tail row
 set pair_l 2.0
-set sense_w 27.0
-set threshold_w 19.0
-set pair_nf 4
+set sense_nf 23                             ;# 1 um fingers, the trim unit's width
+set threshold_nf 15
 set unit_w 1.0
 set switch_l 0.15
-set precharge_w 3.0
+set precharge_w 1.5                         ;# two fingers on one drain
 set inv_nw 0.42
 set inv_pw 0.84
 set cbias_w 20.0
@@ -20,30 +19,30 @@ set cbias_l 20.0
 set fine_w 11.5                             ;# empty room for the fine trim at each outer end
 
 # REGENERATIVE STAGE SIZES
-set hold_w 1.0
-set hold_l 0.5
-set regen_nw 0.5
-set regen_pw 1.0
-set regen_tail_w 2.0
-set clock_nw 0.42
-set clock_pw 0.84
-set out_nw 0.65
-set out_pw 1.3
+set input_w 2.0                             ;# six fingers of the 12 um input pfet
+set input_l 0.35
+set feed_w 2.0
+set reset_w 0.42
+set gate_nw 0.84
+set gate_pw 0.84
+set cross_w 1.0
+set out_nw 0.84
+set out_pw 1.0
 
 # THRESHOLD SIDE GATES
 set threshold_pair {XP TH_N XN TH_P}        ;# MTHRESHOLD_N drain and gate, then MTHRESHOLD_P
 
 # Channel tracks follow this order. The pairs nest about the tails, so each net of a pair has its
 # partner's neighbours.
-set order {VSS VDD IBIAS CKI CKI_B REGEN_TAIL TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B
-           CAL CAL_B TH_P SNS_P LAT_P REGEN_P XP SENSE_TAIL THRESHOLD_TAIL XN REGEN_N LAT_N SNS_N TH_N}
+set order {VSS VDD IBIAS CKI TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL CAL_B
+           TH_P SNS_P LAT_P FEED_P REGEN_P GATE_P XP SENSE_TAIL THRESHOLD_TAIL XN GATE_N REGEN_N FEED_N LAT_N SNS_N TH_N}
 
 # Metal3 columns beyond the devices, on the right and on the left. VSS is leftmost on the right so
 # that the MIM bottom plate reaches it without crossing another column. The left columns serve the
 # XP side of the trim array.
 set spine_nets {VSS IBIAS CKI SENSE_TAIL THRESHOLD_TAIL VDD TH_P SNS_P SNS_N TRIM0 TRIM1 TRIM2 TRIM3}
 set left_nets {TH_N CAL CAL_B TRIM0_B TRIM1_B TRIM2_B TRIM3_B}
-set pairs {{SNS_P SNS_N} {TH_P TH_N} {XP XN} {LAT_P LAT_N} {REGEN_P REGEN_N}}
+set pairs {{SNS_P SNS_N} {TH_P TH_N} {XP XN} {LAT_P LAT_N} {REGEN_P REGEN_N} {GATE_P GATE_N} {FEED_P FEED_N}}
 
 proc partner {net} {
     global pairs
@@ -62,7 +61,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # The trim side B maps onto side A in the mirror image
-set swaps {XP XN LAT_P LAT_N SNS_P SNS_N TH_P TH_N REGEN_P REGEN_N
+set swaps {XP XN LAT_P LAT_N SNS_P SNS_N TH_P TH_N REGEN_P REGEN_N GATE_P GATE_N FEED_P FEED_N GATE_STACK_P GATE_STACK_N
            TRIM0_B TRIM0 TRIM1_B TRIM1 TRIM2_B TRIM2 TRIM3_B TRIM3 CAL VSS CAL_B VSS}
 proc swap {net} {
     global swaps
@@ -92,9 +91,10 @@ set wide 0.25
 # An island is {kind w l tokens dy}, kind nfet, nfetlvt, pfet, pfetlvt, ptap or ntap, raised by dy in
 # its row. Tokens alternate contact and gate. A contact NET/d or NET/u routes down or up, NET/s goes
 # to a strap over the row, NET/g to the drain strap between the input rows, NET/x is shared diffusion
-# with no cut, lengthened as below (NET/sx strapped), NET/- is li only. A gate NET/route/length/layer takes the row's side, the island's
-# length and its device by default; route t joins the net's own trunk at the pad, td and tu with the
-# pad below or above.
+# with no cut, lengthened as below (NET/sx strapped), NET/- is li only. A gate NET/route/length/layer
+# takes the row's side, the island's length and its device by default; route t joins the net's own
+# trunk at the pad, td and tu with the pad below or above, and route l leaves the pad on li for a
+# link to the same net's contacts nearby, lu with the pad above.
 proc pitch {l gap} { expr {$l + 2 * $gap + 0.17} }
 
 proc gate_length {token l} {
@@ -123,10 +123,11 @@ proc island_width {island gap} {
 }
 
 set columns {}
+set links {}
 set wells {}
 
 proc island {x0 y island row gap gates well} {
-    global columns wells series_extra
+    global columns wells series_extra links
     lassign $island kind w l tokens dy spacing
     if {$dy ne ""} { set y [expr {$y + $dy}] }
     if {$spacing ne ""} { set gap $spacing }
@@ -155,8 +156,15 @@ proc island {x0 y island row gap gates well} {
         if {$index % 2 == 0} {
             if {[string match *x* $route]} { set x [expr {$x + $series_extra}] }
             if {$route eq "x"} continue
-            rect $cut [expr {$x - 0.085}] [expr {$y + 0.06}] [expr {$x + 0.085}] [expr {$y + $w - 0.06}]
-            lappend columns [list $row contact $net $route $x [expr {$y + 0.06}] [expr {$y + $w - 0.06}]]
+            set y1 [expr {$y + 0.06}]
+            set y2 [expr {$y + $w - 0.06}]
+            # A drain to the band is contacted only at its end nearest the band, which keeps its local
+            # interconnect off the gates beside it.
+            if {$route eq "g"} {
+                if {$gates eq "d"} { set y1 [expr {$y2 - 0.17}] } else { set y2 [expr {$y1 + 0.17}] }
+            }
+            rect $cut [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+            lappend columns [list $row contact $net $route $x $y1 $y2]
             continue
         }
         set length [gate_length [lindex $tokens $index] $l]
@@ -173,7 +181,11 @@ proc island {x0 y island row gap gates well} {
         rect poly [expr {$gx - $half}] [expr {$pad - 0.165}] [expr {$gx + $half}] [expr {$pad + 0.165}]
         set layer [lindex $parts 3]
         rect [expr {$layer eq "" ? $fet : $layer}] [expr {$gx - $length / 2.0}] $y [expr {$gx + $length / 2.0}] [expr {$y + $w}]
-        if {$route ne "-"} {
+        if {[string index $route 0] eq "l"} {
+            rect pc [expr {$gx - 0.085}] [expr {$pad - 0.085}] [expr {$gx + 0.085}] [expr {$pad + 0.085}]
+            rect li [expr {$gx - 0.085}] [expr {$pad - 0.165}] [expr {$gx + 0.085}] [expr {$pad + 0.165}]
+            lappend links [list $row $net $gx $pad]
+        } elseif {$route ne "-"} {
             rect pc [expr {$gx - 0.085}] [expr {$pad - 0.085}] [expr {$gx + 0.085}] [expr {$pad + 0.085}]
             lappend columns [list $row gate $net [expr {[string index $route 0] eq "t" ? "t" : $side}] $gx $pad $pad]
         }
@@ -196,7 +208,7 @@ proc row_nets {islands gates side} {
             lassign [split [lindex $tokens $index] /] net route
             if {$index % 2 == 1 && $kind ni {ptap ntap}} {
                 if {[string length $route] == 2} continue
-                if {$route ni {d u t -}} { set route $gates }
+                if {$route ni {d u t - l}} { set route $gates }
             }
             if {[string match *$side* $route] && $route ne "-" && $net ni $nets} { lappend nets $net }
         }
@@ -224,12 +236,34 @@ proc sequence {nets} {
     return $slots
 }
 
+# The stage's nets and their mirror images share a track where their wires stay apart. The nets
+# listed take their partners' tracks.
+set stage_nets {REGEN_P GATE_P FEED_P}      ;# tracks of their own length, mirrored
+array set shared_nets {stage_p,u {REGEN_N GATE_N FEED_N} stage_n,d {REGEN_N GATE_N}}
+proc shared_tracks {key nets} {
+    global shared_nets
+    set out {}
+    if {![info exists shared_nets($key)]} { return $out }
+    foreach net $shared_nets($key) {
+        if {$net in $nets && [partner $net] in $nets} { lappend out $net }
+    }
+    return $out
+}
+
+proc without {items drop} {
+    set out {}
+    foreach item $items { if {$item ni $drop} { lappend out $item } }
+    return $out
+}
+
 # Places a row and returns its bottom y. The x list gives each island's first contact, or is empty
 # for a centred row. The well is one name or one per island.
 proc row {row islands gates well {xs {}} {extra 0.0} {gap 0.09} {shared {}} {reserve {}}} {
     global cursor rows track_pitch alias
-    set below [llength [sequence [row_nets $islands $gates d]]]
-    set above [llength [sequence [concat [row_nets $islands $gates u] $reserve]]]
+    set below [row_nets $islands $gates d]
+    set above [concat [row_nets $islands $gates u] $reserve]
+    set below [llength [sequence [without $below [shared_tracks $row,d $below]]]]
+    set above [llength [sequence [without $above [shared_tracks $row,u $above]]]]
     if {$shared ne {}} {
         set alias($row,d) $shared
         set below 0
@@ -294,22 +328,38 @@ proc mirror_row {islands xs {gap 0.09}} {
     list $out $out_xs
 }
 
-# A pair row holds its fingers in ABBA groups with the sources at the ends, where the dummies
-# join on the source contact. The drains go to the straps between the two input rows. Dummies in
-# an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a well that sits at the
-# tail voltage would be a forward-biased diode at the upper common modes.
-proc pair_row {nf drain_a gate_a drain_b gate_b source w l kind side} {
-    set tokens [list $source/$side $source $source/$side]
-    for {set group 0} {$group < $nf} {incr group} {
-        if {$group % 4 in {0 3}} {
-            lappend tokens $gate_a $drain_a/g $gate_a $source/$side
-        } else {
+# A pair row holds nf fingers of each device, one on each end drain and the rest in alternating
+# pairs about shared sources, so that the two centroids lie a finger pitch over nf apart.
+# The drains go to the straps between the two input rows. Taps part the row at the sources after
+# the fingers in splits, for the latch-up rule, and the dummies stand apart from the end drains.
+# Dummies in an isolated p-well are tied to its tail, not to VSS, because n+ on VSS in a well that
+# sits at the tail voltage would be a forward-biased diode at the upper common modes.
+proc pair_row {nf splits drain_a gate_a drain_b gate_b source w l kind side} {
+    set tokens [list $drain_a/g $gate_a $source/$side]
+    for {set group 0} {$group < $nf - 1} {incr group} {
+        if {$group % 2 == 0} {
             lappend tokens $gate_b $drain_b/g $gate_b $source/$side
+        } else {
+            lappend tokens $gate_a $drain_a/g $gate_a $source/$side
         }
     }
-    lappend tokens $source $source/$side
-    set finger [expr {$w / $nf}]
-    list [tap ptap $finger $source $side] [list $kind $finger $l $tokens 0] [tap ptap $finger $source $side]
+    lappend tokens $gate_b $drain_b/g
+    set tap [tap ptap $w $source $side]
+    set end [dummy $kind $w $l $source $side]
+    set islands [list $tap $end]
+    set start 0
+    foreach finger $splits {
+        lappend islands [list $kind $w $l [lrange $tokens $start [expr {2 * $finger}]] 0] $tap
+        set start [expr {2 * $finger}]
+    }
+    lappend islands [list $kind $w $l [lrange $tokens $start end] 0] $end $tap
+}
+
+# Islands centred on the axis, and their first contacts
+proc centred {islands {spacing 0.3}} {
+    set width [expr {-$spacing}]
+    foreach island $islands { set width [expr {$width + [island_width $island 0.09] + $spacing}] }
+    lindex [pack_left $islands [expr {$width / 2.0}] $spacing] 0
 }
 
 # CODE INVERTERS
@@ -381,47 +431,48 @@ proc trim_line {line dy side} {
 # in the n-well strips that part it from the upper trim lines. XP and XN run on two straps between the
 # rows, so the drains of all four devices and every unit reach them directly.
 lassign $threshold_pair drain_n gate_n drain_p gate_p
-set threshold [pair_row $pair_nf $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $threshold_w $pair_l nfetlvt d]
-set sense [pair_row $pair_nf XP SNS_P XN SNS_N SENSE_TAIL $sense_w $pair_l nfetlvt u]
-set centre_half [expr {([island_width [lindex $sense 1] 0.09] + 2 * 0.64) / 2.0}]
-set precharge [list pfet $precharge_w 0.15 {XP/g CKI VDD/u} 0 $wide]
-set precharge_x [expr {-$centre_half - 1.0 - [island_width $precharge 0.09] + 0.145}]
+set threshold [pair_row $threshold_nf {7 15 23} $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $unit_w $pair_l nfetlvt d]
+set sense [pair_row $sense_nf {9 19 27 37} XP SNS_P XN SNS_N SENSE_TAIL $unit_w $pair_l nfetlvt u]
+set threshold_xs [centred $threshold]
+set sense_xs [centred $sense]
+set centre_half [expr {-[lindex $sense_xs 0] + 0.17}]
+set precharge [list pfet $precharge_w 0.15 {VDD/u CKI XP/g CKI VDD/u} 0 $wide]
+set precharge_x [expr {-$centre_half - 1.0 - [island_width $precharge $wide] + 0.145}]
 set precharge_tap [tap ntap $precharge_w VDD u]
 set precharge_tap_x [expr {$precharge_x - 0.145 - 0.3 - 0.17}]
 set trim_edge [expr {$precharge_tap_x - 0.17 - 1.0}]
 
-set threshold_finger [expr {$threshold_w / $pair_nf}]
-set lo [trim_line lo [expr {$threshold_finger - $unit_w}] d]
+set lo [trim_line lo 0 d]
 set hi [trim_line hi 0 u]
 lassign [pack_left $lo $trim_edge] lo_xs trim_left
 lassign [pack_left $hi $trim_edge] hi_xs
 lassign [mirror_row $lo $lo_xs] lo_right lo_right_xs
 lassign [mirror_row $hi $hi_xs] hi_right hi_right_xs
-set centre_x [expr {-$centre_half + 0.17}]
-set threshold_xs [list $centre_x [expr {$centre_x + 0.17 + 0.3 + 0.145}] [expr {-$centre_x}]]
-set sense_xs $threshold_xs
 
 # REGENERATIVE STAGE
-# One compact block above the input rows, mirrored about the axis. The nfet row routes up and the
-# pfet row down, each into a channel of its own, and REGEN_P, REGEN_N, CKI_B and the outputs join
-# the two on metal3 trunks by the axis. A shared channel shorted wires that met from both rows.
-# Devices are listed from the axis outward for the left side; centre devices sit on the axis. The
-# hold gates take their pads below the row, on the XP and XN trunks.
-set regen_n_centre [list [list nfet $clock_nw 0.15 {VSS/d CKI CKI_B/u} 0 $wide]]
-set regen_n_side [list \
-    [list nfet $regen_nw 0.15 {VSS/d REGEN_N REGEN_P/u} 0 $wide] \
-    [list nfetlvt $hold_w $hold_l {REGEN_P/u XP/td VSS/d} 0 0.35] \
-    [list nfet $out_nw 0.15 {LAT_N/u REGEN_P VSS/d} 0 $wide] \
-    [tap ptap $out_nw VSS d]]
-set regen_p_centre [list [list pfet [expr {$regen_tail_w / 2.0}] 0.15 {VDD/u CKI_B REGEN_TAIL/d CKI_B VDD/u} 0 $wide]]
-set regen_p_side [list \
-    [list pfet $regen_pw 0.15 {REGEN_P/d REGEN_N REGEN_TAIL/d} 0 $wide] \
-    [list pfet [expr {$clock_pw / 2.0}] 0.15 {CKI_B/d CKI VDD/u} 0 $wide] \
-    [list pfet $out_pw 0.15 {LAT_N/d REGEN_P VDD/u} 0 $wide] \
-    [tap ntap $out_pw VDD u]]
+# Two rows above the input rows, mirrored about the axis: the pfets route up and the nfets down,
+# each into a channel of its own, and the nets that both rows share join on metal3 trunks. A shared
+# channel shorted wires that met from both rows. Devices are listed from the axis outward for the
+# left side, and the cross-coupled pair sits on the axis. The input pfet takes its gate pads below
+# the row, where XP and XN rise to them on their own trunks, so its contacts all route up.
+set apart 0.35                              ;# gate to contact beside REGEN, against the Miller coupling
+set input [list pfetlvt $input_w $input_l [concat [lrepeat 3 VDD/u XP/td FEED_P/u XP/td] VDD/u] 0]
+set stage_p_side [list \
+    [list pfet $out_pw 0.15 {VDD/u REGEN_P LAT_N/u} 0 $apart] \
+    [list pfet $feed_w 0.15 {FEED_P/u GATE_P REGEN_P/u} 0 $apart] \
+    $input \
+    [list pfet $reset_w 0.15 {VDD/u CKI FEED_P/u} 0 $wide] \
+    [list pfet $gate_pw 0.15 {VDD/u CKI GATE_P/u LAT_P VDD/u} 0 $wide] \
+    [tap ntap $gate_pw VDD u]]
+set stage_n_centre [list [list nfet $cross_w 0.15 {REGEN_P/- REGEN_N/lu VSS/u REGEN_P/l REGEN_N/-} 0 0.09]]
+set stage_n_side [list \
+    [list nfet $reset_w 0.15 {VSS/u GATE_P REGEN_P/d} 0 $apart] \
+    [list nfet $out_nw 0.15 {VSS/u REGEN_P LAT_N/d} 0 $apart] \
+    [list nfet $gate_nw 0.15 {VSS/u LAT_P GATE_STACK_P/x CKI GATE_P/d} 0 $wide] \
+    [tap ptap $gate_nw VSS u]]
 
-# A centred group and its mirrored sides
-proc block_row {centre side} {
+# A centred group and its mirrored sides, clear of the axis by at least clear
+proc block_row {centre side {clear 0.0}} {
     set width -0.3
     foreach island $centre { set width [expr {$width + [island_width $island 0.09] + 0.3}] }
     set x [expr {-$width / 2.0}]
@@ -430,19 +481,13 @@ proc block_row {centre side} {
         lappend xs [expr {$x + 0.145}]
         set x [expr {$x + [island_width $island 0.09] + 0.3}]
     }
-    lassign [pack_left [lreverse $side] [expr {-$width / 2.0 - 0.3}]] side_xs
+    lassign [pack_left [lreverse $side] [expr {-max($width / 2.0, $clear) - 0.3}]] side_xs
     lassign [mirror_row [lreverse $side] $side_xs] right right_xs
     list [concat [lreverse $side] $centre $right] [concat $side_xs $xs $right_xs]
 }
-lassign [block_row $regen_n_centre $regen_n_side] regen_n regen_n_xs
-lassign [block_row $regen_p_centre $regen_p_side] regen_p regen_p_xs
+lassign [block_row {} $stage_p_side 0.6] stage_p stage_p_xs
+lassign [block_row $stage_n_centre $stage_n_side] stage_n stage_n_xs
 
-# XP and XN rise on metal3 trunks at the hold gates, so the hold gate pads are their only taps above
-# the straps.
-set hold [lsearch -index 3 -glob $regen_n *XP/td*]
-set hold_x [expr {[lindex $regen_n_xs $hold] + 0.085 + [lindex $regen_n $hold 5] + $hold_l / 2.0}]
-set trunk [list XP [expr {$hold_x - 0.6}] XN [expr {0.6 - $hold_x}] CKI_B 0.0 REGEN_P -0.8 REGEN_N 0.8 \
-               LAT_N -1.6 LAT_P 1.6]
 proc column_x {net} {
     global trunk spine_nets spine left_nets left_spine
     if {[dict exists $trunk $net]} { return [dict get $trunk $net] }
@@ -467,28 +512,65 @@ for {set line 0} {$line < 2} {incr line} {
     row tail$line $islands d sub
 }
 
-# The input rows
-set band_gap 1.8
-set strap_y(XN) [expr {$band_gap / 2.0 - 0.3}]
-set strap_y(XP) [expr {$band_gap / 2.0 + 0.3}]
+# The input rows. The band between them is 3 um tall, which leaves 1.6 um between the straps. At
+# 2.4 um XP took 1.2 fF more from XN, and at 3.5 um the longer drains added 0.3 fF to XP.
+proc strap_at {net x} {
+    global strap_y
+    expr {($x < 0) == ($net eq "XP") ? $strap_y(hi) : $strap_y(lo)}
+}
+set band_gap 3.0
+set strap_y(lo) 0.55
+set strap_y(hi) [expr {$band_gap - 0.55}]
 row lower [concat $lo $threshold $lo_right] d pocket_t [concat $lo_xs $threshold_xs $lo_right_xs]
-set strap_y(XN) [expr {$cursor + $strap_y(XN)}]
-set strap_y(XP) [expr {$cursor + $strap_y(XP)}]
-set count [llength $hi]
+set strap_y(lo) [expr {$cursor + $strap_y(lo)}]
+set strap_y(hi) [expr {$cursor + $strap_y(hi)}]
 row upper [concat $hi [list $precharge_tap $precharge] $sense [list [mirror $precharge] $precharge_tap] $hi_right] u \
-    [concat [lrepeat $count pocket_tl] nwell_x nwell_x [lrepeat 3 pocket_s] nwell_x nwell_x [lrepeat $count pocket_tr]] \
+    [concat [lrepeat [llength $hi] pocket_tl] nwell_x nwell_x [lrepeat [llength $sense] pocket_s] nwell_x nwell_x \
+         [lrepeat [llength $hi_right] pocket_tr]] \
     [concat $hi_xs $precharge_tap_x $precharge_x $sense_xs [expr {-$precharge_x - [island_span $precharge 0.09]}] \
          [expr {-$precharge_tap_x}] $hi_right_xs] \
     $band_gap
 
-# The stage's two rows
-row regen_n $regen_n u sub $regen_n_xs
-row regen_p $regen_p d nwell $regen_p_xs
+# STAGE ROWS
+row stage_p $stage_p u nwell $stage_p_xs 0.8
+row stage_n $stage_n d sub $stage_n_xs 0.1
+
+# CROSS-COUPLED PAIR
+# Each gate reaches the far drain and the reset drain beyond it on local interconnect, one above
+# the row and one below, so that REGEN_P and REGEN_N keep to their own sides in the channel and
+# end short of the LAT crossing.
+foreach link $links {
+    lassign $link row net gx pad
+    foreach column $columns {
+        lassign $column column_row type column_net route x y1 y2
+        if {$column_row ne $row || $type ne "contact" || $column_net ne $net || abs($x - $gx) > 2.0} continue
+        rect li [expr {min($x, $gx) - 0.085}] [expr {$pad - 0.085}] [expr {max($x, $gx) + 0.085}] [expr {$pad + 0.085}]
+        rect li [expr {$x - 0.085}] [expr {min($pad, $y1) - 0.085}] [expr {$x + 0.085}] [expr {max($pad, $y2) + 0.085}]
+    }
+}
+
+# Trunks on the left, mirrored on the right
+proc stage_columns {row type net} {
+    global columns
+    set xs {}
+    foreach column $columns {
+        lassign $column column_row column_type column_net route x
+        if {$column_row eq $row && $column_type eq $type && $column_net eq $net && $x < 0} { lappend xs $x }
+    }
+    lsort -real $xs
+}
+set input_gates [stage_columns stage_p gate XP]
+set trunk [dict create XP [expr {([lindex $input_gates 0] + [lindex $input_gates end]) / 2.0}]]
+dict set trunk REGEN_P -2.1
+dict set trunk LAT_P -2.9
+dict set trunk GATE_P -3.75
+foreach net {XP REGEN_P GATE_P LAT_P} { dict set trunk [partner $net] [expr {-[dict get $trunk $net]}] }
 
 # WIRING
 # Every net that a row routes gets one metal2 track per channel, run to its metal3 column or trunk,
 # or only across its own devices where it has neither. Both nets of a pair get the same track
-# length, the same wire lengths and the same column height.
+# length, the same wire lengths and the same column height, except in the stage, whose nets are
+# drawn as mirror images and keep their own lengths.
 set right_edge 0.0
 set left_edge 0.0
 foreach well $wells {
@@ -499,6 +581,20 @@ set spine [expr {max($right_edge, -$left_edge) + $fine_w + 2.0}]
 set left_spine [expr {-$spine}]
 
 array set span {}
+
+# LAT_P and LAT_N cross the axis in both stage channels. Each takes its own track on the left and its
+# partner's on the right, so that they see the same neighbours. At the axis one changes tracks on
+# metal1 and the other hops over it on metal3, LAT_P hopping in the nfet channel and LAT_N in the
+# pfet channel, because the hop adds 0.14 fF towards both REGEN nodes. An uneven 0.2 fF between
+# REGEN and LAT decided every cycle alike at ff_hot.
+set crossing {LAT_P LAT_N}
+set hop 0.56
+proc track_at {key net x} {
+    global track crossing
+    set other $key,[partner $net]
+    if {$net in $crossing && $x > 0 && [info exists track($other)]} { return $track($other) }
+    return $track($key,$net)
+}
 array set reach {}
 array set track {}
 proc channel {row side} {
@@ -526,14 +622,17 @@ foreach entry $rows {
         foreach column $columns {
             lassign $column column_row type net route x
             set route [channel_route $route]
-            if {$route eq "" || [channel $column_row $route] ne $key || $net in $nets} continue
-            lappend nets $net
+            if {$route eq "" || [channel $column_row $route] ne $key} continue
+            if {$net ni $nets} { lappend nets $net }
         }
+        set shared [shared_tracks $key $nets]
+        set nets [without $nets $shared]
         set index 0
         foreach net [sequence $nets] {
             set track($key,$net) [expr {$side eq "d" ? $y - 1.0 - $index * $track_pitch : $top + 1.0 + $index * $track_pitch}]
             incr index
         }
+        foreach net $shared { set track($key,$net) $track($key,[partner $net]) }
     }
 }
 
@@ -542,6 +641,17 @@ foreach column $columns {
     if {$type eq "contact"} {
         rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
         if {$route eq "-"} continue
+        # A drain runs on local interconnect to its strap, where it steps up, because the drains that
+        # cross the other strap couple far less to it from there. Every contact in the stage takes
+        # metal1 only at its routed end, off the gates and contacts beside it.
+        if {$route eq "g"} {
+            set ty [strap_at $net $x]
+            rect li [expr {$x - 0.085}] [expr {min($y1, $ty - 0.165)}] [expr {$x + 0.085}] [expr {max($y2, $ty + 0.165)}]
+            set y1 [expr {$ty - 0.085}]
+            set y2 [expr {$ty + 0.085}]
+        } elseif {$row in {stage_p stage_n}} {
+            if {[channel_route $route] eq "u"} { set y1 [expr {$y2 - 0.17}] } else { set y2 [expr {$y1 + 0.17}] }
+        }
         rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
         set low [expr {$y1 - 0.06}]
         set high [expr {$y2 + 0.06}]
@@ -557,7 +667,7 @@ foreach column $columns {
         set strap_level($row,$net,$strap) [expr {($y1 + $y2) / 2.0}]
     }
     if {$route eq "g"} {
-        set ty $strap_y($net)
+        set ty [strap_at $net $x]
         set low [expr {min($low, $ty - 0.16)}]
         set high [expr {max($high, $ty + 0.16)}]
         rect via1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
@@ -566,12 +676,12 @@ foreach column $columns {
     set side [channel_route $route]
     if {$side ne ""} {
         set key [channel $row $side],$net
-        set ty $track($key)
+        set ty [track_at [channel $row $side] $net $x]
         set low [expr {min($low, $ty - 0.16)}]
         set high [expr {max($high, $ty + 0.16)}]
         # A pair net's wire runs on to its partner's track, so both cross the same tracks.
         set other [channel $row $side],[partner $net]
-        if {$net ne [partner $net] && [info exists track($other)]} {
+        if {$net ne [partner $net] && [info exists track($other)] && $net ni $crossing} {
             set low [expr {min($low, $track($other) - 0.16)}]
             set high [expr {max($high, $track($other) + 0.16)}]
         }
@@ -602,7 +712,9 @@ foreach key [array names span] {
     set base [join [lrange [split $key ,] 0 end-1] ,]
     set x1 1e9
     set x2 -1e9
-    foreach member [list $net [partner $net]] {
+    set members [list $net [partner $net]]
+    if {$net in $stage_nets || [partner $net] in $stage_nets} { set members [list $net] }
+    foreach member $members {
         if {![info exists span($base,$member)]} continue
         lassign $span($base,$member) low high
         set xs [list $low $high]
@@ -611,8 +723,31 @@ foreach key [array names span] {
         set x2 [expr {max($x2, [tcl::mathfunc::max {*}$xs])}]
     }
     set ty $track($key)
-    rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] [expr {$x2 + 0.25}] [expr {$ty + 0.15}]
     set sx [column_x $net]
+    if {$net in $crossing && [info exists track($base,[partner $net])]} {
+        set other $track($base,[partner $net])
+        if {$net eq [expr {$base eq "stage_p,u" ? "LAT_P" : "LAT_N"}]} {
+            rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] 0.16 [expr {$ty + 0.15}]
+            rect m2 -0.16 [expr {$other - 0.15}] [expr {$x2 + 0.25}] [expr {$other + 0.15}]
+            rect m1 -0.13 [expr {min($ty, $other) - 0.16}] 0.13 [expr {max($ty, $other) + 0.16}]
+            foreach y [list $ty $other] { rect via1 -0.13 [expr {$y - 0.13}] 0.13 [expr {$y + 0.13}] }
+        } else {
+            rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] [expr {-$hop + 0.25}] [expr {$ty + 0.15}]
+            rect m2 [expr {$hop - 0.25}] [expr {$other - 0.15}] [expr {$x2 + 0.25}] [expr {$other + 0.15}]
+            foreach x [list -$hop $hop] y [list $ty $other] {
+                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+                rect m3 [expr {$x - 0.205}] [expr {$y - 0.205}] [expr {$x + 0.205}] [expr {$y + 0.205}]
+            }
+            rect m3 -$hop [expr {$ty - 0.205}] 0.205 [expr {$ty + 0.205}]
+            rect m3 -0.205 [expr {min($ty, $other) - 0.205}] 0.205 [expr {max($ty, $other) + 0.205}]
+            rect m3 -0.205 [expr {$other - 0.205}] $hop [expr {$other + 0.205}]
+        }
+        set ty [track_at $base $net $sx]
+        rect via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
+        extend $net $ty
+        continue
+    }
+    rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] [expr {$x2 + 0.25}] [expr {$ty + 0.15}]
     if {$sx eq ""} {
         set label_at($net) [list [expr {($x1 + $x2) / 2.0}] $ty]
         continue
@@ -633,16 +768,31 @@ foreach key [array names strap_x] {
 }
 
 # XP and XN straps are mirror images. Each runs from its own trim side to its farthest drain in the
-# pairs, and the trunk drops onto it.
+# pairs, and the trunk drops onto it. XP keeps to the upper edge of the band on the left and to the
+# lower edge on the right, and XN the reverse, so that every drain on the near side of the band
+# reaches its strap directly and the straps stay 1.6 um apart. XP changes sides on metal2 at the
+# axis, where both rows have taps, and XN crosses it there on metal3.
 set xp_x1 [expr {min([tcl::mathfunc::min {*}$gap_x(XP)], -[tcl::mathfunc::max {*}$gap_x(XN)])}]
 set xp_x2 [expr {max([tcl::mathfunc::max {*}$gap_x(XP)], -[tcl::mathfunc::min {*}$gap_x(XN)])}]
-foreach net {XP XN} x1 [list $xp_x1 [expr {-$xp_x2}]] x2 [list $xp_x2 [expr {-$xp_x1}]] {
-    set y $strap_y($net)
-    rect m2 [expr {$x1 - 0.25}] [expr {$y - 0.15}] [expr {$x2 + 0.25}] [expr {$y + 0.15}]
+set low $strap_y(lo)
+set high $strap_y(hi)
+set middle [expr {($low + $high) / 2.0}]
+rect m2 [expr {$xp_x1 - 0.25}] [expr {$high - 0.15}] 0.15 [expr {$high + 0.15}]
+rect m2 -0.15 [expr {$low - 0.15}] 0.15 [expr {$high + 0.15}]
+rect m2 -0.15 [expr {$low - 0.15}] [expr {$xp_x2 + 0.25}] [expr {$low + 0.15}]
+rect m2 [expr {-$xp_x2 - 0.25}] [expr {$low - 0.15}] -0.55 [expr {$low + 0.15}]
+rect m2 0.55 [expr {$high - 0.15}] [expr {-$xp_x1 + 0.25}] [expr {$high + 0.15}]
+foreach {x y} [list -0.8 $low 0.8 $high] {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.2}] [expr {min($y, $middle) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $middle) + 0.2}]
+}
+rect m3 -1.0 [expr {$middle - 0.2}] 1.0 [expr {$middle + 0.2}]
+foreach net {XP XN} x1 [list $xp_x1 [expr {-$xp_x2}]] {
     set tx [column_x $net]
+    set y [strap_at $net $tx]
     rect via2 [expr {$tx - 0.14}] [expr {$y - 0.14}] [expr {$tx + 0.14}] [expr {$y + 0.14}]
     extend $net $y
-    set label_at($net) [list [expr {$x1 + 1.0}] $y]
+    set label_at($net) [list [expr {$x1 + 1.0}] [strap_at $net $x1]]
 }
 
 # WELLS
