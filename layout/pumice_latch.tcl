@@ -5,10 +5,9 @@ snap internal
 # SIZES
 set bias_w 8.0
 set bias_l 4.0
-set tail_pairs 5                            ;# unit pairs on each tail row
 set pair_l 2.0
-set sense_nf 23                             ;# 1 um fingers, the trim unit's width
-set threshold_nf 15
+set sense_nf 25                             ;# 1 um fingers, the trim unit's width
+set threshold_nf 19
 set unit_w 1.0
 set switch_l 0.15
 set precharge_w 1.5                         ;# two fingers on one drain
@@ -431,8 +430,8 @@ proc trim_line {line dy side} {
 # in the n-well strips that part it from the upper trim lines. XP and XN run on two straps between the
 # rows, so the drains of all four devices and every unit reach them directly.
 lassign $threshold_pair drain_n gate_n drain_p gate_p
-set threshold [pair_row $threshold_nf {7 15 23} $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $unit_w $pair_l nfetlvt d]
-set sense [pair_row $sense_nf {9 19 27 37} XP SNS_P XN SNS_N SENSE_TAIL $unit_w $pair_l nfetlvt u]
+set threshold [pair_row $threshold_nf {7 15 23 31} $drain_n $gate_n $drain_p $gate_p THRESHOLD_TAIL $unit_w $pair_l nfetlvt d]
+set sense [pair_row $sense_nf {9 17 25 33 41} XP SNS_P XN SNS_N SENSE_TAIL $unit_w $pair_l nfetlvt u]
 set threshold_xs [centred $threshold]
 set sense_xs [centred $sense]
 set centre_half [expr {-[lindex $sense_xs 0] + 0.17}]
@@ -498,11 +497,10 @@ proc column_x {net} {
 
 # TAIL MIRRORS
 # Sense (S) and threshold (T) units share a VSS source in pairs, ST TS BB ST TS on one row and
-# TS ST ST ST TS on the next, so that the tails share a centroid in y and lie within a tenth of a
-# unit of each other in x. The bias diode (B) takes the middle of the first row. Each pair has a tap
-# beside it for the latch-up rule.
+# ST TS ST TS ST TS on the next, both centred, so that the two tails share a centroid in x and y. The
+# bias diode (B) takes the middle of the first row. Each pair has a tap beside it for the latch-up rule.
 set layout [list {SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL IBIAS IBIAS SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL} \
-                 {SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL SENSE_TAIL THRESHOLD_TAIL SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL}]
+                 {SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL}]
 for {set line 0} {$line < 2} {incr line} {
     set islands [list [tap ptap $bias_w VSS] [dummy nfet $bias_w $bias_l VSS]]
     foreach {left right} [lindex $layout $line] {

@@ -18,8 +18,8 @@ TAIL_UNITS = 10                    # each tail, 50 uA, for the integration time 
 PAIR_MODEL = "nfet_01v8_lvt"       # sense tail headroom at 0.9 V
 PAIR_L = 2.0                       # sense pair, threshold devices and units alike
 UNIT_W = 1.0                       # 2 um2 of gate, and the finger width of both pairs
-THRESHOLD_W, THRESHOLD_NF = 18.0, 18  # LSB from 4.5 mV at ss_cold to 6.5 mV at ff_hot
-SENSE_W, SENSE_NF = 25.0, 25       # the threshold side at the middle code, to the nearest finger
+THRESHOLD_W, THRESHOLD_NF = 19.0, 19  # LSB from 4.35 mV at ss_cold to 6.25 mV at ff_hot
+SENSE_W, SENSE_NF = 25.0, 25       # 1.5 fingers under the threshold side at the middle code, for its gain
 SWITCH_W = 1.0
 PRECHARGE_W = 3.0
 INPUT_MODEL = "pfet_01v8_lvt"      # about 0.6 V of threshold at ss_cold, against 1 V for pfet_01v8
@@ -59,7 +59,7 @@ sense = dict(w=SENSE_W, l=PAIR_L, nf=SENSE_NF, model=PAIR_MODEL, body="SENSE_TAI
 threshold = dict(w=THRESHOLD_W, l=PAIR_L, nf=THRESHOLD_NF, model=PAIR_MODEL, body="THRESHOLD_TAIL")
 nfet("MSENSE_P", "XP", "SNS_P", "SENSE_TAIL", note="1 um fingers, as the units", **sense)
 nfet("MSENSE_N", "XN", "SNS_N", "SENSE_TAIL", **sense)
-nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 33:18 sets the LSB and the end bend", **threshold)
+nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 34:19 sets the LSB and the end bend", **threshold)
 nfet("MTHRESHOLD_P", "XN", "TH_P", "THRESHOLD_TAIL", **threshold)
 
 # PRECHARGE
