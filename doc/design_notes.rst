@@ -847,7 +847,7 @@ Fitted width without a bend
    VOS, SLOPE and W from law-made trip points).
 
 Planted fault
-   One unit missing from bit 2 on side A (tests/faults/trim_bit2_unit_missing.patch, in the
+   One unit missing from bit 2 on side A (tests/cases/trim_bit2_unit_missing.patch, in the
    schematic and the layout) lowers the codes with bit 2 set by about half a step: at tt code 4
    trips at -22.43 mV against -20.66 nominal and code 3 at -24.52, so the step from 3 to 4 shrinks
    from 5.6 to 2.1 mV. A clone of commit 4d96a0b with the patch applied, ``make schematics netlist layout``

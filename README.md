@@ -153,5 +153,5 @@ Layout
 | tests/ | pytest tests |
 | signoff/ | the sign-off configurations, the locked limits and corners, and the pending list |
 | crossings/, sweeps/ | configurations run outside CI by `make crossings` and `make threshold-mismatch` |
-| tests/faults/ | planted faults, applied to a copy by signoff |
+| tests/cases/ | test inputs the project writes: the planted faults, applied to a copy by signoff |
 | doc/ | datasheet with its curves and their generators, design review, design notes, pictures of the drawn cells |
