@@ -39,7 +39,7 @@ set order {VSS VDD IBIAS CKI TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRI
 # Metal3 columns beyond the devices, on the right and on the left. VSS is leftmost on the right so
 # that the MIM bottom plate reaches it without crossing another column. The left columns serve the
 # XP side of the trim array.
-set spine_nets {VSS IBIAS CKI SENSE_TAIL THRESHOLD_TAIL VDD TH_P SNS_P SNS_N TRIM0 TRIM1 TRIM2 TRIM3}
+set spine_nets {VSS IBIAS SENSE_TAIL THRESHOLD_TAIL VDD TH_P SNS_P SNS_N TRIM0 TRIM1 TRIM2 TRIM3}
 set left_nets {TH_N CAL CAL_B TRIM0_B TRIM1_B TRIM2_B TRIM3_B}
 set pairs {{SNS_P SNS_N} {TH_P TH_N} {XP XN} {LAT_P LAT_N} {REGEN_P REGEN_N} {GATE_P GATE_N} {FEED_P FEED_N}}
 
@@ -564,6 +564,10 @@ dict set trunk LAT_P -2.9
 dict set trunk GATE_P -3.75
 foreach net {XP REGEN_P GATE_P LAT_P} { dict set trunk [partner $net] [expr {-[dict get $trunk $net]}] }
 
+# CKI trunk
+# The clock rises just beyond the stage's outer clock gates, clear of its channel tracks.
+dict set trunk CKI -12.4
+
 # WIRING
 # Every net that a row routes gets one metal2 track per channel, run to its metal3 column or trunk,
 # or only across its own devices where it has neither. Both nets of a pair get the same track
@@ -633,6 +637,9 @@ foreach entry $rows {
         foreach net $shared { set track($key,$net) $track($key,[partner $net]) }
     }
 }
+
+# Precharge clock level, midway between VDD and TH_P where the trim tracks leave the pairs free
+set track(upper,u,CKI) [expr {($track(upper,u,VDD) + $track(upper,u,TH_P)) / 2.0}]
 
 foreach column $columns {
     lassign $column row type net route x y1 y2
@@ -745,6 +752,7 @@ foreach key [array names span] {
         extend $net $ty
         continue
     }
+    if {$key eq "upper,u,CKI"} continue
     rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] [expr {$x2 + 0.25}] [expr {$ty + 0.15}]
     if {$sx eq ""} {
         set label_at($net) [list [expr {($x1 + $x2) / 2.0}] $ty]
@@ -753,6 +761,36 @@ foreach key [array names span] {
     rect via2 [expr {$sx - 0.14}] [expr {$ty - 0.14}] [expr {$sx + 0.14}] [expr {$ty + 0.14}]
     extend $net $ty
 }
+
+# CKI ACROSS THE PAIRS
+# The two gates of each precharge pfet join on metal2 and go up to metal4, which crosses the pairs
+# above the channel's tracks and drops to the CKI trunk on its way.
+set ty $track(upper,u,CKI)
+set gates [stage_columns upper gate CKI]
+set mid [expr {([lindex $gates 0] + [lindex $gates end]) / 2.0}]
+set sx [column_x CKI]
+foreach x [list $mid [expr {-$mid}] $sx [expr {-$sx}]] {
+    rect m4 [expr {$x - 0.225}] [expr {$ty - 0.225}] [expr {$x + 0.225}] [expr {$ty + 0.225}]
+    rect m3 [expr {$x - 0.32}] [expr {$ty - 0.2}] [expr {$x + 0.32}] [expr {$ty + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$ty - 0.16}] [expr {$x + 0.16}] [expr {$ty + 0.16}]
+    if {abs($x) == abs($sx)} continue
+    set half [expr {([lindex $gates end] - [lindex $gates 0]) / 2.0 + 0.25}]
+    rect m2 [expr {$x - $half}] [expr {$ty - 0.15}] [expr {$x + $half}] [expr {$ty + 0.15}]
+    rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+}
+rect m4 $mid [expr {$ty - 0.15}] [expr {-$mid}] [expr {$ty + 0.15}]
+extend CKI $ty
+
+# A second trunk mirrors the first, so that the clock reaches both halves of the stage alike. With
+# one trunk every ff_hot decision came out the same way.
+set top [lindex $reach(CKI) 1]
+foreach key {stage_p,u stage_n,d} {
+    set y $track($key,CKI)
+    rect m2 0 [expr {$y - 0.15}] [expr {-$sx + 0.25}] [expr {$y + 0.15}]
+    rect via2 [expr {-$sx - 0.14}] [expr {$y - 0.14}] [expr {-$sx + 0.14}] [expr {$y + 0.14}]
+    set top [expr {max($top, $y)}]
+}
+rect m3 [expr {-$sx - 0.165}] [expr {$ty - 0.25}] [expr {-$sx + 0.165}] [expr {$top + 0.25}]
 
 # STRAPS
 # The tail contacts of each trim line share a strap over the line.
