@@ -752,7 +752,7 @@ foreach key [array names span] {
         extend $net $ty
         continue
     }
-    if {$key eq "upper,u,CKI"} continue
+    if {$net eq "CKI"} continue
     rect m2 [expr {$x1 - 0.25}] [expr {$ty - 0.15}] [expr {$x2 + 0.25}] [expr {$ty + 0.15}]
     if {$sx eq ""} {
         set label_at($net) [list [expr {($x1 + $x2) / 2.0}] $ty]
@@ -781,16 +781,22 @@ foreach x [list $mid [expr {-$mid}] $sx [expr {-$sx}]] {
 rect m4 $mid [expr {$ty - 0.15}] [expr {-$mid}] [expr {$ty + 0.15}]
 extend CKI $ty
 
-# A second trunk mirrors the first, so that the clock reaches both halves of the stage alike. With
-# one trunk every ff_hot decision came out the same way.
-set top [lindex $reach(CKI) 1]
-foreach key {stage_p,u stage_n,d} {
-    set y $track($key,CKI)
-    rect m2 0 [expr {$y - 0.15}] [expr {-$sx + 0.25}] [expr {$y + 0.15}]
-    rect via2 [expr {-$sx - 0.14}] [expr {$y - 0.14}] [expr {-$sx + 0.14}] [expr {$y + 0.14}]
-    set top [expr {max($top, $y)}]
+# A second trunk mirrors the first, so that the clock reaches both halves of the stage alike, each
+# half from its own trunk, and the stage's clock tracks stop short of the axis. With one trunk every
+# ff_hot decision came out the same way.
+foreach row {stage_p stage_n} side {u d} {
+    set y $track($row,$side,CKI)
+    set inner [lindex [stage_columns $row gate CKI] end]
+    foreach x1 [list $sx [expr {-$inner}]] x2 [list $inner [expr {-$sx}]] {
+        rect m2 [expr {$x1 - 0.25}] [expr {$y - 0.15}] [expr {$x2 + 0.25}] [expr {$y + 0.15}]
+    }
+    foreach x [list $sx [expr {-$sx}]] {
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+    extend CKI $y
 }
-rect m3 [expr {-$sx - 0.165}] [expr {$ty - 0.25}] [expr {-$sx + 0.165}] [expr {$top + 0.25}]
+lassign $reach(CKI) bottom top
+rect m3 [expr {-$sx - 0.165}] [expr {$bottom - 0.25}] [expr {-$sx + 0.165}] [expr {$top + 0.25}]
 
 # STRAPS
 # The tail contacts of each trim line share a strap over the line.
