@@ -10,7 +10,7 @@ set sense_nf 25                             ;# 1 um fingers, the trim unit's wid
 set threshold_nf 19
 set unit_w 1.0
 set switch_l 0.15
-set precharge_w 0.75                        ;# two fingers on one drain
+set precharge_w 1.0                         ;# two fingers on one drain
 set inv_nw 0.42
 set inv_pw 0.84
 set cbias_w 20.0
@@ -497,11 +497,10 @@ proc column_x {net} {
 
 # TAIL MIRRORS
 # Sense (S) and threshold (T) units share a VSS source in pairs, ST TS BB ST TS on one row and
-# TS ST ST ST TS on the next, so that the tails share a centroid in y and lie within a tenth of a
-# unit of each other in x. The bias diode (B) takes the middle of the first row. Each pair has a tap
-# beside it for the latch-up rule.
+# ST TS ST TS ST TS on the next, both centred, so that the two tails share a centroid in x and y. The
+# bias diode (B) takes the middle of the first row. Each pair has a tap beside it for the latch-up rule.
 set layout [list {SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL IBIAS IBIAS SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL} \
-                 {SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL SENSE_TAIL THRESHOLD_TAIL SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL}]
+                 {SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL SENSE_TAIL THRESHOLD_TAIL THRESHOLD_TAIL SENSE_TAIL}]
 for {set line 0} {$line < 2} {incr line} {
     set islands [list [tap ptap $bias_w VSS] [dummy nfet $bias_w $bias_l VSS]]
     foreach {left right} [lindex $layout $line] {

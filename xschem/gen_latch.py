@@ -14,14 +14,14 @@ PORTS = [
 # SIZES
 BIAS_W, BIAS_L = 8.0, 4.0          # one mirror unit, 5 uA, 0.14 V to saturate at ss_cold
 BIAS_UNITS = 2                     # IBIAS
-TAIL_UNITS = 9                     # each tail, 45 uA
+TAIL_UNITS = 10                    # each tail, 50 uA, for the integration time at ss_cold
 PAIR_MODEL = "nfet_01v8_lvt"       # sense tail headroom at 0.9 V
 PAIR_L = 2.0                       # sense pair, threshold devices and units alike
 UNIT_W = 1.0                       # 2 um2 of gate, and the finger width of both pairs
 THRESHOLD_W, THRESHOLD_NF = 19.0, 19  # LSB from 4.35 mV at ss_cold to 6.25 mV at ff_hot
 SENSE_W, SENSE_NF = 25.0, 25       # 1.5 fingers under the threshold side at the middle code, for its gain
 SWITCH_W = 1.0
-PRECHARGE_W = 1.5                  # a tail's current drops the reset level, which shortens the commit
+PRECHARGE_W = 2.0                  # a whole tail in reset; 1.5 um left 1.8 mV of memory at ss_cold
 INPUT_MODEL = "pfet_01v8_lvt"      # about 0.6 V of threshold at ss_cold, against 1 V for pfet_01v8
 INPUT_W, INPUT_L = 12.0, 0.35      # shortest lvt; wider commits sooner at ss_cold and later at ff_hot
 FEED_W = 2.0                       # wider only loads REGEN
@@ -47,7 +47,7 @@ cell.mim("CBIAS", "IBIAS", "VSS", 20, 20, note="keeps kickback off the bias line
 for tail in ("SENSE", "THRESHOLD"):
     for unit in range(TAIL_UNITS):
         nfet(f"MTAIL_{tail}{unit}", f"{tail}_TAIL", "IBIAS", "VSS", BIAS_W, BIAS_L,
-             note=f"{TAIL_UNITS} units, 45 uA" if unit == 0 else "")
+             note=f"{TAIL_UNITS} units, 50 uA" if unit == 0 else "")
 
 # INPUT PAIRS
 # The sense pair and the threshold side share type and length, and the sense pair's width is the
