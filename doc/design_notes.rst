@@ -437,6 +437,106 @@ Sizing on the chosen stage
    delay at ss_cold to 1.74 ns. Tails of 50 uA took it back to 1.63 ns (1.34 ns at ss_hot, 0.83 ns at
    ff_hot, commit drop 0.34 to 0.80 V) for 339.6 uW at tt, with an LSB of 4.54 mV at ss_cold and
    6.52 mV at ff_hot.
+   The drawing interleaves a pair's two devices finger by finger about shared sources, which needs an
+   odd finger count, so the threshold device became 19 um (LSB 4.35 mV at ss_cold and 6.24 mV at
+   ff_hot, reach 32.4 mV, schematic with drawing loads).
+
+Drawn third latch
+   The first drawing of the new schematic put the trim halves beside the pairs and XP and XN on two
+   straps between the sense row and the threshold row. With the 1 um finger pairs the sense row is
+   about 115 um long, and the drawing (``signoff extract`` of layout/pumice_latch.tcl, 248 x 80 um)
+   carried 23.0 fF on each of XP and XN, 3.7 fF between them, 5.4 fF on each REGEN node, and 80 fF on
+   CKI. The extracted macro then took 1.783 ns at ss_cold and 1.4 V and drew 429.7 uW at tt (``sim
+   delay`` and ``sim power`` on the extracted core, tails of 50 uA, 3 um precharge devices), against
+   1.705 ns and 345.9 uW for the schematic with the drawing's loads added by hand. A scratch copy of
+   the extracted netlist with CKI's capacitors scaled to a fifth read 373.8 uW, so the clock wiring
+   alone cost about 56 uW. CKI now crosses the pairs once on metal4 and drops on two mirrored trunks
+   into the stage, 25.5 fF in all.
+
+Threshold gain
+   Every threshold error of the third latch is negative and grows with the threshold: at ss_hot and
+   1.4 V the gain is about 0.95 at code 7 and 0.91 at codes 0 and 15, and at ss_cold it is near one
+   (``sim threshold`` at those points, schematic with drawing loads). A DC balance of the input stage
+   alone (ngspice .dc of pumice_latch in reset at ss_hot, 1.4 V, the drain nodes at balance when XP
+   equals XN) gives -1.3 mV at code 7 and -3.1 mV at code 0 at 60 mV, about half of the transient
+   error. Part of it is the idle CAL unit, which takes 1/52 of the threshold tail into VDD, and part
+   is the end-code bend at the 34:19 end ratio. Four attempts, each at ss_hot and 1.4 V with the
+   pfet-input stage:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Input stage
+        - code 7, THR 3, mV
+        - codes 0 and 15, THR 3, mV
+      * - threshold device 15 um, sense pair 23 um
+        - -3.75
+        - -5.75, -6.25
+      * - 15 um, 22 um
+        - -2.75
+        - -5.25, -6.25
+      * - 18 um, 25 um, tails 45 uA
+        - -2.75
+        - -4.25, -5.25
+      * - the same with tail and bias mirrors of 16/8 um, against a channel-length-modulation cause
+        - -3.25
+        - -4.75, -5.75
+      * - 19 um, 25 um (kept)
+        - -2.25
+        - -3.75, -4.75
+      * - 19 um, 27 um
+        - -3.75
+        - -5.25, -5.75
+
+   The kept sense pair is 1.5 fingers narrower than the threshold side at the middle code, which
+   raises the threshold gain by about 1 mV at 60 mV, and the longer tail mirrors changed nothing.
+   The end-code bend needs a smaller end ratio or a weaker inversion, and both cost LSB or drain
+   capacitance, so the row stays open.
+
+Power, delay and the precharge devices
+   The extracted macro with CKI drawn short still drew more than the schematic. Separate supplies for
+   each block (a scratch bench of the macro's blocks at tt, extracted latch, 40 alternating cycles)
+   put the clock driver at 66.6 uW, the latch at 239.8 uW (180 of it the tails), the SR latch at
+   21.9 uW and the kit inverter at 6.1 uW. The tails set the delay at ss_cold, and the XP and XN
+   precharge devices set both the reset level and the decision memory:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Tails, precharge
+        - delay at ss_cold, 1.4 V, ns
+        - memory at ss_cold, 1.4 V, mV
+        - power at tt, uW
+      * - 50 uA, 3 um
+        - 1.783 (CKI at 80 fF)
+        - not run
+        - 429.7 (CKI at 80 fF)
+      * - 45 uA, 1.5 um
+        - 1.694
+        - 1.797
+        - 363.1
+      * - 45 uA, 2 um
+        - 1.804
+        - 0.172
+        - not run
+      * - 45 uA, 2.5 um
+        - 1.842
+        - 0.047
+        - not run
+      * - 45 uA, 3 um
+        - 1.865
+        - 0.047
+        - not run
+      * - 50 uA, 2 um (kept)
+        - 1.692
+        - 0.234
+        - 382.4
+
+   A weaker precharge device leaves XP and XN a tail's drop below VDD in reset, so the input pfets
+   start nearer their threshold, but below 2 um it no longer brings them back before the next edge
+   at ss_cold. At 45 uA the delay row misses at every precharge width that holds the memory, so the
+   tails stay at 50 uA and the power row is open (all runs ``sim`` of one bench at one corner on the
+   extracted core, commits of 25 December 2026 between 1a1935d and the kept one).
 
 Layout
 ------
@@ -469,6 +569,36 @@ configuration.
   attributes into gen_srlatch.py. schgen.py then took a model for pfets as for nfets. The SR latch
   and the clock driver are now drawn by hand in xschem, with wires, and that option went with their
   generators.
+
+Failures met while drawing the third latch, each found by ``signoff extract`` or ``signoff run
+signoff/pumice_latch.toml``:
+
+- VDD shorted to CKI, REGEN and LAT: a gate pad and the contact beside it both routed to the same side,
+  and their metal1 columns overlapped at the 0.09 um gap. Those islands now leave 0.25 um (0.35 um at
+  the wider jogs).
+- VSS shorted to SNS_P, and metal1 and via spacing errors under the input rows: columns from two rows
+  met in one shared channel. Each row now has a channel of its own.
+- The code switches came out as low-threshold devices, because the whole trim island was drawn
+  low-threshold, and then a standard gate stood 0.35 um from a low-threshold one (lvtn.3a, lvtn.3b).
+  Each gate names its own device, and the shared node keeps them 0.65 um apart.
+- n-diffusion more than 15 um from a p-tap (LU.2.1, LU.3) in the 30 um trim lines, the 115 um pair
+  rows and beside the precharge pfets. Taps now part the lines and the pair rows at mirrored source
+  positions, and each precharge pfet has an n-tap.
+- The pairs' finger interleave gives each device the same number of fingers only for an odd count, so
+  a threshold device of 18 fingers did not match in LVS. It is 19.
+- XP and XN took 10.3 fF from each other on two straps 0.3 um apart over 115 um, and XP 0.6 fF more
+  than XN. The straps sit on opposite edges of a 3 um band and swap edges at the axis (XP on metal2,
+  XN above on metal3), which brought the coupling to 3.7 fF and the two within 0.1 fF.
+- Metal1 along the drain contacts coupled XP into the gates beside it. Drains reach the straps on local
+  interconnect, with metal1 only at the strap end, which took XP from 27.2 to 23.0 fF.
+- Every decision at ff_hot came out the same way twice: once from 0.22 fF more on REGEN_N than on
+  REGEN_P (the two ran on different tracks), and once from a single CKI trunk on one side of the
+  stage. The cross-coupled gates now reach their drains on local interconnect, and CKI drops on two
+  mirrored trunks.
+- A bit-2 fault patch that repacked its trim line shorted THRESHOLD_TAIL to VDD, because the upper
+  row's well list used the left line's island count for the right line too. Each line uses its own
+  count, and the patch puts a shorter dummy in the missing unit's place.
+- Metal3 landing pads of 0.16 um2 at the clock vias (met3.6) were widened to 0.64 x 0.4 um.
 
 Crossings
 ---------
