@@ -662,7 +662,19 @@ as well (see Rows still open).
 Rows still open
 ---------------
 
-Delay on the extracted core
+signoff/pending holds the rows that the third latch leaves open, each with its best figure: power,
+threshold_error and memory on the macro, and latch_resolve on the drawn latch alone. Their attempts
+are under Third latch (Threshold gain, and Power, delay and the precharge devices). The delay row,
+open through the first two latches, is met on the third latch's extracted core at every corner. The
+decision memory at ff_hot and 0.9 V (0.36 mV against 0.25, ``sim memory ff_hot`` on the extracted
+core) appeared with the drawn latch (0.22 mV on the schematic with drawing loads), and no attempt on
+it has been made yet. latch_resolve times the latch output's fall from CKI in the latch's own
+testbench, whose clock edge is faster than the clock driver's, and it stays above 0.8 ns at tt,
+ss_hot and ss_cold while the macro's delay row is met.
+
+The subsections below record the second latch's open rows, which the third latch replaced.
+
+Delay on the extracted core (second latch)
    The delay row was met on the schematic (1.55 ns at ss_cold and 1.4 V) and misses on the extracted
    core (2.42 ns there, whole run of commit a525539). Three drawings were made, each recorded under
    Drawn latch: two lines of 17 trim units (48 fF on XP), a 4 x 9 array with strapped drain nodes
@@ -716,7 +728,7 @@ Delay on the extracted core
    remaining 0.19 ns at 1.4 V lies in the latch's own fall, which is tail-current limited: the
    latch output reaches half VDD 1.38 ns after CKI, against the budget's 0.80 ns.
 
-Threshold error
+Threshold error (second latch)
    The threshold_error row holds the step at THR 1 to 3 within 3 mV at codes 0, 7 and 15. Three
    attempts are recorded above: the ratio of the sense pair to the threshold side (seven sizings,
    under LSB against the threshold side and the sense pair), tail units that stay saturated at 0.9 V,
