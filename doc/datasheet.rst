@@ -10,12 +10,13 @@ pumice compares the voltage across an inductor-current sense resistor with a sel
 every rising edge of CLK, at up to 250 MHz. It is meant for the current-limit path of a buck
 converter in a power-management chip. SNS_P and SNS_N take the sense taps, THR selects a
 threshold of 0, 20, 40 or 60 mV from a resistor string fed by VREF, and OUT goes high for one
-period when SNS_P - SNS_N exceeds the threshold. The comparator is a StrongARM latch with one small
-input pair for the sense taps and one for the threshold. Its random offset is removed in
-production test by switched-width trim, a 4-bit code on TRIM[3:0] found by a binary search on OUT
-with the sense taps shorted (see Trim procedure). The main figure is a correct decision at 2 mV of
-overdrive within 1.8 ns of the clock edge, after trim. That figure is met at 0.9 and 1.15 V common
-mode and missed at ss_cold and 1.4 V (see Known limitations).
+period when SNS_P - SNS_N exceeds the threshold. The comparator is a double-tail latch: a StrongARM
+input stage with one input pair for the sense taps and one for the threshold, and a regenerative
+stage of its own that the input stage's drain nodes drive at its input devices' gates. Its random
+offset is removed in production test by switched-width trim, a 4-bit code on TRIM[3:0] found by a
+binary search on OUT with the sense taps shorted (see Trim procedure). The main figure is a correct
+decision at 2 mV of overdrive within 1.8 ns of the clock edge, after trim, at every corner and
+common mode.
 
 Block diagram
 -------------
@@ -43,9 +44,11 @@ Block diagram
      - res_high_po string of 60 units from VREF, transmission-gate taps at 57/60 of VREF and 20 mV
        steps above it, two 1.8 pF MIM capacitors on each of TH_P and TH_N
    * - pumice_latch
-     - StrongARM latch with a sense pair (nfet_01v8_lvt, 11/0.5 um) and a threshold pair
-       (nfet_01v8_lvt, 12/1 um), each on a never-switched 60 uA tail mirrored from IBIAS, and
-       binary-weighted 1/1 um trim units switched in their sources on the threshold side (drawn)
+     - input stage with a sense pair (nfet_01v8_lvt, 25/2 um) and a threshold side (19/2 um and
+       binary-weighted 1/2 um trim units switched in their sources), all in 1 um fingers, each pair
+       on a never-switched 50 uA tail mirrored from IBIAS; a regenerative stage with
+       pfet_01v8_lvt inputs gated by the drain nodes, feed switches closed on the losing side after
+       the decision, cross-coupled nfets and output inverters (drawn)
    * - pumice_srlatch
      - buffered NAND SR latch that holds each decision for the period (drawn)
    * - inverter
@@ -119,8 +122,9 @@ Operating conditions
    * - VREF, IBIAS
      - 1.2 V and 10 uA
 
-Every figure below was simulated at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-high resistance and capacitance) and ff_hot (ff, 1.98 V, 125 C, low resistance and capacitance),
+Every figure below was simulated at four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+high resistance and capacitance), ss_hot (ss, 1.62 V, 125 C, high resistance and capacitance) and
+ff_hot (ff, 1.98 V, 125 C, low resistance and capacitance),
 with the stimulus and load above. The latch and the SR latch are extracted from their layouts
 (capacitance only), and the string and clock driver are schematics with estimated wire loads; this
 is called the extracted core below.
