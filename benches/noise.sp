@@ -44,6 +44,14 @@ RRP rp_hold xdut.xlatch.regen_p 1e15 noisy=0
 VRN rn_bias 0 0
 LRN rn_bias rn_hold 1e6
 RRN rn_hold xdut.xlatch.regen_n 1e15 noisy=0
+* The feed switches' gates are held low too, so that both feed switches conduct at the balanced point,
+* as they do until the stage has decided.
+VGP gp_bias 0 0
+LGP gp_bias gp_hold 1e6
+RGP gp_hold xdut.xlatch.gate_p 1e15 noisy=0
+VGN gn_bias 0 0
+LGN gn_bias gn_hold 1e6
+RGN gn_hold xdut.xlatch.gate_n 1e15 noisy=0
 
 .include $ROOT/spice/pumice.spice
 
@@ -60,11 +68,11 @@ let split = abs(v(xdut.xlatch.regen_p) - v(xdut.xlatch.regen_n))
 meas tran t_clock when v(xdut.cki)=$&half rise=1
 meas tran t_commit when split=$&split_level rise=1
 let t_int = t_commit - t_clock
-let t_middle = t_clock + t_int / 2
-meas tran v_xp find v(xdut.xlatch.xp) at=$&t_middle
-meas tran v_xn find v(xdut.xlatch.xn) at=$&t_middle
+meas tran v_xp find v(xdut.xlatch.xp) at=$&t_commit
+meas tran v_xn find v(xdut.xlatch.xn) at=$&t_commit
 meas tran v_rp find v(xdut.xlatch.regen_p) at=$&t_commit
 meas tran v_rn find v(xdut.xlatch.regen_n) at=$&t_commit
+let v_drain = (v_xp + v_xn) / 2
 let v_regen = (v_rp + v_rn) / 2
 let t_int_ns = 1e9 * t_int
 let f_band = 1 / (2 * t_int)
@@ -72,19 +80,22 @@ set f_band = "$&f_band"
 print t_int_ns
 
 * NOISE OF THE WHOLE DECISION
-* The drain nodes sit at mid-integration and the regenerative stage at its balanced point at commit, so
-* the output, the difference of its outputs, carries the input pairs, the trim units, the string and the
-* regenerative stage's own devices. The band runs from 1 kHz to the equivalent bandwidth 1/(2 t_int),
-* so flicker noise slower than 1 kHz counts as offset drift. One point per summary keeps each device's
-* share for the string check.
-alter vxp dc = $&v_xp
-alter vxn dc = $&v_xn
+* The drain nodes and the regenerative stage sit at their balanced point at commit, so the output, the
+* difference of the stage's outputs, carries the input pairs, the trim units, the string and the stage's
+* own devices. At mid-integration the stage's input pfets are still off at tt and the slow corners, and
+* the input-referred figure there read 1e5 to 1e7 mV. The band runs from 1 kHz to the equivalent
+* bandwidth 1/(2 t_int), so flicker noise slower than 1 kHz counts as offset drift. One point per
+* summary keeps each device's share for the string check.
+alter vxp dc = $&v_drain
+alter vxn dc = $&v_drain
 alter vrp dc = $&v_regen
 alter vrn dc = $&v_regen
 alter rxp = 1
 alter rxn = 1
 alter rrp = 1
 alter rrn = 1
+alter rgp = 1
+alter rgn = 1
 save all
 noise v(xdut.xlatch.regen_p, xdut.xlatch.regen_n) vdiff dec 10 1k $f_band 1
 let vn_mv = 1e3 * inoise_total
