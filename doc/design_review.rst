@@ -196,3 +196,108 @@ rows (the tails are biased from IBIAS and nothing is self-biased).
 Not checked by the reviewers and left to simulation: regeneration time, tail headroom at 0.9 V, the
 drift of the trimmed offset with common mode, kickback, flicker noise, the majority vote under
 noise, the model's accuracy and the layout.
+
+Third reading, after the drawn second latch
+-------------------------------------------
+
+The drawn second latch met every ramp row but left the delay, the threshold error and the latch's
+resolve time open. This reading ran the landed macro at a corner that the locked corners did not
+hold, ran a continuous-ramp threshold check at tt, and then read the changed plan by hand (T5 to T9).
+The figures in the failing-case column come from those runs and from hand calculations on the plan.
+The column "Held" says what the runs named there showed on the third latch, in the whole CI run of
+commit 040b197 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Held
+   * - T1
+     - ss at 1.62 V and 125 C lies inside the specification's ranges but was not a locked corner. The
+       extracted second latch took 1.86 and 1.90 ns there at 0.9 and 1.15 V, and at 1.4 V every
+       decision at -2 mV after a high one came out high: the latch was not back at its reset level
+       when CKI rose.
+     - serious
+     - ss_hot (ss, 1.62 V, 125 C, passives high) is a locked corner. Every node that a clocked device
+       moves is reset before the next rising CKI, the FEED nodes of the regenerative stage included.
+     - Every row at ss_hot; the memory row at 0.9 and 1.4 V at every corner; the crossings on the
+       extracted core.
+     - Partly. Every row runs at ss_hot, where the delay is 1.41 ns at worst. The memory row holds at 1.4 V at every corner but misses at 0.9 V at ss_hot and ff_hot (0.28 and 0.36 mV), and it is pending.
+   * - T2
+     - The tails carried the regeneration as well as the integration, and XP and XN cannot fall below
+       the tail nodes, so speed and swing followed the tail current and the common mode. At ss_cold and
+       1.4 V the delay was 1.99 ns and the latch output still 0.52 V 2 ns after the edge.
+     - serious
+     - A regenerative stage of its own: low-threshold pfet inputs on VDD gated by XP and XN, feed
+       switches, cross-coupled nfets, reset to VSS and buffered by an inverter into the SR latch.
+     - delay at every corner and common mode; latch_resolve on the drawn latch.
+     - Yes for the delay row: 1.69 ns at worst (ss_cold, 1.4 V), 1.41 ns at ss_hot, on the extracted core. latch_resolve, timed in the latch's own testbench, stays above 0.8 ns at ss_cold and ss_hot and is pending.
+   * - T3
+     - The sense pair at half the threshold side's length gave a threshold gain of 0.89 at ff_hot to
+       1.07 at ss_cold, 6.75 mV of threshold error against 3 mV.
+     - serious
+     - The sense pair and the threshold side are the same device and length (nfet_01v8_lvt,
+       L = 2 um), made of the same 1 um fingers as the units, on equal tails, the sense pair as wide
+       as the threshold side at the middle code to the nearest finger.
+     - threshold_error and threshold_undecided at every corner.
+     - No. The threshold error is negative everywhere and reaches 6.25 mV at ss_hot and 1.4 V (5.25 mV at ss_cold and 4.75 mV at tt, 1.4 V), from a threshold gain near 0.95 at code 7 and 0.91 at the end codes. It is pending with four attempts.
+   * - T4
+     - The step between codes 7 and 8 (30 units) had a sigma of about 0.22 LSB and the LSB reached
+       7.01 mV at ff_hot, so 34 of 1000 model parts kept more than 5 mV after trim.
+     - moderate
+     - Units of 2 um2 (0.10 LSB of step sigma at the hot corners, 0.14 at ss_cold, by estimate) and
+       an LSB window of 4.3 to 6.5 mV.
+     - make trim-yield with spreads from trim_dnl's samples; offset_trimmed at every corner.
+     - In part. The LSB lies from 4.46 mV (ss_cold) to 6.22 mV (ff_hot), and the trim DNL is 0.19 LSB at worst on the mismatch samples. The trim-yield record is in the datasheet.
+   * - T5
+     - A late clocked pull-down on XP, XN or the tail nodes drives every input device and trim unit
+       into deep triode each cycle: about 550 uW at tt and about 1.5 mV of threshold shift at 60 mV.
+     - serious
+     - No pull-down. XP and XN fall only through the pairs, and only the regenerative stage's own
+       nodes swing rail to rail.
+     - power at tt; threshold_error; the delay bench's commit drop.
+     - Yes. No device pulls XP or XN down, and the commit drop is printed at every corner. The power row misses (382.4 uW) for other reasons: the clock driver and the 50 uA tails.
+   * - T6
+     - With the sense pair as large as a threshold side whose units hold 0.1 LSB, a fixed integration
+       time reaches a gain of only about 1.2 at ss_hot, so the latch-side offset and noise grow.
+     - serious
+     - The stage commits at a drop of XP and XN set by its input pfets' threshold, not at a time, and
+       the chain from unit area to drain capacitance and time was worked at each corner.
+     - The design notes' integration chain; the commit drop at every corner; noise with the stage's
+       devices in the estimate.
+     - In part. The commit drop runs from 0.35 V at ff_hot to 0.81 V at ss_cold, so the gain at commit is about 2.3 at ff_hot, below the 3 aimed at. The noise estimate, the stage's devices included, is at most about 0.8 mV.
+   * - T7
+     - A delayed clock from an inverter chain does not follow the integration time (the kit's inverters
+       are about twice as fast at ff_hot as at ss_hot), and its falling edge overlaps the reset.
+     - serious
+     - No delayed clock. The stage is timed by XP and XN themselves.
+     - noise at ff_hot; power at tt; threshold_error at ff_hot.
+     - Yes. The noise estimate at ff_hot is about 0.8 mV against 1.2, and no clocked path runs after the decision.
+   * - T8
+     - The ramp guard of 8 mV did not hold the decision memory: a part at +4.95 mV of trimmed offset and
+       +3.0 mV of threshold error trips at 67.95 mV, and 0.25 mV of memory moves it past 68 mV.
+     - moderate
+     - The threshold error's budget falls to 2.75 mV and the guard sums offset, threshold error and
+       memory.
+     - ramp, ramp_offset and ramp_mismatch; the memory row.
+     - Yes for the ramp rows: no wrong decision at any corner, with and without 28 mV of part offset and on the mismatch samples. The memory row is pending at 0.9 V at the hot corners.
+   * - T9
+     - At a fixed tail current the LSB at ss_hot is above ff_hot's, and the inversion level alone
+       cannot hold 4.3 to 6.5 mV.
+     - moderate
+     - The LSB is set by the pairs' widths at the inversion of L = 2 um; ss_hot and ff_hot bound its
+       top.
+     - trim_range's LSB and reach at four corners; offset_trimmed and the trim-yield record at ss_hot.
+     - Yes. The LSB is 4.46, 5.30, 6.18 and 6.22 mV at ss_cold, tt, ss_hot and ff_hot, inside the window, and the reach is 33.3 mV at worst.
+
+Also found sound at this reading: the budget sums, the LSB law against the second latch's figures, the
+delay outside the latch at ss_hot, the tail headroom at 0.9 V and ss_cold, CAL with 16 conducting
+units, and the search length of 76 + 19 cycles. The plan's estimate of the fixed power lines (IBIAS
+18 uW, string 24 uW) holds, but its 40 uW for the clock driver does not: the extracted macro's clock
+driver draws 66.6 uW with the drawn latch's CKI wiring (design notes, Power, delay and the precharge
+devices).
