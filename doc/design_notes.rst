@@ -603,10 +603,17 @@ signoff/pumice_latch.toml``:
 Crossings
 ---------
 
-``make crossings`` runs crossings/pumice_crossings.toml once, outside CI, on the schematics of every
-block (the latch and SR latch are not taken from their layouts there): the function testbench, the
-trim range and the delay at 0.9 and 1.4 V, at the corners of the specification's ranges that the
-locked corners do not reach. The run of the circuit committed as 0bfea01, on 25 December 2026, ended
+``make crossings`` now runs the crossings twice, outside CI: crossings/pumice_crossings.toml on the
+schematics of every block and crossings/pumice_crossings_extracted.toml with the latch and the SR
+latch from their layouts, each with the function testbench, the trim range, the delay and the
+memory at 0.9 and 1.4 V. It has not been run on the third latch: the whole run needs about 70
+simulations, and this round's time went to the latch's power and delay. The table below is the
+second latch's, on the schematics only, and the crossings of the third latch are still to be run.
+
+Before this change ``make crossings`` ran crossings/pumice_crossings.toml alone, on the schematics of
+every block (the latch and SR latch were not taken from their layouts there): the function
+testbench, the trim range and the delay at 0.9 and 1.4 V, at the corners of the specification's
+ranges that the locked corners do not reach. The run of the circuit committed as 0bfea01, on 25 December 2026, ended
 SIGNOFF PASS. After the SR latch's first pfet became a low-threshold device and the reach became a
 settled trip point, ``make crossings`` ran again on commit 97120c4 (2.7 minutes on 8 cores) and
 ended SIGNOFF PASS. The table holds that second run.
