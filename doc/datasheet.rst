@@ -266,8 +266,10 @@ Layout
 
 .. figure:: pumice_latch.png
 
-   pumice_latch, 8200.8 um2 (layout area, CI run of commit 76cbd42) as drawn by layout/pumice_latch.tcl: common-centroid input pairs and
-   tail units, and the trim units in four lines about a common centroid.
+   pumice_latch, 20649 um2 (layout area, CI run of commit 040b197) as drawn by layout/pumice_latch.tcl:
+   the input pairs in interleaved 1 um fingers with dummies, the trim halves beside them with room
+   left for a fine array, the tail units about a common centroid below, and the regenerative stage
+   above, mirrored about the cell's axis.
 
 .. figure:: pumice_srlatch.png
 
@@ -277,23 +279,22 @@ Known limitations
 -----------------
 
 These rows are not met on the extracted core, and signoff/pending lists them with their reasons.
-The design notes record the attempts on each. The figures below come from the CI run of commit
-76cbd42 on the extracted core, unless they say otherwise.
+The design notes record the attempts on each. The figures come from the CI run of commit 040b197 on
+the extracted core.
 
-- Clock to output at 2 mV overdrive: met at 0.9 and 1.15 V common mode at every corner, missed at
-  ss_cold and 1.4 V (1.99 ns). The latch output's own fall, limited by the tail current into the drain
-  nodes' wiring, takes most of the time.
-- Threshold error: the threshold steps carry a gain error of the threshold pair against the sense
-  pair, from about 0.89 at ff_hot to 1.07 at ss_cold (``sim threshold`` of commit 79efd71, design
-  notes, Rows still open), so the 60 mV threshold is off by up to
-  6.75 mV against the project's 3 mV row. At ff_hot and 0.9 V some threshold points show a
-  decision memory of about 0.5 to 1 mV, which the slow ramp sees as a toggling output.
-- The latch's own resolve time (its own configuration) is 1.37 ns at ss_cold, above its 0.8 ns
-  budget.
-- Trim residual: the step between codes 7 and 8 carries the mismatch of all 30 units, about 0.2 of
-  an LSB rms against the 0.1 budgeted (trim_dnl samples of commit b495109), so the model's
-  trim-yield records put 0.7 to 3.4 % of parts at ff_hot above 5 mV of residual offset at 1.15 V
-  (model figures). The 8 mismatch samples of the offset row pass
-  at every corner (3.25 mV at worst).
+- Power: 382.4 uW at tt against 350 uW. The clock driver draws about 67 uW into the latch's clock
+  wiring and gates, and the two 50 uA tails 180 uW; tails of 45 uA would meet the power only with a
+  delay above 1.8 ns at ss_cold.
+- Threshold error: every threshold step is short, most at 1.4 V and the end trim codes, up to
+  6.25 mV at 60 mV (ss_hot, code 15) against the project's 3 mV row, and one threshold point at
+  ss_hot and 0.9 V found no trip point on the slow ramp. The ramp rows, which the threshold error
+  feeds, make no wrong decision at any corner.
+- Decision memory: the trip point after a high decision lies 0.36 mV below the one after a low
+  decision at ff_hot and 0.9 V (0.28 mV at ss_hot), against the project's 0.25 mV row.
+- The latch's own resolve time, in its own testbench with a faster clock edge, is 1.08 ns at ss_cold
+  and 0.82 ns at ss_hot against its 0.8 ns budget; the macro's delay row is met there.
+- The commit drop of the regenerative stage is 0.35 V at ff_hot, so the input stage's gain at commit
+  is about 2.3 there and the stage's own offset, referred to the input, is near 1 mV sigma by
+  estimate. It is trimmed out at THR 0 and returns in part at the upper thresholds.
 - The model compares trip points at THR 0 and 1.15 V only, and takes the threshold as the string's
   nominal 20 mV steps, so it does not carry the threshold gain error above.
