@@ -953,6 +953,27 @@ Foot of the ramp
    decisions (fixture run on the extracted core of commit e7dc278 at tt, THR 3, code 15, 1.4 V)
    and the foot is now 4 cycles.
 
+Decision memory as a row
+   The memory bench (benches/memory.py) bisects the trip point at code 8 with CAL set to 16 uV,
+   once after a cycle decided at +20 mV and once after one at -20 mV, at 0.9 and 1.4 V. trim_range
+   measured the same at 1.15 V only and no longer does. The memory row judges the magnitude of the
+   difference, because a memory of either sign eats the ramp row's guard.
+
+Commit drop
+   The delay bench also saves XP, XN, REGEN_P and REGEN_N and prints the drop of the drain nodes'
+   common mode below VDD at the instant the stage's outputs are a tenth of VDD apart
+   (``measure.commit_drop``), over the bench's six timed decisions.
+
+Noise of the whole decision
+   The noise deck first held XP and XN at mid-integration, as for the second latch, and took the
+   output at the regenerative stage's outputs. At tt, ss_cold and ss_hot it read 1.7e7, 1.8e7 and
+   4.8e5 mV (``signoff run signoff/pumice.toml`` of commit 8795410), because at
+   that bias the NAND gates' outputs sat between the rails and the feed switches were nearly off, so
+   the input hardly reached the output. The deck now holds XP and XN at their common mode at commit,
+   the stage's outputs at their common mode, and both feed switches' gates low, and reads 0.57, 0.50,
+   0.73 and 0.80 mV at tt, ss_cold, ss_hot and ff_hot. The model bench takes its noise from the same
+   deck, so with the broken figures the model's search wandered by up to three codes.
+
 Power window
    The power bench's averaging window ended on the last time point, and floating-point rounding put
    it outside the waveform. The run is now one cycle longer than the window.
@@ -1003,6 +1024,16 @@ Planted fault
    and ``sim model`` at each corner gave trip_error_mv of 1.75 mV at tt and ss_cold and 2.25 mV at
    ff_hot, so model_trip fails at every corner. The fit went linear there (see above).
 
+Third latch
+   The CI run of commit b16313d refitted the model to the third latch: trip_error_mv is 0.25 mV at
+   every corner on the extracted core, with W of 20.1, 29.1, 48.2 and 32.2 units and SLOPE of 59.9,
+   95.6, 171.1 and 121.8 mV at ss_cold, tt, ss_hot and ff_hot. The production search ends at the
+   same code on both at tt, ss_cold and ff_hot, and at code 8 on the macro and 7 on the model at
+   ss_hot. There the nominal part's trip point at code 8 with CAL set lies within about 0.1 mV of
+   zero (3.02 mV less half of a 6.18 mV LSB on the macro), so the model's seeded noise of 0.73 mV
+   decides that bit, while the transient is noiseless. Both codes leave the part within half an LSB.
+   model_search is pending with that reason.
+
 Trim yield
    ``make trim-yield`` (its steps run by hand on commit b495109: the model bench at the three
    corners and trim_dnl on 4 mismatch samples a corner) trims 1000 model parts a corner. The
@@ -1017,6 +1048,23 @@ Trim yield
    within 3.25 mV. Units of about 6 um2 would bring the step to the budget and load XP and XN
    past the delay row, as design review S3 found, so the units stay at 1 um2 and the records are
    kept in the datasheet.
+
+Trim yield of the third latch
+   ``python3 -m pumice.trim_yield`` on the model and trim_dnl runs of the CI run of commit b16313d
+   (the steps of ``make trim-yield`` after their simulations) trims 1000 model parts at each of the
+   four corners. The samples give a unit width spread of 0.053 of a unit, so the step between codes 7
+   and 8 has about 0.15 LSB rms, and no part is left above 5 mV at any corner, with the measured
+   spreads or with the offsets drawn at 7.5 mV rms (largest residual 4.72 mV, ff_hot). The record is
+   in the datasheet. The same samples show an untrimmed offset far larger than the second latch's:
+   the trim_dnl samples' middle trip points lie within 3.3 mV at ss_cold, within about 8 mV at tt and
+   ss_hot, and from -27.9 to +21.8 mV at ff_hot, so the record's pooled sigma_os is 12.3 mV and 8
+   parts of 1000 fall beyond the reach at ss_cold in the measured-spread record. At ff_hot the
+   stage's low-threshold input pfets (threshold near zero there) conduct from the clock edge, the
+   stage decides after little integration, and its own mismatch (cross-coupled nfets of 1/0.15 um,
+   feed switches of 2/0.15 um) reaches the input almost undivided. The trim covers it at THR 0 (the
+   offset row's worst sample at ff_hot is 3.25 mV), but the latch-side offset budget of 1 mV sigma is
+   missed by far at ff_hot, and part of such an offset returns at the upper thresholds. The threshold
+   errors on mismatch samples (``make threshold-mismatch``) were not run on the third latch.
 
 Icarus
    Two facts of Icarus Verilog 13 met while the model was written: ``$isunknown`` of pins

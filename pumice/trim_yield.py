@@ -317,7 +317,7 @@ def write_report(path, png, command, model_runs, dnl_runs, spread, parameters_by
             f"samples and between codes, because those trip points are bisected while the model's are settled."),
         *paragraph(
             f"sigma_os is the spread of the middle trip point (T7 + T8) / 2 about each corner's mean, pooled over "
-            f"the {spread.middle_runs} runs of the three corners ({spread.middle_runs - len(corners)} degrees of "
+            f"the {spread.middle_runs} runs of the {len(corners)} corners ({spread.middle_runs - len(corners)} degrees of "
             f"freedom). {draws} The middle trip point also moves by a quarter LSB for every one of the "
             f"{MIDDLE_UNITS} units, and that part is taken out, because the drawn parts carry their own units."),
         *paragraph(
