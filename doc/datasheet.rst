@@ -138,14 +138,15 @@ several runs at tt (mismatch samples or common modes) give their median as the t
 
 .. include:: datasheet_table.rst
 
-At ff_hot and 0.9 V every threshold point toggled along the slow ramp, so the threshold error of
-0 there stands for no measured point, and the undecided row counts those points.
+One threshold point at ss_hot and 0.9 V (code 7, THR 3) found no trip point on the slow ramp; the
+undecided row counts it, and the threshold error there is taken over the other points.
 
 Curves
 ------
 
-The curves come from the model bench at the three corners and the ramp bench at tt and 0.9 V (the
-two signoff runs of ``make datasheet-plots``) on commit b495109, all on the extracted core.
+The curves come from the model bench at the four corners and the ramp bench at tt and 0.9 V, taken
+from the CI run of commit b16313d (the runs that ``make datasheet-plots`` repeats), all on the
+extracted core.
 
 .. figure:: datasheet_trip_points.png
 
@@ -200,19 +201,19 @@ in operation.
 .. figure:: datasheet_trim_search.png
 
    The search on one part at tt: the code tried at each step and its count of high decisions,
-   on the extracted macro and on the model (model bench at tt, commit b495109).
+   on the extracted macro and on the model (model bench at tt, CI run of commit b16313d).
 
 Trim yield
 ~~~~~~~~~~
 
-The records below come from ``make trim-yield``: the search above, unchanged, on 1000 parts of the
-real-number model at each corner, with the model's parameters and the spreads of the trim_dnl
-mismatch samples from the runs of commit b495109. The four mismatch draws give an untrimmed offset
-of only 1.3 mV rms, so a second record draws the offsets at 7.5 mV rms, the widest spread that the
-reach covers to 4 sigma. In both, every part is accepted. The residual offset at 1.15 V exceeds the
-specification's 5 mV on 34 of 1000 parts at ff_hot with the measured spread and on 7 with the wide
-one. All of them but one end at code 7: the step from code 7 to code 8 switches all 30 units, whose
-mismatch widens it, and a part below a wide step is left with up to the step less the CAL shift.
+The records below come from the steps of ``make trim-yield`` run on the model and trim_dnl runs of
+the CI run of commit b16313d: the search above, unchanged, on 1000 parts of the real-number model at
+each corner, with the model's parameters and the spreads of the trim_dnl mismatch samples. The
+samples' untrimmed offsets spread from about 3 mV at ss_cold to about 28 mV at ff_hot, so the pooled
+spread is 12.3 mV rms and a few parts at ss_cold fall beyond the reach and are rejected; a second
+record draws the offsets at 7.5 mV rms, the widest spread that the reach covers to 4 sigma. In both,
+no accepted part keeps more than 5 mV of residual offset at 1.15 V at any corner (4.72 mV at worst,
+ff_hot). These are model figures at one common mode.
 
 Measured spreads:
 

@@ -1243,6 +1243,69 @@ The last run of ``.ci/run``, of commit 76cbd42 in a clean clone with an empty HO
 minutes and 204 CPU minutes on a less loaded machine, ended the same way and gave the same figure
 for every row. The README and the datasheet's table give its figures.
 
+The third latch, with four corners and the memory row, ran faster than the second: its drawn latch
+extracts to a smaller netlist per run than the second latch's strapped drawing had. The run of
+``.ci/run`` in a clean clone of commit b16313d with an empty HOME (25 December 2026) took 22.3
+minutes on 8 cores and 157 CPU minutes, and ended with pumice and pumice_latch SIGNOFF OPEN and
+pumice_srlatch SIGNOFF PASS, the three planted faults caught. An earlier run of commit 040b197,
+identical in its circuits, took 21.7 minutes and failed only because model_search was not yet on
+the pending list. Read from the times of their files, the sign-off of pumice spent:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run, mean
+     - CPU minutes
+   * - ramp, ramp_offset and ramp_mismatch
+     - 27
+     - 78
+     - 35.3
+   * - trim
+     - 32
+     - 51
+     - 27.3
+   * - trim_dnl
+     - 16
+     - 92
+     - 24.5
+   * - threshold
+     - 8
+     - 138
+     - 18.4
+   * - model
+     - 4
+     - 248
+     - 16.5
+   * - function
+     - 4
+     - 63
+     - 4.2
+   * - trim_range
+     - 4
+     - 60
+     - 4.0
+   * - delay
+     - 12
+     - 18
+     - 3.7
+   * - memory
+     - 8
+     - 23
+     - 3.0
+   * - power
+     - 1
+     - 86
+     - 1.4
+   * - noise
+     - 4
+     - 4
+     - 0.2
+
+The rows took 138 CPU minutes and the planted faults about 4 minutes of wall time after them. At 157
+CPU minutes a 2-core machine would need about 80 minutes, within the 120-minute limit.
+
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested
 measurements of the ``pumice`` package.
