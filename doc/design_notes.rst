@@ -1243,8 +1243,8 @@ The last run of ``.ci/run``, of commit 76cbd42 in a clean clone with an empty HO
 minutes and 204 CPU minutes on a less loaded machine, ended the same way and gave the same figure
 for every row. The README and the datasheet's table give its figures.
 
-The third latch, with four corners and the memory row, ran faster than the second: its drawn latch
-extracts to a smaller netlist per run than the second latch's strapped drawing had. The run of
+The third latch, with four corners and the memory row, ran faster per run than the second (a trim
+run took 51 s against 112 s); the cause was not looked into. The run of
 ``.ci/run`` in a clean clone of commit b16313d with an empty HOME (25 December 2026) took 22.3
 minutes on 8 cores and 157 CPU minutes, and ended with pumice and pumice_latch SIGNOFF OPEN and
 pumice_srlatch SIGNOFF PASS, the three planted faults caught. An earlier run of commit 040b197,
