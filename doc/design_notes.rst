@@ -606,11 +606,104 @@ Crossings
 ``make crossings`` now runs the crossings twice, outside CI: crossings/pumice_crossings.toml on the
 schematics of every block and crossings/pumice_crossings_extracted.toml with the latch and the SR
 latch from their layouts, each with the function testbench, the trim range, the delay and the
-memory at 0.9 and 1.4 V. It has not been run on the third latch: the whole run needs about 70
-simulations, and this round's time went to the latch's power and delay. The table below is the
-second latch's, on the schematics only, and the crossings of the third latch are still to be run.
+memory at 0.9 and 1.4 V. Its run on commit 6701b51 (25 December 2026, 6 minutes on 8 cores) ended
+SIGNOFF FAIL on both configurations:
 
-Before this change ``make crossings`` ran crossings/pumice_crossings.toml alone, on the schematics of
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - function, errors
+     - reach, mV
+     - LSB, mV
+     - delay at 0.9 / 1.4 V, ns
+     - memory at 0.9 / 1.4 V, mV
+   * - ss_cold, schematic
+     - 0
+     - 26.74
+     - 3.57
+     - 1.190 / 1.227
+     - 0.734 / 0.047
+   * - ss_cold, extracted
+     - 0
+     - 33.29
+     - 4.46
+     - 1.667 / 1.692
+     - 0.203 / 0.234
+   * - ff, 1.62 V, 125 C, schematic
+     - 0
+     - 41.30
+     - 5.54
+     - 0.684 / 0.683
+     - 0.188 / 0.094
+   * - ff, 1.62 V, 125 C, extracted
+     - 0
+     - 44.95
+     - 6.03
+     - 0.963 / 0.956
+     - 0.281 / 0.156
+   * - ff, 1.8 V, 27 C, passives high, schematic
+     - 0
+     - 37.21
+     - 4.96
+     - 0.700 / 0.698
+     - 0.172 / 0.078
+   * - ff, 1.8 V, 27 C, passives high, extracted
+     - 0
+     - 39.24
+     - 5.23
+     - 0.992 / 0.982
+     - 0.219 / 0.125
+   * - ss, 1.8 V, 27 C, passives low, schematic
+     - 0
+     - 35.37
+     - 4.75
+     - 1.027 / 1.026
+     - 0.297 / 0.078
+   * - ss, 1.8 V, 27 C, passives low, extracted
+     - 0
+     - 40.18
+     - 5.37
+     - 1.426 / 1.417
+     - 0.203 / 0.141
+   * - ss, 1.62 V, 125 C, passives as the configuration sets them, schematic
+     - 0
+     - 39.43
+     - 5.26
+     - 1.009 / 1.011
+     - 0.000 / 0.094
+   * - ss, 1.62 V, 125 C, passives as the configuration sets them, extracted
+     - 0
+     - 46.00
+     - 6.18
+     - 1.402 / 1.395
+     - 0.344 / 0.234
+   * - ff, 1.98 V, -40 C, schematic
+     - 0
+     - 33.35
+     - 4.48
+     - 0.730 / 0.728
+     - 0.234 / 0.063
+   * - ff, 1.98 V, -40 C, extracted
+     - 0
+     - 33.88
+     - 4.53
+     - 1.024 / 1.021
+     - 0.219 / 0.125
+
+No block stopped working, and the delay and the function hold at every crossing on both netlists.
+Two rows miss. The memory misses at 0.9 V on the extracted core at ss, 1.62 V and 125 C (0.344 mV),
+as it does at the locked hot corners, and on the schematic at ss_cold (0.734 mV). The reach misses
+on the schematic at ss_cold (26.74 mV, LSB 3.57 mV): without the drawing's wiring on XP and XN the
+same circuit has an LSB a fifth smaller than extracted, so the LSB depends on the drain nodes'
+capacitance and the stage's commit time, and the specification's trim-range figure on the schematic
+is not met for the drawn latch there. The locked trim_range row, which the macro's configuration runs
+on the extracted core, is met (33.29 mV). The figures at ss, 1.62 V and 125 C on the extracted core
+equal the locked ss_hot corner's to the last digit but for the memory, so the configuration's corner
+most likely took the passives high as well; that was not looked into. The crossings' earlier runs,
+on the second latch and on the schematics only, follow.
+
+Before the third latch ``make crossings`` ran crossings/pumice_crossings.toml alone, on the schematics of
 every block (the latch and SR latch were not taken from their layouts there): the function
 testbench, the trim range and the delay at 0.9 and 1.4 V, at the corners of the specification's
 ranges that the locked corners do not reach. The run of the circuit committed as 0bfea01, on 25 December 2026, ended
