@@ -292,6 +292,12 @@ the extracted core.
   feeds, make no wrong decision at any corner.
 - Decision memory: the trip point after a high decision lies 0.36 mV below the one after a low
   decision at ff_hot and 0.9 V (0.28 mV at ss_hot), against the project's 0.25 mV row.
+- Trim range on the schematic: without the drawing's wiring the reach at ss_cold is 26.7 mV against
+  30 mV (``make crossings`` on commit 6701b51); the extracted latch reaches 33.3 mV.
+- Latch-side offset: the untrimmed offset of the mismatch samples reaches about 28 mV at ff_hot,
+  where the regenerative stage's inputs conduct from the clock edge. The trim covers it, but part of
+  such an offset returns at the upper thresholds, and the threshold bench has not been run on
+  mismatch samples of this latch.
 - The latch's own resolve time, in its own testbench with a faster clock edge, is 1.08 ns at ss_cold
   and 0.82 ns at ss_hot against its 0.8 ns budget; the macro's delay row is met there.
 - The commit drop of the regenerative stage is 0.35 V at ff_hot, so the input stage's gain at commit

@@ -227,7 +227,7 @@ commit 040b197 on the extracted core.
        moves is reset before the next rising CKI, the FEED nodes of the regenerative stage included.
      - Every row at ss_hot; the memory row at 0.9 and 1.4 V at every corner; the crossings on the
        extracted core.
-     - Partly. Every row runs at ss_hot, where the delay is 1.41 ns at worst. The memory row holds at 1.4 V at every corner but misses at 0.9 V at ss_hot and ff_hot (0.28 and 0.36 mV), and it is pending.
+     - Partly. Every row runs at ss_hot, where the delay is 1.41 ns at worst. The memory row holds at 1.4 V at every corner but misses at 0.9 V at ss_hot and ff_hot (0.28 and 0.36 mV), and it is pending. The crossings (make crossings on commit 6701b51) hold the delay and the function on both netlists and miss the memory at 0.9 V.
    * - T2
      - The tails carried the regeneration as well as the integration, and XP and XN cannot fall below
        the tail nodes, so speed and swing followed the tail current and the common mode. At ss_cold and

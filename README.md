@@ -80,8 +80,11 @@ doc/design_notes.rst keeps the drawings, the sizing rounds and every attempt on 
 doc/design_review.rst the faults found in the plan and what held, and signoff/pending lists every
 row and part that is not met or not built, the zero-cross threshold among them. The model's
 trim-yield record (`make trim-yield`, from the CI run above, in the datasheet) trims 1000 model
-parts a corner and leaves none above 5 mV at any corner. The crossings (`make crossings`) and the
-threshold errors on mismatch samples (`make threshold-mismatch`) have not been run on this latch.
+parts a corner and leaves none above 5 mV at any corner. The crossings (`make crossings`, run on
+commit 6701b51, table in the design notes) hold the function and the delay at every crossing on the
+schematic and on the extracted core; the memory misses at 0.9 V there too, and on the bare schematic,
+without the drawing's wiring, the reach at ss_cold is 26.7 mV against 30. The threshold errors on
+mismatch samples (`make threshold-mismatch`) have not been run on this latch.
 
 Pins
 ----
