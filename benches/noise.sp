@@ -82,8 +82,8 @@ print t_int_ns
 * NOISE OF THE WHOLE DECISION
 * The drain nodes and the regenerative stage sit at their balanced point at commit, so the output, the
 * difference of the stage's outputs, carries the input pairs, the trim units, the string and the stage's
-* own devices. At mid-integration the stage's input pfets are still off at tt and the slow corners, and
-* the input-referred figure there read 1e5 to 1e7 mV. The band runs from 1 kHz to the equivalent
+* own devices. Left to the NAND gates at this bias, the feed switches were nearly off and the
+* input-referred figure read 1e5 to 1e7 mV, so their gates are held low. The band runs from 1 kHz to the equivalent
 * bandwidth 1/(2 t_int), so flicker noise slower than 1 kHz counts as offset drift. One point per
 * summary keeps each device's share for the string check.
 alter vxp dc = $&v_drain
