@@ -20,7 +20,9 @@ PAIR_L = 2.0                       # sense pair, threshold devices and units ali
 UNIT_W = 1.0                       # 2 um2 of gate, and the finger width of both pairs
 THRESHOLD_W, THRESHOLD_NF = 19.0, 19  # LSB from 4.35 mV at ss_cold to 6.25 mV at ff_hot
 SENSE_W, SENSE_NF = 25.0, 25       # 1.5 fingers under the threshold side at the middle code, for its gain
-SWITCH_W = 1.0
+PASS_MODEL, PASS_L = "pfet_01v8_lvt", 0.35  # passes the threshold level at ss_cold
+PASS_W = 0.5                       # a unit's share; the gate settles in about 0.4 ns at ss_cold
+OFF_W = 0.42
 PRECHARGE_W = 2.0                  # a whole tail in reset; 1.5 um left 1.8 mV of memory at ss_cold
 INPUT_MODEL = "pfet_01v8_lvt"      # about 0.6 V of threshold at ss_cold, against 1 V for pfet_01v8
 INPUT_W, INPUT_L = 12.0, 0.35      # shortest lvt; wider commits sooner at ss_cold and later at ff_hot
@@ -93,33 +95,41 @@ nfet("MOUT_NP", "LAT_P", "REGEN_N", "VSS", OUT_NW, 0.15)
 pfet("MOUT_PP", "LAT_P", "REGEN_N", "VDD", OUT_PW, 0.15)
 
 # TRIM UNITS
-# Each unit keeps its drain on XP or XN and its gate on the threshold input at every code, and its
-# switch is in its source, so a code moves current and never capacitance between the drain nodes.
-# Side A (XN, TH_P) raises the trip point, side B (XP, TH_N) lowers it.
+# Each unit keeps its drain on XP or XN and its source on the threshold tail at every code, and the
+# code switches its gate between the threshold input and VSS. An off unit therefore has every terminal
+# on a driven node. With the switch in its source, an off unit's source floated, followed its drain
+# down in each evaluation and recharged through the unit for several cycles, drawing a current from
+# XP or XN that followed the recent decisions. Side A (XN, TH_P) raises the trip point, side B (XP,
+# TH_N) lowers it.
 unit = dict(w=UNIT_W, l=PAIR_L, model=PAIR_MODEL, body="THRESHOLD_TAIL")
-switch = dict(w=SWITCH_W, l=0.15, body="THRESHOLD_TAIL")
 
 
-def trim_unit(name, drain, gate, control, note=""):
-    nfet(f"MUNIT_{name}", drain, gate, f"UNIT_{name}", note=note, **unit)
-    nfet(f"MSWITCH_{name}", f"UNIT_{name}", control, "THRESHOLD_TAIL",
-         note="source switch" if note else "", **switch)
+def gate_switch(name, supply, control, units, note=""):
+    """UNIT_GATE_name follows supply while control is low and sits at VSS while it is high."""
+    width = PASS_W * units
+    pfet(f"MPASS_{name}", f"UNIT_GATE_{name}", control, supply, width, PASS_L, nf=max(1, units // 2),
+         model=PASS_MODEL, note=note)
+    nfet(f"MOFF_{name}", f"UNIT_GATE_{name}", control, "VSS", OFF_W, 0.15)
 
 
 for bit in range(4):
+    gate_switch(f"A{bit}", "TH_P", f"TRIM{bit}_B", 1 << bit,
+                note="width follows the units, for one settling time" if bit == 3 else "")
+    gate_switch(f"B{bit}", "TH_N", f"TRIM{bit}", 1 << bit)
     for index in range(1 << bit):
         first = (bit, index) == (0, 0)
-        trim_unit(f"A{bit}_{index}", "XN", "TH_P", f"TRIM{bit}",
-                  note="2 um2 for the step error" if first else "")
-        trim_unit(f"B{bit}_{index}", "XP", "TH_N", f"TRIM{bit}_B")
+        nfet(f"MUNIT_A{bit}_{index}", "XN", f"UNIT_GATE_A{bit}", "THRESHOLD_TAIL",
+             note="2 um2 for the step error" if first else "", **unit)
+        nfet(f"MUNIT_B{bit}_{index}", "XP", f"UNIT_GATE_B{bit}", "THRESHOLD_TAIL", **unit)
 
 # CAL UNITS
 # Exactly one of CAL and CAL_IDLE conducts, so 16 units share the threshold tail in every state. The
 # two mirrors never conduct and give XN, TH_P and the tail node the same devices as XP and TH_N.
-trim_unit("CAL", "XP", "TH_N", "CAL", note="half an LSB onto XP with CAL high")
-trim_unit("CAL_IDLE", "VDD", "TH_N", "CAL_B")
-trim_unit("CAL_MIRROR", "XN", "TH_P", "VSS")
-trim_unit("CAL_IDLE_MIRROR", "VDD", "TH_P", "VSS")
+for name, drain, supply, control in (("CAL", "XP", "TH_N", "CAL_B"), ("CAL_IDLE", "VDD", "TH_N", "CAL"),
+                                     ("CAL_MIRROR", "XN", "TH_P", "VDD"), ("CAL_IDLE_MIRROR", "VDD", "TH_P", "VDD")):
+    gate_switch(name, supply, control, 1)
+    nfet(f"MUNIT_{name}", drain, f"UNIT_GATE_{name}", "THRESHOLD_TAIL",
+         note="half an LSB onto XP with CAL high" if name == "CAL" else "", **unit)
 
 # CODE INVERTERS
 for net in ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "CAL"):
