@@ -45,7 +45,7 @@ Block diagram
        steps above it, two 1.8 pF MIM capacitors on each of TH_P and TH_N
    * - pumice_latch
      - input stage with a sense pair (nfet_01v8_lvt, 25/2 um) and a threshold side (19/2 um and
-       binary-weighted 1/2 um trim units switched in their sources), all in 1 um fingers, each pair
+       binary-weighted 1/2 um trim units switched at their gates), all in 1 um fingers, each pair
        on a never-switched 50 uA tail mirrored from IBIAS; a regenerative stage with
        pfet_01v8_lvt inputs gated by the drain nodes, feed switches closed on the losing side after
        the decision, cross-coupled nfets and output inverters (drawn)

@@ -55,7 +55,7 @@ unless the row says otherwise.
        offset, taken straight off one reach.
      - serious
      - Every device on XP has its mirror on XN, the CAL steering included. Trim units keep their
-       drains on their own node at every code and switch in their sources.
+       drains on their own node at every code and are switched at their gates.
      - trim_range prints ``reach_low_mv``, ``reach_high_mv`` and ``offset_systematic_mv`` (codes 7
        and 8).
    * - R6
@@ -139,7 +139,7 @@ there showed.
        instead of about 100 mV, and at ss_cold two points had no trip point.
      - serious
      - Switched-width trim on the threshold pair. The units have the threshold devices' type and
-       length, with their gates on TH_P or TH_N and their switches in their sources, so at the trip
+       length, with their gates switched between TH_P or TH_N and VSS, so at the trip
        point both pairs carry the same differential.
      - threshold_error at codes 0, 7 and 15, ramp_offset with 28 mV of each sign, ramp_mismatch.
      - Partly. The code-15 error at 60 mV fell from 41 mV to under 5 mV and ramp_offset makes no

@@ -21,8 +21,9 @@ UNIT_W = 1.0                       # 2 um2 of gate, and the finger width of both
 THRESHOLD_W, THRESHOLD_NF = 19.0, 19  # LSB from 4.35 mV at ss_cold to 6.25 mV at ff_hot
 SENSE_W, SENSE_NF = 25.0, 25       # 1.5 fingers under the threshold side at the middle code, for its gain
 PASS_MODEL, PASS_L = "pfet_01v8_lvt", 0.35  # passes the threshold level at ss_cold
-PASS_W = 0.5                       # a unit's share; the gate settles in about 0.4 ns at ss_cold
+PASS_W = 0.5                       # for each unit it drives, so every group settles alike
 OFF_W = 0.42
+EQUALISE_W = 1.0
 PRECHARGE_W = 2.0                  # a whole tail in reset; 1.5 um left 1.8 mV of memory at ss_cold
 INPUT_MODEL = "pfet_01v8_lvt"      # about 0.6 V of threshold at ss_cold, against 1 V for pfet_01v8
 INPUT_W, INPUT_L = 12.0, 0.35      # shortest lvt; wider commits sooner at ss_cold and later at ff_hot
@@ -65,8 +66,13 @@ nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 34:19
 nfet("MTHRESHOLD_P", "XN", "TH_P", "THRESHOLD_TAIL", **threshold)
 
 # PRECHARGE
+# The tails run on through reset, so the input still pulls XP and XN apart there. The equalising
+# halves hold them together, because a held input left several mV of drain difference at the next
+# rising CKI at ss_cold.
 for net in ("XP", "XN"):
     pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_W, 0.15, note="carries a whole tail in reset" if net == "XP" else "")
+pfet("MEQUALISE_P", "XP", "CKI", "XN", EQUALISE_W, 0.15, note="one half, drawn beside each precharge pfet")
+pfet("MEQUALISE_N", "XN", "CKI", "XP", EQUALISE_W, 0.15)
 
 # REGENERATION
 # The input pfets have their sources on VDD, so each sees the whole drop of its drain node. GATE is the
@@ -96,11 +102,9 @@ pfet("MOUT_PP", "LAT_P", "REGEN_N", "VDD", OUT_PW, 0.15)
 
 # TRIM UNITS
 # Each unit keeps its drain on XP or XN and its source on the threshold tail at every code, and the
-# code switches its gate between the threshold input and VSS. An off unit therefore has every terminal
-# on a driven node. With the switch in its source, an off unit's source floated, followed its drain
-# down in each evaluation and recharged through the unit for several cycles, drawing a current from
-# XP or XN that followed the recent decisions. Side A (XN, TH_P) raises the trip point, side B (XP,
-# TH_N) lowers it.
+# code switches its gate between the threshold input and VSS. An off unit then has every terminal on
+# a driven node, so it stores nothing of the last decision. Side A (XN, TH_P) raises the trip point,
+# side B (XP, TH_N) lowers it.
 unit = dict(w=UNIT_W, l=PAIR_L, model=PAIR_MODEL, body="THRESHOLD_TAIL")
 
 

@@ -26,8 +26,9 @@ The latch's input stage is a StrongARM stage with two input pairs on its prechar
 one for the sense taps and one for the threshold, each on its own tail mirrored from IBIAS. The tails
 are never switched, so their common-source nodes hold their operating points in reset. The trim is
 switched width on the threshold side: binary-weighted units of the threshold devices' type and length
-sit in parallel with each side of the threshold pair and are switched in their sources, side A by the
-code and side B by its complement, so 16 units conduct at every code and CAL state. The sense pair and
+sit in parallel with each side of the threshold pair. The code takes each unit's gate to the threshold
+input or to VSS, side A by the code and side B by its complement, so 16 units conduct at every code
+and CAL state and an off unit has no floating node. The sense pair and
 the threshold side are the same device, drawn from fingers of the unit's width, on equal tails, so
 their gain tracks over the corners. The regeneration is a stage of its own, as in a double-tail latch:
 the drain nodes drive only the gates of its low-threshold pfet inputs, it runs from its own feed
