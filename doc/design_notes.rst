@@ -538,6 +538,55 @@ Power, delay and the precharge devices
    tails stay at 50 uA and the power row is open (all runs ``sim`` of one bench at one corner on the
    extracted core, commits of 25 December 2026 between 1a1935d and the kept one).
 
+Decisions after a step
+----------------------
+
+A sensed current that rises from far below the limit to just past it was decided wrongly for up to
+four cycles on the drawn third latch. The step testbench (benches/step.py) holds the input 60 mV on
+one side of the part's trip point for eight cycles and then 2 mV past it on the other for four, three
+times for each sign, and counts the wrong decisions and times the first right one. On the extracted
+core of commit 0ac88a8 at tt and 0.9 V it counted 7 wrong decisions and the first right one came
+9.16 ns after the edge; the schematic counted 13 (``signoff sim`` of the step testbench, 26 December
+2026). The delay testbench had passed because it alternates 2 mV about the trip point, the memory
+testbench because it kicks 20 mV for one cycle from the operating point, and the function and ramp
+testbenches because they judge inputs 8 mV and more from the threshold. Two causes were found, and
+a third part is left.
+
+Floating unit sources
+   Each trim unit was switched in its source. An off unit's source floated, followed its drain down
+   in each evaluation and recharged through the unit in weak inversion for several cycles, drawing
+   from XP or XN a current that followed the recent decisions. The code now switches each unit's gate
+   between its threshold input and VSS, through a pfet_01v8_lvt pass device and an nfet pull-down
+   for each group of units, and every unit's source is on the threshold tail. With that alone the
+   step testbench counted no wrong decision at any corner and common mode on the schematic, with
+   the first right decision 0.61 to 1.22 ns after the edge (``signoff sim`` at all four corners,
+   commit 56df891). The source switches had also degenerated every conducting unit, most at ss_cold,
+   so the schematic's LSB rose from 3.57 to 4.25 mV there and from 6.19 to 6.49 mV at ff_hot, and the
+   schematic reach at ss_cold from 26.74 to 31.84 mV (trim_range on the schematics of commits 3074c07
+   and 56df891).
+
+Precharge
+   The tails run on through reset, so the input still pulls XP and XN apart there, by the tail
+   current's share times the precharge devices' resistance. After eight cycles at 60 mV, XP less XN
+   at the next rising CKI differed by 7.3 mV between the two signs of the held input at ss_cold and
+   0.9 V, because the drain nodes recover from the evaluation for most of the reset and settle only
+   in its last few tenths of a ns. An equalising pfet (two 1 um halves, gate on CKI) now joins XP and
+   XN in reset, and the same difference fell to 0.77 mV. The memory testbench at 0.9 V fell from
+   0.52 to 0.27 mV at ss_hot and from 0.27 to 0.20 mV at ff_hot, and equalising halves of 2 um gave
+   0.25 and 0.17 mV, so the smaller pair was kept for its clock load. (These runs are on the
+   schematic with the third latch's estimated drawing loads added, 26 December 2026.)
+
+Threshold kickback
+   What is left of the memory is on TH_P and TH_N. The threshold devices (L = 2 um) take a large
+   gate-drain capacitance in triode, so each evaluation kicks charge into the string's MIM
+   capacitors, and the kick depends on how far each drain node fell. After eight cycles at 60 mV the
+   threshold TH_P less TH_N at the next rising CKI differed by 1.6 mV between the two signs of the
+   held input at ss_cold and 0.9 V (schematic with drawing loads and the equaliser), and after the
+   memory testbench's 20 mV kick at ff_hot it accounts for 0.37 of the 0.42 mV measured there
+   (schematic, gate-switched trim without the equaliser). It settles through the string over several
+   cycles. A 1 mV step after a 60 mV hold is still decided wrongly on its first edge at ss_cold. No
+   attempt on it has been made yet.
+
 Layout
 ------
 
