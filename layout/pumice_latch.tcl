@@ -9,7 +9,9 @@ set pair_l 2.0
 set sense_nf 25                             ;# 1 um fingers, the trim unit's width
 set threshold_nf 19
 set unit_w 1.0
-set switch_l 0.15
+set pass_w 0.5                              ;# a unit's share of its group's pass pfet
+set pass_l 0.35
+set off_w 0.42
 set precharge_w 1.0                         ;# two fingers on one drain
 set inv_nw 0.42
 set inv_pw 0.84
@@ -31,17 +33,22 @@ set out_pw 1.0
 # THRESHOLD SIDE GATES
 set threshold_pair {XP TH_N XN TH_P}        ;# MTHRESHOLD_N drain and gate, then MTHRESHOLD_P
 
+# Unit gate nets of side B, and of side A in the same order
+set gates_b {UNIT_GATE_B0 UNIT_GATE_B1 UNIT_GATE_B2 UNIT_GATE_B3 UNIT_GATE_CAL UNIT_GATE_CAL_IDLE}
+set gates_a {UNIT_GATE_A0 UNIT_GATE_A1 UNIT_GATE_A2 UNIT_GATE_A3 UNIT_GATE_CAL_MIRROR UNIT_GATE_CAL_IDLE_MIRROR}
+
 # Channel tracks follow this order. The pairs nest about the tails, so each net of a pair has its
 # partner's neighbours.
-set order {VSS VDD IBIAS CKI TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL CAL_B
-           TH_P SNS_P LAT_P FEED_P REGEN_P GATE_P XP SENSE_TAIL THRESHOLD_TAIL XN GATE_N REGEN_N FEED_N LAT_N SNS_N TH_N}
+set order [concat {VSS VDD IBIAS CKI TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL CAL_B} $gates_b $gates_a \
+               {TH_P SNS_P LAT_P FEED_P REGEN_P GATE_P XP SENSE_TAIL THRESHOLD_TAIL XN GATE_N REGEN_N FEED_N LAT_N SNS_N TH_N}]
 
 # Metal3 columns beyond the devices, on the right and on the left. VSS is leftmost on the right so
 # that the MIM bottom plate reaches it without crossing another column. The left columns serve the
-# XP side of the trim array.
-set spine_nets {VSS IBIAS SENSE_TAIL THRESHOLD_TAIL VDD TH_P SNS_P SNS_N TRIM0 TRIM1 TRIM2 TRIM3}
-set left_nets {TH_N CAL CAL_B TRIM0_B TRIM1_B TRIM2_B TRIM3_B}
+# XP side of the trim array. The unit gate columns of the two sides are mirror images.
+set spine_nets [concat VSS $gates_a {IBIAS SENSE_TAIL THRESHOLD_TAIL VDD TH_P SNS_P SNS_N TRIM0 TRIM1 TRIM2 TRIM3}]
+set left_nets [concat TH_N $gates_b CAL]
 set pairs {{SNS_P SNS_N} {TH_P TH_N} {XP XN} {LAT_P LAT_N} {REGEN_P REGEN_N} {GATE_P GATE_N} {FEED_P FEED_N}}
+foreach b $gates_b a $gates_a { lappend pairs [list $b $a] }
 
 proc partner {net} {
     global pairs
@@ -59,14 +66,16 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# The trim side B maps onto side A in the mirror image
+# The trim side B maps onto side A in the mirror image. The gate switches of the two CAL mirrors have
+# their gates on VDD, which holds those units off.
 set swaps {XP XN LAT_P LAT_N SNS_P SNS_N TH_P TH_N REGEN_P REGEN_N GATE_P GATE_N FEED_P FEED_N GATE_STACK_P GATE_STACK_N
-           TRIM0_B TRIM0 TRIM1_B TRIM1 TRIM2_B TRIM2 TRIM3_B TRIM3 CAL VSS CAL_B VSS}
+           TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL VDD CAL_B VDD}
+foreach b $gates_b a $gates_a { lappend swaps $b $a }
 proc swap {net} {
     global swaps
     foreach {a b} $swaps {
         if {$net eq $a} { return $b }
-        if {$net eq $b && $b ne "VSS"} { return $a }
+        if {$net eq $b && $b ne "VDD"} { return $a }
     }
     return $net
 }
@@ -235,10 +244,10 @@ proc sequence {nets} {
     return $slots
 }
 
-# The stage's nets and their mirror images share a track where their wires stay apart. The nets
-# listed take their partners' tracks.
-set stage_nets {REGEN_P GATE_P FEED_P}      ;# tracks of their own length, mirrored
-array set shared_nets {stage_p,u {REGEN_N GATE_N FEED_N} stage_n,d {REGEN_N GATE_N}}
+# The stage's nets, the unit gates and their mirror images share a track where their wires stay
+# apart, and each keeps its own length. The nets listed take their partners' tracks.
+array set shared_nets [list stage_p,u {REGEN_N GATE_N FEED_N} stage_n,d {REGEN_N GATE_N} \
+                           lower,d $gates_a upper,u $gates_a code_p,u $gates_a]
 proc shared_tracks {key nets} {
     global shared_nets
     set out {}
@@ -361,58 +370,37 @@ proc centred {islands {spacing 0.3}} {
     lindex [pack_left $islands [expr {$width / 2.0}] $spacing] 0
 }
 
-# CODE INVERTERS
-# The inverters sit below the tails, away from the latch, so that the code lines stay off XP, XN and
-# the outputs.
-set islands [list [tap ntap $inv_pw VDD]]
-foreach net {TRIM0 TRIM1 TRIM2 TRIM3 CAL} {
-    lappend islands [list pfet $inv_pw 0.15 [list ${net}_B/u $net VDD/u]]
-}
-lappend islands [tap ntap $inv_pw VDD]
-row code_p $islands d nwell_code
-set islands [list [tap ptap $inv_nw VSS]]
-foreach net {TRIM0 TRIM1 TRIM2 TRIM3 CAL} {
-    lappend islands [list nfet $inv_nw 0.15 [list ${net}_B/u $net VSS/u]]
-}
-lappend islands [tap ptap $inv_nw VSS]
-row code_n $islands d sub
-
 # TRIM LINES
 # Side B (XP, TH_N) is drawn left of the input pairs and side A (XN, TH_P) right of them as its
 # mirror image. Each side has two lines level with the input rows, the lower one raised to the top
-# of its row, so that both reach the drain strap between the rows. A unit and its source switch share
-# diffusion, and two units share each drain, so a slot costs 2.85 um. Slot k of the lower line and
-# slot 7 - k of the upper one take the same bit, which gives every bit the side's centroid. The CAL
-# unit stands opposite the bit 0 unit, and the idle unit, whose drain is VDD, ends the upper line
-# opposite a dummy. A tap splits each line in two for the latch-up rule.
+# of its row, so that both reach the drain strap between the rows. A slot is one unit, with its gate
+# on its group's gate net and its source on a tail contact, and two units share each drain, so a
+# slot costs 2.35 um. Slot k of the lower line and slot 7 - k of the upper one take the same bit,
+# which gives every bit the side's centroid. The CAL unit stands opposite the bit 0 unit, and the
+# idle unit, whose drain is VDD, ends the upper line opposite a dummy. A tap splits each line in two
+# for the latch-up rule.
 set slots(lo) {3 2 3 0 3 2 3 1 DUMMY}
 set slots(hi) {1 3 2 3 CAL 3 2 3 IDLE}
-array set next {0 0 1 0 2 0 3 0}
 
-# Source switch, shared diffusion and unit, from the tail contact toward the drain
-proc slot_tokens {slot} {
-    global next switch_l
+proc slot_gate {slot} {
     switch $slot {
-        DUMMY { return [list THRESHOLD_TAIL//$switch_l/nfet THRESHOLD_TAIL/sx THRESHOLD_TAIL] }
-        IDLE { return [list CAL_B//$switch_l/nfet UNIT_CAL_IDLE/x TH_N] }
-        CAL { return [list CAL//$switch_l/nfet UNIT_CAL/x TH_N] }
+        DUMMY { return THRESHOLD_TAIL }
+        IDLE { return UNIT_GATE_CAL_IDLE }
+        CAL { return UNIT_GATE_CAL }
     }
-    set name B${slot}_$next($slot)
-    incr next($slot)
-    list TRIM${slot}_B//$switch_l/nfet UNIT_$name/x TH_N
+    return UNIT_GATE_B$slot
 }
 
 # A line's islands, left to right, for the left side
 proc trim_line {line dy side} {
     global slots unit_w pair_l
     set last [lindex $slots($line) end]
-    set tokens [list [expr {$last eq "IDLE" ? "VDD/$side" : "THRESHOLD_TAIL/s"}]]
-    lappend tokens {*}[lreverse [slot_tokens $last]]
+    set tokens [list [expr {$last eq "IDLE" ? "VDD/$side" : "THRESHOLD_TAIL/s"}] [slot_gate $last]]
     set islands {}
     for {set stack 3} {$stack >= 0} {incr stack -1} {
-        set outer [slot_tokens [lindex $slots($line) [expr {2 * $stack + 1}]]]
-        set inner [slot_tokens [lindex $slots($line) [expr {2 * $stack}]]]
-        lappend tokens THRESHOLD_TAIL/s {*}$outer XP/g {*}[lreverse $inner]
+        set outer [slot_gate [lindex $slots($line) [expr {2 * $stack + 1}]]]
+        set inner [slot_gate [lindex $slots($line) [expr {2 * $stack}]]]
+        lappend tokens THRESHOLD_TAIL/s $outer XP/g $inner
         if {$stack == 2} {
             lappend islands [list nfetlvt $unit_w $pair_l [concat $tokens THRESHOLD_TAIL/s] $dy] [tap ptap $unit_w THRESHOLD_TAIL s $dy]
             set tokens {}
@@ -495,6 +483,49 @@ proc column_x {net} {
     return ""
 }
 
+# CODE ROWS
+# The inverters sit below the tails, away from the latch, so that the code lines stay off XP, XN and
+# the outputs. Each trim group's gate switch, a pass pfet from the threshold input and an off nfet to
+# VSS, shares the pfet row under its side's trim lines, from their outer end, so that the unit gate
+# wires to the columns stay short. Side A's switches are the mirror image of side B's.
+set inverters [list [tap ntap $inv_pw VDD]]
+foreach net {TRIM0 TRIM1 TRIM2 TRIM3 CAL} {
+    lappend inverters [list pfet $inv_pw 0.15 [list ${net}_B/u $net VDD/u]]
+}
+lappend inverters [tap ntap $inv_pw VDD]
+set inverter_xs [centred $inverters]
+set code_half [expr {-[lindex $inverter_xs 0] + 0.17}]
+
+set pass [list [tap ntap [expr {2 * $pass_w}] VDD]]
+set off [list [tap ptap $off_w VSS]]
+foreach {group control units} {CAL_IDLE CAL 1 CAL CAL_B 1 B3 TRIM3 8 B2 TRIM2 4 B1 TRIM1 2 B0 TRIM0 1} {
+    set nf [expr {max(1, $units / 2)}]
+    set tokens [list TH_N/u]
+    for {set finger 0} {$finger < $nf} {incr finger} {
+        lappend tokens $control [expr {$finger % 2 == 0 ? "UNIT_GATE_$group/u" : "TH_N/u"}]
+    }
+    lappend pass [list pfetlvt [expr {$pass_w * $units / $nf}] $pass_l $tokens 0]
+    lappend off [list nfet $off_w 0.15 [list UNIT_GATE_$group/u $control VSS/u] 0]
+}
+lappend pass [tap ntap [expr {2 * $pass_w}] VDD]
+lappend off [tap ptap $off_w VSS]
+lassign [pack_left $off 0.0] off_xs x
+lassign [pack_left $pass [expr {$x + 0.3 - 1.0}]] pass_xs x
+set shift [expr {$trim_left - $x}]
+set switches [concat $pass $off]
+set switch_xs [lmap x [concat $pass_xs $off_xs] {expr {$x + $shift}}]
+lassign [mirror_row $switches $switch_xs] switches_a switch_xs_a
+row code_p [concat $switches $inverters $switches_a] d \
+    [concat [lrepeat [llength $pass] nwell_pass_b] [lrepeat [llength $off] sub] [lrepeat [llength $inverters] nwell_code] \
+         [lrepeat [llength $off] sub] [lrepeat [llength $pass] nwell_pass_a]] \
+    [concat $switch_xs $inverter_xs $switch_xs_a]
+set islands [list [tap ptap $inv_nw VSS]]
+foreach net {TRIM0 TRIM1 TRIM2 TRIM3 CAL} {
+    lappend islands [list nfet $inv_nw 0.15 [list ${net}_B/u $net VSS/u]]
+}
+lappend islands [tap ptap $inv_nw VSS]
+row code_n $islands d sub
+
 # TAIL MIRRORS
 # Sense (S) and threshold (T) units share a VSS source in pairs, ST TS BB ST TS on one row and
 # ST TS ST TS ST TS on the next, both centred, so that the two tails share a centroid in x and y. The
@@ -568,11 +599,19 @@ foreach net {XP REGEN_P GATE_P LAT_P} { dict set trunk [partner $net] [expr {-[d
 # The clock rises just beyond the stage's outer clock gates, clear of its channel tracks.
 dict set trunk CKI -12.4
 
+# Code trunks
+# Each inverter output rises beside the inverters to the gates of its switches, TRIM0_B to TRIM3_B
+# toward side A on the right and CAL_B toward side B on the left.
+foreach net {TRIM0_B TRIM1_B TRIM2_B TRIM3_B} index {0 1 2 3} {
+    dict set trunk $net [expr {$code_half + 1.0 + $index * 0.8}]
+}
+dict set trunk CAL_B [expr {-$code_half - 1.0}]
+
 # WIRING
 # Every net that a row routes gets one metal2 track per channel, run to its metal3 column or trunk,
 # or only across its own devices where it has neither. Both nets of a pair get the same track
-# length, the same wire lengths and the same column height, except in the stage, whose nets are
-# drawn as mirror images and keep their own lengths.
+# length, the same wire lengths and the same column height, except where they share a track, as in
+# the stage and at the unit gates, whose nets are drawn as mirror images and keep their own lengths.
 set right_edge 0.0
 set left_edge 0.0
 foreach well $wells {
@@ -638,8 +677,8 @@ foreach entry $rows {
     }
 }
 
-# Precharge clock level, midway between VDD and TH_P where the trim tracks leave the pairs free
-set track(upper,u,CKI) [expr {($track(upper,u,VDD) + $track(upper,u,TH_P)) / 2.0}]
+# Precharge clock level, midway between VDD and SNS_P where the trim tracks leave the pairs free
+set track(upper,u,CKI) [expr {($track(upper,u,VDD) + $track(upper,u,SNS_P)) / 2.0}]
 
 foreach column $columns {
     lassign $column row type net route x y1 y2
@@ -718,7 +757,7 @@ foreach key [array names span] {
     set x1 1e9
     set x2 -1e9
     set members [list $net [partner $net]]
-    if {$net in $stage_nets || [partner $net] in $stage_nets} { set members [list $net] }
+    if {[shared_tracks $base $members] ne {}} { set members [list $net] }
     foreach member $members {
         if {![info exists span($base,$member)]} continue
         lassign $span($base,$member) low high
@@ -874,8 +913,9 @@ rect nwell [expr {$dx1 - 0.4}] [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] [expr {$d
 rect nwell [expr {$dx2 - 1.03}] $dy2 [expr {$dx2 + 0.4}] $py1
 rect nwell [expr {$dx1 - 0.4}] $dy2 [expr {$dx1 + 1.03}] $py1
 rect nwell $nx1 $py1 $nx2 $py2
-lassign [bounds nwell_code 0.18] cx1 cy1 cx2 cy2
-rect nwell $cx1 $cy1 $cx2 $cy2
+foreach name {nwell_code nwell_pass_b nwell_pass_a} {
+    rect nwell {*}[bounds $name 0.18]
+}
 foreach hole $holes {
     lassign $hole x1 y1 x2 y2
     box [u $x1] [u $y1] [u $x2] [u $y2]
@@ -906,7 +946,8 @@ extend IBIAS $strap
 # GUARD RING
 set ring_x1 [expr {[column_x [lindex $left_nets end]] - 1.5}]
 set ring_x2 [expr {[column_x [lindex $spine_nets end]] + 1.5}]
-set ring_y1 [expr {min([lindex [bounds sub 0] 1], $cy1 - 1.2) - 3.0}]
+set lowest [tcl::mathfunc::min {*}[lmap {key y} [array get track] {set y}]]
+set ring_y1 [expr {$lowest - 1.6}]
 set ring_y2 [expr {max($py2, $cursor) + 1.5}]
 foreach {x1 y1 x2 y2} [list $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 0.34}] \
                            $ring_x1 [expr {$ring_y2 - 0.34}] $ring_x2 $ring_y2 \
