@@ -42,11 +42,11 @@ set gates_a {UNIT_GATE_A0 UNIT_GATE_A1 UNIT_GATE_A2 UNIT_GATE_A3 UNIT_GATE_CAL_M
 set order [concat {VSS VDD IBIAS CKI TRIM0 TRIM0_B TRIM1 TRIM1_B TRIM2 TRIM2_B TRIM3 TRIM3_B CAL CAL_B} $gates_b $gates_a \
                {TH_P SNS_P LAT_P FEED_P REGEN_P GATE_P XP SENSE_TAIL THRESHOLD_TAIL XN GATE_N REGEN_N FEED_N LAT_N SNS_N TH_N}]
 
-# Metal3 columns beyond the devices, on the right and on the left. VSS is leftmost on the right so
-# that the MIM bottom plate reaches it without crossing another column. The left columns serve the
-# XP side of the trim array. The unit gate columns of the two sides are mirror images.
-set spine_nets [concat VSS $gates_a {IBIAS SENSE_TAIL THRESHOLD_TAIL VDD TH_P SNS_P SNS_N TRIM0 TRIM1 TRIM2 TRIM3}]
-set left_nets [concat TH_N $gates_b CAL]
+# Metal3 columns beyond the devices, on the right and on the left. The left columns serve the XP side
+# of the trim array. The unit gate columns come first on both sides and TH_P and TH_N next, as mirror
+# images, so that each column of a pair has its partner's neighbours.
+set spine_nets [concat $gates_a {TH_P TRIM0 TRIM1 TRIM2 TRIM3 VSS IBIAS SENSE_TAIL THRESHOLD_TAIL VDD SNS_P SNS_N}]
+set left_nets [concat $gates_b {TH_N CAL}]
 set pairs {{SNS_P SNS_N} {TH_P TH_N} {XP XN} {LAT_P LAT_N} {REGEN_P REGEN_N} {GATE_P GATE_N} {FEED_P FEED_N}}
 foreach b $gates_b a $gates_a { lappend pairs [list $b $a] }
 
@@ -244,10 +244,11 @@ proc sequence {nets} {
     return $slots
 }
 
-# The stage's nets, the unit gates and their mirror images share a track where their wires stay
-# apart, and each keeps its own length. The nets listed take their partners' tracks.
+# The stage's nets, the unit gates and, at the pass pfets, the threshold inputs share a track with
+# their mirror images where their wires stay apart, and each keeps its own length. The nets listed
+# take their partners' tracks.
 array set shared_nets [list stage_p,u {REGEN_N GATE_N FEED_N} stage_n,d {REGEN_N GATE_N} \
-                           lower,d $gates_a upper,u $gates_a code_p,u $gates_a]
+                           lower,d $gates_a upper,u $gates_a code_p,u [concat $gates_a TH_P]]
 proc shared_tracks {key nets} {
     global shared_nets
     set out {}
@@ -924,8 +925,8 @@ foreach hole $holes {
 }
 
 # BIAS CAPACITOR
-# The bottom plate is VSS and reaches the VSS column directly in metal3; the top plate goes up to
-# metal4 and over to the IBIAS column.
+# Beside the capacitor, the bottom plate drops onto the VSS track over the first tail row and the top
+# plate onto the IBIAS track under the second, so that neither crosses a column.
 lassign [lindex $rows [lsearch -index 0 $rows tail0]] row tail_y
 set cap_x1 [expr {-$cbias_w / 2.0}]
 set cap_y1 $tail_y
@@ -935,13 +936,16 @@ rect m3 [expr {$cap_x1 - 0.14}] [expr {$cap_y1 - 0.14}] [expr {$cap_x2 + 0.14}] 
 rect mimcap $cap_x1 $cap_y1 $cap_x2 $cap_y2
 rect mimcc [expr {$cap_x1 + 0.5}] [expr {$cap_y1 + 0.5}] [expr {$cap_x2 - 0.5}] [expr {$cap_y2 - 0.5}]
 rect m4 [expr {$cap_x1 + 0.4}] [expr {$cap_y1 + 0.4}] [expr {$cap_x2 - 0.4}] [expr {$cap_y2 - 0.4}]
-set vss_x [column_x VSS]
-rect m3 $cap_x2 $cap_y1 [expr {$vss_x + 0.2}] [expr {$cap_y1 + 1.0}]
-set ibias_x [column_x IBIAS]
-set strap [expr {($cap_y1 + $cap_y2) / 2.0}]
-rect m4 [expr {$cap_x2 - 1.0}] [expr {$strap - 0.5}] [expr {$ibias_x + 0.3}] [expr {$strap + 0.5}]
-rect via3 [expr {$ibias_x - 0.16}] [expr {$strap - 0.16}] [expr {$ibias_x + 0.16}] [expr {$strap + 0.16}]
-extend IBIAS $strap
+set x [expr {$cap_x2 + 0.8}]
+set y $track(tail0,u,VSS)
+rect m3 $cap_x2 [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+set x [expr {$cap_x2 + 1.8}]                ;# the top plate's metal3 clears the capacitor by 1.34 um
+set y $track(tail1,d,IBIAS)
+rect m4 [expr {$cap_x2 - 1.0}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 
 # GUARD RING
 set ring_x1 [expr {[column_x [lindex $left_nets end]] - 1.5}]
@@ -963,6 +967,7 @@ rect psc [expr {$ring_x2 - 0.255}] [expr {$ring_y1 + 0.6}] [expr {$ring_x2 - 0.0
 rect m1 $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 0.34}]
 rect mcon [expr {$ring_x1 + 0.3}] [expr {$ring_y1 + 0.085}] [expr {$ring_x2 - 0.3}] [expr {$ring_y1 + 0.255}]
 set ring_mid [expr {$ring_y1 + 0.17}]
+set vss_x [column_x VSS]
 rect m2 [expr {$vss_x - 0.25}] [expr {$ring_mid - 0.15}] [expr {$vss_x + 0.25}] [expr {$ring_mid + 0.15}]
 rect via1 [expr {$vss_x - 0.13}] [expr {$ring_mid - 0.13}] [expr {$vss_x + 0.13}] [expr {$ring_mid + 0.13}]
 rect via2 [expr {$vss_x - 0.14}] [expr {$ring_mid - 0.14}] [expr {$vss_x + 0.14}] [expr {$ring_mid + 0.14}]
