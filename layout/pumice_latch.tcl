@@ -511,7 +511,7 @@ foreach {group control units} {CAL_IDLE CAL 1 CAL CAL_B 1 B3 TRIM3 8 B2 TRIM2 4 
 lappend pass [tap ntap [expr {2 * $pass_w}] VDD]
 lappend off [tap ptap $off_w VSS]
 lassign [pack_left $off 0.0] off_xs x
-lassign [pack_left $pass [expr {$x + 0.3 - 1.0}]] pass_xs x
+lassign [pack_left $pass [expr {$x + 0.3 - 1.0}]] pass_xs x  ;# 1 um keeps the off nfets clear of the n-well
 set shift [expr {$trim_left - $x}]
 set switches [concat $pass $off]
 set switch_xs [lmap x [concat $pass_xs $off_xs] {expr {$x + $shift}}]
@@ -948,6 +948,7 @@ rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.2
 rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 
 # GUARD RING
+# The ring runs 1.6 um below the lowest track.
 set ring_x1 [expr {[column_x [lindex $left_nets end]] - 1.5}]
 set ring_x2 [expr {[column_x [lindex $spine_nets end]] + 1.5}]
 set lowest [tcl::mathfunc::min {*}[lmap {key y} [array get track] {set y}]]
