@@ -12,7 +12,7 @@ set unit_w 1.0
 set pass_w 0.5                              ;# a unit's share of its group's pass pfet
 set pass_l 0.35
 set off_w 0.42
-set precharge_w 1.0                         ;# two fingers on one drain
+set precharge_w 1.0                         ;# two precharge fingers and an equalising one
 set inv_nw 0.42
 set inv_pw 0.84
 set cbias_w 20.0
@@ -424,7 +424,8 @@ set sense [pair_row $sense_nf {9 17 25 33 41} XP SNS_P XN SNS_N SENSE_TAIL $unit
 set threshold_xs [centred $threshold]
 set sense_xs [centred $sense]
 set centre_half [expr {-[lindex $sense_xs 0] + 0.17}]
-set precharge [list pfet $precharge_w 0.15 {VDD/u CKI XP/g CKI VDD/u} 0 $wide]
+# Two precharge fingers share VDD, and the equalising half joins XP to XN beside them.
+set precharge [list pfet $precharge_w 0.15 {XP/g CKI VDD/u CKI XP/g CKI XN/g} 0 $wide]
 set precharge_x [expr {-$centre_half - 1.0 - [island_width $precharge $wide] + 0.145}]
 set precharge_tap [tap ntap $precharge_w VDD u]
 set precharge_tap_x [expr {$precharge_x - 0.145 - 0.3 - 0.17}]
