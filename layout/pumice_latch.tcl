@@ -12,7 +12,8 @@ set unit_w 1.0
 set pass_w 0.5                              ;# a unit's share of its group's pass pfet
 set pass_l 0.35
 set off_w 0.42
-set precharge_w 1.0                         ;# two precharge fingers and an equalising one
+set precharge_w 1.0                         ;# two fingers on one drain
+set equalise_w 0.5
 set inv_nw 0.42
 set inv_pw 0.84
 set cbias_w 20.0
@@ -26,7 +27,8 @@ set feed_w 2.0
 set reset_w 0.42
 set gate_nw 0.84
 set gate_pw 0.84
-set cross_w 1.0
+set cross_w 2.0
+set cross_l 0.25
 set out_nw 0.84
 set out_pw 1.0
 
@@ -424,9 +426,10 @@ set sense [pair_row $sense_nf {9 17 25 33 41} XP SNS_P XN SNS_N SENSE_TAIL $unit
 set threshold_xs [centred $threshold]
 set sense_xs [centred $sense]
 set centre_half [expr {-[lindex $sense_xs 0] + 0.17}]
-# Two precharge fingers share VDD, and the equalising half joins XP to XN beside them.
-set precharge [list pfet $precharge_w 0.15 {XP/g CKI VDD/u CKI XP/g CKI XN/g} 0 $wide]
-set precharge_x [expr {-$centre_half - 1.0 - [island_width $precharge $wide] + 0.145}]
+set precharge [list pfet $precharge_w 0.15 {VDD/u CKI XP/g CKI VDD/u} 0 $wide]
+set equalise [list pfet $equalise_w 0.15 {XN/g CKI XP/g} 0 $wide]
+set equalise_x [expr {-$centre_half - 1.0 - [island_width $equalise $wide] + 0.145}]
+set precharge_x [expr {$equalise_x - 0.145 - 0.3 - [island_width $precharge $wide] + 0.145}]
 set precharge_tap [tap ntap $precharge_w VDD u]
 set precharge_tap_x [expr {$precharge_x - 0.145 - 0.3 - 0.17}]
 set trim_edge [expr {$precharge_tap_x - 0.17 - 1.0}]
@@ -453,7 +456,7 @@ set stage_p_side [list \
     [list pfet $reset_w 0.15 {VDD/u CKI FEED_P/u} 0 $wide] \
     [list pfet $gate_pw 0.15 {VDD/u CKI GATE_P/u LAT_P VDD/u} 0 $wide] \
     [tap ntap $gate_pw VDD u]]
-set stage_n_centre [list [list nfet $cross_w 0.15 {REGEN_P/- REGEN_N/lu VSS/u REGEN_P/l REGEN_N/-} 0 0.09]]
+set stage_n_centre [list [list nfet $cross_w $cross_l {REGEN_P/- REGEN_N/lu VSS/u REGEN_P/l REGEN_N/-} 0 0.09]]
 set stage_n_side [list \
     [list nfet $reset_w 0.15 {VSS/u GATE_P REGEN_P/d} 0 $apart] \
     [list nfet $out_nw 0.15 {VSS/u REGEN_P LAT_N/d} 0 $apart] \
@@ -555,10 +558,12 @@ set strap_y(hi) [expr {$band_gap - 0.55}]
 row lower [concat $lo $threshold $lo_right] d pocket_t [concat $lo_xs $threshold_xs $lo_right_xs]
 set strap_y(lo) [expr {$cursor + $strap_y(lo)}]
 set strap_y(hi) [expr {$cursor + $strap_y(hi)}]
-row upper [concat $hi [list $precharge_tap $precharge] $sense [list [mirror $precharge] $precharge_tap] $hi_right] u \
-    [concat [lrepeat [llength $hi] pocket_tl] nwell_x nwell_x [lrepeat [llength $sense] pocket_s] nwell_x nwell_x \
-         [lrepeat [llength $hi_right] pocket_tr]] \
-    [concat $hi_xs $precharge_tap_x $precharge_x $sense_xs [expr {-$precharge_x - [island_span $precharge 0.09]}] \
+row upper [concat $hi [list $precharge_tap $precharge $equalise] $sense \
+         [list [mirror $equalise] [mirror $precharge] $precharge_tap] $hi_right] u \
+    [concat [lrepeat [llength $hi] pocket_tl] nwell_x nwell_x nwell_x [lrepeat [llength $sense] pocket_s] \
+         nwell_x nwell_x nwell_x [lrepeat [llength $hi_right] pocket_tr]] \
+    [concat $hi_xs $precharge_tap_x $precharge_x $equalise_x $sense_xs \
+         [expr {-$equalise_x - [island_span $equalise 0.09]}] [expr {-$precharge_x - [island_span $precharge 0.09]}] \
          [expr {-$precharge_tap_x}] $hi_right_xs] \
     $band_gap
 

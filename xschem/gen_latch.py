@@ -23,12 +23,13 @@ SENSE_W, SENSE_NF = 25.0, 25       # 1.5 fingers under the threshold side at the
 PASS_MODEL, PASS_L = "pfet_01v8_lvt", 0.35  # passes the threshold level at ss_cold
 PASS_W = 0.5                       # for each unit it drives, so every group settles alike
 OFF_W = 0.42
-EQUALISE_W = 1.0
+EQUALISE_W = 0.5                   # wider costs untrimmed offset at ff_hot
 PRECHARGE_W = 2.0                  # a whole tail in reset; 1.5 um left 1.8 mV of memory at ss_cold
 INPUT_MODEL = "pfet_01v8_lvt"      # about 0.6 V of threshold at ss_cold, against 1 V for pfet_01v8
 INPUT_W, INPUT_L = 12.0, 0.35      # shortest lvt; wider commits sooner at ss_cold and later at ff_hot
 FEED_W = 2.0                       # wider only loads REGEN
-CROSS_MODEL, CROSS_NW = "nfet_01v8", 1.0  # lvt commits early at ff_hot, narrower lets ss_hot float up
+CROSS_MODEL, CROSS_NW = "nfet_01v8", 2.0  # lvt commits early at ff_hot, narrower lets ss_hot float up
+CROSS_L = 0.25                     # its mismatch sets most of the untrimmed offset at ff_hot
 RESET_W = 0.42
 GATE_NW, GATE_PW = 0.84, 0.84
 INV_NW, INV_PW = 0.42, 0.84
@@ -66,12 +67,13 @@ nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 34:19
 nfet("MTHRESHOLD_P", "XN", "TH_P", "THRESHOLD_TAIL", **threshold)
 
 # PRECHARGE
-# The tails run on through reset, so the input still pulls XP and XN apart there. The equalising
-# halves hold them together, because a held input left several mV of drain difference at the next
-# rising CKI at ss_cold.
+# The tails run on through reset, so the input still pulls XP and XN apart there, and after a held
+# input the drain nodes were still settling at the next rising CKI. The equalising halves join them.
+# That difference is also the input stage's lead over the regenerative stage at ff_hot, which
+# decides from the clock edge there, so the equaliser is kept weak.
 for net in ("XP", "XN"):
     pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_W, 0.15, note="carries a whole tail in reset" if net == "XP" else "")
-pfet("MEQUALISE_P", "XP", "CKI", "XN", EQUALISE_W, 0.15, note="one half, drawn beside each precharge pfet")
+pfet("MEQUALISE_P", "XP", "CKI", "XN", EQUALISE_W, 0.15, note="one half beside each precharge pfet")
 pfet("MEQUALISE_N", "XN", "CKI", "XP", EQUALISE_W, 0.15)
 
 # REGENERATION
@@ -91,8 +93,8 @@ for side, drain, other in (("P", "XP", "LAT_P"), ("N", "XN", "LAT_N")):
     pfet(f"MGATE_OTHER_P_{side}", f"GATE_{side}", other, "VDD", GATE_PW, 0.15)
     nfet(f"MGATE_CLOCK_N_{side}", f"GATE_{side}", "CKI", f"GATE_STACK_{side}", GATE_NW, 0.15)
     nfet(f"MGATE_OTHER_N_{side}", f"GATE_STACK_{side}", other, "VSS", GATE_NW, 0.15)
-nfet("MCROSS_P", "REGEN_P", "REGEN_N", "VSS", CROSS_NW, 0.15, model=CROSS_MODEL)
-nfet("MCROSS_N", "REGEN_N", "REGEN_P", "VSS", CROSS_NW, 0.15, model=CROSS_MODEL)
+nfet("MCROSS_P", "REGEN_P", "REGEN_N", "VSS", CROSS_NW, CROSS_L, model=CROSS_MODEL)
+nfet("MCROSS_N", "REGEN_N", "REGEN_P", "VSS", CROSS_NW, CROSS_L, model=CROSS_MODEL)
 
 # OUTPUT INVERTERS
 nfet("MOUT_NN", "LAT_N", "REGEN_P", "VSS", OUT_NW, 0.15)
