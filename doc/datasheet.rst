@@ -46,7 +46,8 @@ Block diagram
    * - pumice_latch
      - input stage with a sense pair (nfet_01v8_lvt, 25/2 um) and a threshold side (19/2 um and
        binary-weighted 1/2 um trim units switched at their gates), all in 1 um fingers, each pair
-       on a never-switched 50 uA tail mirrored from IBIAS; a regenerative stage with
+       on a never-switched 50 uA tail mirrored from IBIAS, the drain nodes precharged and weakly
+       equalised in reset; a regenerative stage with
        pfet_01v8_lvt inputs gated by the drain nodes, feed switches closed on the losing side after
        the decision, cross-coupled nfets and output inverters (drawn)
    * - pumice_srlatch

@@ -549,8 +549,8 @@ core of commit 0ac88a8 at tt and 0.9 V it counted 7 wrong decisions and the firs
 9.16 ns after the edge; the schematic counted 13 (``signoff sim`` of the step testbench, 26 December
 2026). The delay testbench had passed because it alternates 2 mV about the trip point, the memory
 testbench because it kicks 20 mV for one cycle from the operating point, and the function and ramp
-testbenches because they judge inputs 8 mV and more from the threshold. Two causes were found, and
-a third part is left.
+testbenches because they judge inputs 8 mV and more from the threshold. Two causes were found, the
+mend of the second moved the untrimmed offset at ff_hot, and a third part of the memory is left.
 
 Floating unit sources
    Each trim unit was switched in its source. An off unit's source floated, followed its drain down
@@ -570,22 +570,88 @@ Precharge
    current's share times the precharge devices' resistance. After eight cycles at 60 mV, XP less XN
    at the next rising CKI differed by 7.3 mV between the two signs of the held input at ss_cold and
    0.9 V, because the drain nodes recover from the evaluation for most of the reset and settle only
-   in its last few tenths of a ns. An equalising pfet (two 1 um halves, gate on CKI) now joins XP and
-   XN in reset, and the same difference fell to 0.77 mV. The memory testbench at 0.9 V fell from
-   0.52 to 0.27 mV at ss_hot and from 0.27 to 0.20 mV at ff_hot, and equalising halves of 2 um gave
-   0.25 and 0.17 mV, so the smaller pair was kept for its clock load. (These runs are on the
-   schematic with the third latch's estimated drawing loads added, 26 December 2026.)
+   in its last few tenths of a ns. An equalising pfet (two 1 um halves, gate on CKI) cut that
+   difference to 0.77 mV, and the memory testbench at 0.9 V fell from 0.52 to 0.27 mV at ss_hot and
+   from 0.27 to 0.20 mV at ff_hot (schematic with the third latch's estimated drawing loads added,
+   26 December 2026). Without any equaliser the gate-switched latch's memory at ss_cold and 0.9 V was
+   0.56 mV on the extracted core, against 0.20 mV for the third latch as landed, so the floating unit
+   sources had hidden part of the precharge's memory. The kept equaliser has 0.5 um halves (see
+   below).
+
+Untrimmed offset at ff_hot
+   The same reset difference is the input stage's lead over the regenerative stage, which decides
+   from the clock edge at ff_hot. With the 1 um equalising halves, one of eight trim samples at ff_hot
+   ended beyond the reach (31.25 mV after trim) and two of trim_dnl's four samples had no trip point
+   at code 0 (``signoff run`` of commit 63d1396 in the work tree, stopped before its end). The
+   fixture's code-8 trip search on fixed-seed draws of the extracted core at ff_hot showed why (each
+   device takes its draw in netlist order, so only runs of one netlist are the same parts):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Extracted latch
+        - code-8 trip points, mV
+        - rms, mV
+      * - third latch as landed, draws 1 to 10
+        - 25.2, 3.6, -20.5, -24.8, -1.1, -13.9, -14.8, -10.8, 25.2, 37.9
+        - 20.7
+      * - gate-switched trim with the 1 um halves, draws 1 to 10
+        - -7.0, -84.5, -43.4, -1.1, 13.9, 35.1, -97.7, -36.5, -39.8, 41.6
+        - 49.7
+      * - the same netlist with the equaliser held off, draws 1 to 10
+        - -4.2, -46.6, -26.6, 1.4, 10.8, 23.4, -58.4, -21.0, -23.4, 28.0
+        - 29.6
+      * - kept: 0.5 um halves, cross-coupled pair 2/0.25 um, draws 1 to 8
+        - 27.1, -6.4, -0.8, -12.0, -1.4, 0.2, 26.6, 14.2
+        - 15.1
+
+   The cross-coupled nfets' mismatch sets most of it. With the same draws of the gate-switched
+   drawing without an equaliser, the cross-coupled pair at 1/0.3 um instead of 1/0.15 um moved the
+   two worst draws from 59.7 and -44.7 mV to 29.0 and -13.3 mV. At 1/0.3 um without an equaliser the delay at ss_hot
+   reached 1.81 ns and the memory at ss_cold 0.55 mV. At 2/0.3 um with the 1 um halves the delay at
+   ss_cold and 1.4 V reached 1.808 ns, and the kept sizes give 1.783 ns there (``signoff sim`` of
+   the delay testbench on the kept drawing). The equaliser and the cross-coupled pair therefore trade
+   the memory, the ff_hot offset and the ss_cold delay against each other, and the kept sizes sit
+   near the delay limit. Trials on edited copies of the extracted netlists (26 December 2026):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Equalising halves, cross-coupled pair
+        - delay at ss_cold and 1.4 V, ns
+        - memory at ss_cold / ss_hot, 0.9 V, mV
+        - code-8 trip points at ff_hot, draws 1 to 3, mV
+      * - 1 um, 2/0.3 um
+        - 1.808
+        - 0.188 / 0.266
+        - 9.8, -22.9, -6.1
+      * - 0.5 um, 2/0.3 um
+        - 1.787
+        - 0.234 / 0.297
+        - 8.9, -18.3, -5.2
+      * - 1 um, 2/0.25 um
+        - 1.793
+        - 0.188 / 0.266
+        - 9.5, -30.4, -9.2
+      * - 0.5 um, 2/0.25 um (kept)
+        - 1.774
+        - 0.234 / 0.297
+        - 8.6, -23.8, -7.7
+      * - none, 2/0.3 um
+        - 1.756
+        - 0.531 / not run
+        - 32.7, -14.5, 4.5
 
 Threshold kickback
    What is left of the memory is on TH_P and TH_N. The threshold devices (L = 2 um) take a large
    gate-drain capacitance in triode, so each evaluation kicks charge into the string's MIM
    capacitors, and the kick depends on how far each drain node fell. After eight cycles at 60 mV the
    threshold TH_P less TH_N at the next rising CKI differed by 1.6 mV between the two signs of the
-   held input at ss_cold and 0.9 V (schematic with drawing loads and the equaliser), and after the
+   held input at ss_cold and 0.9 V (schematic with drawing loads and the 1 um equaliser), and after the
    memory testbench's 20 mV kick at ff_hot it accounts for 0.37 of the 0.42 mV measured there
    (schematic, gate-switched trim without the equaliser). It settles through the string over several
-   cycles. A 1 mV step after a 60 mV hold is still decided wrongly on its first edge at ss_cold. No
-   attempt on it has been made yet.
+   cycles. On that schematic a 1 mV step after a 60 mV hold was still decided wrongly on its first
+   edge at ss_cold. No attempt on it has been made yet.
 
 Layout
 ------
@@ -648,6 +714,15 @@ signoff/pumice_latch.toml``:
   row's well list used the left line's island count for the right line too. Each line uses its own
   count, and the patch puts a shorter dummy in the missing unit's place.
 - Metal3 landing pads of 0.16 um2 at the clock vias (met3.6) were widened to 0.64 x 0.4 um.
+
+Failures met while drawing the gate-switched trim, found the same way:
+
+- The first IBIAS drop from the bias capacitor's top plate broke capm.2b, capm.11 and m3.6, its
+  metal3 pad too small and too close to the MIM. The pad is 0.5 um square and 1.8 um beyond the
+  capacitor's edge.
+- The first column order put VSS beside UNIT_GATE_A0 and TH_N beside UNIT_GATE_B0, 1.2 fF apart
+  between the two gate nets. The unit gate columns are now innermost on both sides, with TH_N and
+  TH_P next in mirrored places.
 
 Crossings
 ---------

@@ -22,21 +22,21 @@ conditions, every figure, curves, the trim procedure and its yield on the model.
         └───────────────┘
 ```
 
-The latch's input stage is a StrongARM stage with two input pairs on its precharged drain nodes,
-one for the sense taps and one for the threshold, each on its own tail mirrored from IBIAS. The tails
+The latch's input stage is a StrongARM stage with two input pairs on its precharged drain nodes, one
+for the sense taps and one for the threshold, each on its own tail mirrored from IBIAS. The tails
 are never switched, so their common-source nodes hold their operating points in reset. The trim is
-switched width on the threshold side: binary-weighted units of the threshold devices' type and length
-sit in parallel with each side of the threshold pair. The code takes each unit's gate to the threshold
-input or to VSS, side A by the code and side B by its complement, so 16 units conduct at every code
-and CAL state and an off unit has no floating node. The sense pair and
-the threshold side are the same device, drawn from fingers of the unit's width, on equal tails, so
-their gain tracks over the corners. The regeneration is a stage of its own, as in a double-tail latch:
-the drain nodes drive only the gates of its low-threshold pfet inputs, it runs from its own feed
-switches, and it commits once the drain nodes have fallen by those pfets' threshold, with no delayed
-clock. Each feed switch is closed on the losing side once the decision is made, so nothing conducts
-after it. The SR latch is buffered so that both latch outputs see the same load in every state.
-pumice_latch and pumice_srlatch are drawn in Magic, and every bench of the macro simulates them as
-extracted.
+switched width on the threshold side: binary-weighted units of the threshold devices' type and
+length sit in parallel with each side of the threshold pair. The code takes each unit's gate to the
+threshold input or to VSS, side A by the code and side B by its complement, so 16 units conduct at
+every code and CAL state and an off unit has no floating node. The sense pair and the threshold side
+are the same device, drawn from fingers of the unit's width, on equal tails, so their gain tracks
+over the corners. A weak equaliser joins XP and XN in reset, where the tails still conduct. The
+regeneration is a stage of its own, as in a double-tail latch: the drain nodes drive only the gates
+of its low-threshold pfet inputs, it runs from its own feed switches, and it commits once the drain
+nodes have fallen by those pfets' threshold, with no delayed clock. Each feed switch is closed on
+the losing side once the decision is made, so nothing conducts after it. The SR latch is buffered so
+that both latch outputs see the same load in every state. pumice_latch and pumice_srlatch are drawn
+in Magic, and every bench of the macro simulates them as extracted.
 
 Results
 -------
