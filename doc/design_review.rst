@@ -301,3 +301,23 @@ units, and the search length of 76 + 19 cycles. The plan's estimate of the fixed
 18 uW, string 24 uW) holds, but its 40 uW for the clock driver does not: the extracted macro's clock
 driver draws 66.6 uW with the drawn latch's CKI wiring (design notes, Power, delay and the precharge
 devices).
+
+After the third latch
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 20 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Held
+   * - U1
+     - 2 mV past the trip point after eight cycles 60 mV on the other side: wrong for up to four cycles.
+     - serious
+     - Trim units switched at their gates; a weak XP-XN equaliser in reset.
+     - step_errors, step_delay
+     - Yes: none wrong, 1.78 ns.
