@@ -139,14 +139,11 @@ several runs at tt (mismatch samples or common modes) give their median as the t
 
 .. include:: datasheet_table.rst
 
-One threshold point at ss_hot and 0.9 V (code 7, THR 3) found no trip point on the slow ramp; the
-undecided row counts it, and the threshold error there is taken over the other points.
-
 Curves
 ------
 
 The curves come from the model bench at the four corners and the ramp bench at tt and 0.9 V, taken
-from the CI run of commit b16313d (the runs that ``make datasheet-plots`` repeats), all on the
+from the CI run of commit 0c1e1fa (the runs that ``make datasheet-plots`` repeats), all on the
 extracted core.
 
 .. figure:: datasheet_trip_points.png
@@ -202,19 +199,19 @@ in operation.
 .. figure:: datasheet_trim_search.png
 
    The search on one part at tt: the code tried at each step and its count of high decisions,
-   on the extracted macro and on the model (model bench at tt, CI run of commit b16313d).
+   on the extracted macro and on the model (model bench at tt, CI run of commit 0c1e1fa).
 
 Trim yield
 ~~~~~~~~~~
 
 The records below come from the steps of ``make trim-yield`` run on the model and trim_dnl runs of
-the CI run of commit b16313d: the search above, unchanged, on 1000 parts of the real-number model at
-each corner, with the model's parameters and the spreads of the trim_dnl mismatch samples. The
-samples' untrimmed offsets spread from about 3 mV at ss_cold to about 28 mV at ff_hot, so the pooled
-spread is 12.3 mV rms and a few parts at ss_cold fall beyond the reach and are rejected; a second
-record draws the offsets at 7.5 mV rms, the widest spread that the reach covers to 4 sigma. In both,
-no accepted part keeps more than 5 mV of residual offset at 1.15 V at any corner (4.72 mV at worst,
-ff_hot). These are model figures at one common mode.
+the CI run of commit 0c1e1fa: the search above, unchanged, on 1000 parts of the real-number model at
+each corner, with the model's parameters and the spreads of the trim_dnl mismatch samples, pooled
+over the corners at 8.9 mV rms. A second record draws the offsets at 7.5 mV rms, the widest spread
+that the reach covers to 4 sigma. No part is rejected in either. One accepted part in 1000 at ss_hot
+and one at ff_hot keep more than 5 mV of residual offset at 1.15 V with the measured spreads (5.34 mV
+at worst, ff_hot), and two at each of those corners at 7.5 mV rms, where the LSB is 6.48 to 6.52 mV.
+These are model figures at one common mode.
 
 Measured spreads:
 
@@ -268,7 +265,7 @@ Layout
 
 .. figure:: pumice_latch.png
 
-   pumice_latch, 20649 um2 (layout area, CI run of commit 040b197) as drawn by layout/pumice_latch.tcl:
+   pumice_latch, 22398 um2 (layout area, CI run of commit 0c1e1fa) as drawn by layout/pumice_latch.tcl:
    the input pairs in interleaved 1 um fingers with dummies, the trim halves beside them with room
    left for a fine array, the tail units about a common centroid below, and the regenerative stage
    above, mirrored about the cell's axis.
@@ -281,28 +278,28 @@ Known limitations
 -----------------
 
 These rows are not met on the extracted core, and signoff/pending lists them with their reasons.
-The design notes record the attempts on each. The figures come from the CI run of commit 040b197 on
+The design notes record the attempts on each. The figures come from the CI run of commit 0c1e1fa on
 the extracted core.
 
-- Power: 382.4 uW at tt against 350 uW. The clock driver draws about 67 uW into the latch's clock
-  wiring and gates, and the two 50 uA tails 180 uW; tails of 45 uA would meet the power only with a
-  delay above 1.8 ns at ss_cold.
-- Threshold error: every threshold step is short, most at 1.4 V and the end trim codes, up to
-  6.25 mV at 60 mV (ss_hot, code 15) against the project's 3 mV row, and one threshold point at
-  ss_hot and 0.9 V found no trip point on the slow ramp. The ramp rows, which the threshold error
-  feeds, make no wrong decision at any corner.
-- Decision memory: the trip point after a high decision lies 0.36 mV below the one after a low
-  decision at ff_hot and 0.9 V (0.28 mV at ss_hot), against the project's 0.25 mV row.
-- Trim range on the schematic: without the drawing's wiring the reach at ss_cold is 26.7 mV against
-  30 mV (``make crossings`` on commit 6701b51); the extracted latch reaches 33.3 mV.
-- Latch-side offset: the untrimmed offset of the mismatch samples reaches about 28 mV at ff_hot,
-  where the regenerative stage's inputs conduct from the clock edge. The trim covers it, but part of
-  such an offset returns at the upper thresholds, and the threshold bench has not been run on
-  mismatch samples of this latch.
-- The latch's own resolve time, in its own testbench with a faster clock edge, is 1.08 ns at ss_cold
-  and 0.82 ns at ss_hot against its 0.8 ns budget; the macro's delay row is met there.
-- The commit drop of the regenerative stage is 0.35 V at ff_hot, so the input stage's gain at commit
-  is about 2.3 there and the stage's own offset, referred to the input, is near 1 mV sigma by
-  estimate. It is trimmed out at THR 0 and returns in part at the upper thresholds.
+- Power: 388.6 uW at tt against 350 uW. The two 50 uA tails draw about 180 uW and the clock driver
+  drives the latch's clock wiring and gates; tails of 45 uA would meet the power only with a delay
+  above 1.8 ns at ss_cold.
+- Threshold error: at 1.4 V every threshold step is short, most at the end trim codes, up to
+  5.75 mV at 60 mV (ss_hot, code 15), and at 0.9 V the steps at the slow corners are long, up to
+  4.25 mV (ss_cold, code 7), against the project's 3 mV row. The ramp rows, which the threshold
+  error feeds, make no wrong decision at any corner.
+- Decision memory: the trip point after a high decision lies 0.28 mV below the one after a low
+  decision at ss_hot and 0.9 V, against the project's 0.25 mV row. Most of it is the threshold
+  devices' kickback held on TH_P and TH_N by the string's MIM capacitors.
+- Latch-side offset: the regenerative stage decides from the clock edge at ff_hot, so its own
+  mismatch reaches the input there; the code-8 trip points of eight fixed-seed draws at ff_hot
+  spread from -12.0 to 27.1 mV (15.1 mV rms, the fixture's trip search, not a CI row). The trim
+  covers it, but part of such an offset returns at the upper thresholds, and the threshold bench has
+  not been run on mismatch samples of this latch.
+- The latch's own resolve time, in its own testbench with a faster clock edge, is 1.16 ns at ss_cold
+  and 0.90 ns at ss_hot against its 0.8 ns budget; the macro's delay row is met there.
+- The delay at ss_cold and 1.4 V is 1.78 ns, about 20 ps inside the limit.
+- The commit drop of the regenerative stage is 0.37 V at ff_hot, so the input stage's gain at commit
+  is about 2.4 there.
 - The model compares trip points at THR 0 and 1.15 V only, and takes the threshold as the string's
   nominal 20 mV steps, so it does not carry the threshold gain error above.

@@ -886,15 +886,16 @@ as well (see Rows still open).
 Rows still open
 ---------------
 
-signoff/pending holds the rows that the third latch leaves open, each with its best figure: power,
-threshold_error and memory on the macro, and latch_resolve on the drawn latch alone. Their attempts
-are under Third latch (Threshold gain, and Power, delay and the precharge devices). The delay row,
-open through the first two latches, is met on the third latch's extracted core at every corner. The
-decision memory at ff_hot and 0.9 V (0.36 mV against 0.25, ``sim memory ff_hot`` on the extracted
-core) appeared with the drawn latch (0.22 mV on the schematic with drawing loads), and no attempt on
-it has been made yet. latch_resolve times the latch output's fall from CKI in the latch's own
-testbench, whose clock edge is faster than the clock driver's, and it stays above 0.8 ns at tt,
-ss_hot and ss_cold while the macro's delay row is met.
+signoff/pending holds the rows that the third latch with gate-switched trim leaves open, each with its
+best figure: power, threshold_error and memory on the macro, and latch_resolve on the drawn latch
+alone. Their attempts are under Third latch (Threshold gain, and Power, delay and the precharge
+devices) and Decisions after a step. The delay row, open through the first two latches, is met on the
+extracted core at every corner, with about 20 ps to spare at ss_cold and 1.4 V. The decision memory
+now misses only at ss_hot and 0.9 V, where the threshold devices' kickback into the string holds most
+of it. latch_resolve times the latch output's fall from CKI in the latch's own testbench, whose clock
+edge is faster than the clock driver's, and it stays above 0.8 ns at tt, ss_hot and ss_cold while the
+macro's delay row is met. threshold_undecided and model_search, open on the third latch as first
+drawn, are met since the trim is switched at its gates.
 
 The subsections below record the second latch's open rows, which the third latch replaced.
 
@@ -1249,7 +1250,13 @@ Third latch
    ss_hot. There the nominal part's trip point at code 8 with CAL set lies within about 0.1 mV of
    zero (3.02 mV less half of a 6.18 mV LSB on the macro), so the model's seeded noise of 0.73 mV
    decides that bit, while the transient is noiseless. Both codes leave the part within half an LSB.
-   model_search is pending with that reason.
+   model_search was pending with that reason until the trim was switched at its gates.
+
+Gate-switched trim
+   The CI run of commit 0c1e1fa refitted the model to the latch with gate-switched trim:
+   trip_error_mv is 0.25 mV at every corner on the extracted core, with W of 26.5, 44.7, 25.7 and
+   21.4 units and SLOPE of 75.7, 140.1, 105.7 and 91.9 mV at ss_cold, tt, ss_hot and ff_hot, and the
+   production search ends at the same code on the model and on the macro at every corner.
 
 Trim yield
    ``make trim-yield`` (its steps run by hand on commit b495109: the model bench at the three
@@ -1522,6 +1529,17 @@ the pending list. Read from the times of their files, the sign-off of pumice spe
 
 The rows took 138 CPU minutes and the planted faults about 4 minutes of wall time after them. At 157
 CPU minutes a 2-core machine would need about 80 minutes, within the 120-minute limit.
+
+The run of ``.ci/run`` in a clean clone of commit 0c1e1fa (gate-switched trim, equaliser and the
+2/0.25 um cross-coupled pair, with the step testbench) with an empty HOME on 26 December 2026 took
+70.1 minutes on 8 cores and 513 CPU minutes, ended SIGNOFF OPEN for pumice and pumice_latch and
+SIGNOFF PASS for pumice_srlatch, and caught the three planted faults. Its rows took 59.6 minutes and
+its planted faults 10.3. Summed over each testbench's runs, from the times of their logs, ramp took
+110 minutes, trim 87, trim_dnl 75, threshold 53, model 47, step 44, trim_range 11, delay 10.5,
+memory 10 and power 4. A delay run took about 53 s against 18 s in the run of commit b16313d, so
+the transients of this latch run about three times slower; the cause has not been found. The run is
+over the 30 minutes aimed at, and at 513 CPU minutes a 2-core machine would need over 4 hours, past
+the 120-minute limit.
 
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested

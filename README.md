@@ -41,51 +41,52 @@ in Magic, and every bench of the macro simulates them as extracted.
 Results
 -------
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit b16313d with an
-empty HOME on 25 December 2026 (22.3 minutes and 157 CPU minutes on 8 cores; corners tt, ss_cold, ss_hot and
-ff_hot). It ended with pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch SIGNOFF
-PASS, and the three planted faults were caught. pumice_latch and pumice_srlatch are extracted from
-their layouts (capacitance only) and pumice_ladder and pumice_clkdrv are schematics with estimated
-wire loads, so every transistor figure is "extracted core". The model rows compare the model with it.
+The figures below come from one whole run of `.ci/run` in a clean clone of commit 0c1e1fa with an
+empty HOME on 26 December 2026 (70.1 minutes and 513 CPU minutes on 8 cores; corners tt, ss_cold, ss_hot and ff_hot). It ended with
+pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch SIGNOFF PASS, and the three planted
+faults were caught. pumice_latch and pumice_srlatch are extracted from their layouts (capacitance
+only) and pumice_ladder and pumice_clkdrv are schematics with estimated wire loads, so every
+transistor figure is "extracted core". The model rows compare the model with it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Function, untrimmed, 20 mV either side of each threshold | 0 wrong decisions | 0 | every corner | met |
-| Offset after trim, 0.9 to 1.4 V, 8 mismatch samples | 5 mV or less | 3.75 mV | ss_cold, sample 7 | met |
-| Trim range, lesser reach of codes 0 and 15 | 30 mV or more | 33.3 mV | ss_cold | met |
-| Trim DNL, 4 mismatch samples | 0.75 LSB or less | 0.19 LSB | tt and ss_cold, sample 1 | met |
-| Clock to output at 2 mV, slower edge | 1.8 ns or less | 1.69 ns | ss_cold, 1.4 V | met |
+| Offset after trim, 0.9 to 1.4 V, 8 mismatch samples | 5 mV or less | 3.25 mV | ss_cold and ss_hot | met |
+| Trim range, lesser reach of codes 0 and 15 | 30 mV or more | 33.9 mV | ss_cold | met |
+| Trim DNL, 4 mismatch samples | 0.75 LSB or less | 0.28 LSB | ss_cold, sample 4 | met |
+| Clock to output at 2 mV, slower edge | 1.8 ns or less | 1.78 ns | ss_cold, 1.4 V | met |
+| 2 mV after 8 cycles 60 mV on the other side (project row) | 0 wrong decisions, 1.8 ns | 0, 1.78 ns | ss_cold, 1.4 V | met |
 | Ramp after trim, 8 mV or more from the threshold | 0 wrong decisions | 0 | every corner, 0.9 and 1.4 V | met |
 | Ramp after trim, 28 mV of part offset (project row) | 0 wrong decisions | 0 | every corner, 0.9 and 1.4 V, both signs | met |
 | Ramp after trim, 3 mismatch samples (project row) | 0 wrong decisions | 0 | ss_cold, 0.9 V, samples 1 to 3 | met |
-| Threshold error, codes 0, 7, 15, 0.9 and 1.4 V (project row) | 3 mV or less | 6.25 mV | ss_hot, code 15, THR 3, 1.4 V | missed, pending |
-| Threshold points with no single trip point (project row) | 0 | 1 | ss_hot, 0.9 V | missed, pending |
-| Decision memory at the middle code, 0.9 and 1.4 V (project row) | 0.25 mV or less | 0.36 mV | ff_hot, 0.9 V | missed, pending |
-| Input-referred noise, estimate from .noise | 1.2 mV rms or less | 0.80 mV | ff_hot | met |
-| Power at 250 MHz | 350 uW or less | 382.4 uW | tt | missed, pending |
+| Threshold error, codes 0, 7, 15, 0.9 and 1.4 V (project row) | 3 mV or less | 5.75 mV | ss_hot, code 15, THR 3, 1.4 V | missed, pending |
+| Threshold points with no single trip point (project row) | 0 | 0 | every corner | met |
+| Decision memory at the middle code, 0.9 and 1.4 V (project row) | 0.25 mV or less | 0.28 mV | ss_hot, 0.9 V | missed, pending |
+| Input-referred noise, estimate from .noise | 1.2 mV rms or less | 0.82 mV | ff_hot | met |
+| Power at 250 MHz | 350 uW or less | 388.6 uW | tt | missed, pending |
 | Model against transistors, trip point at 16 codes | 1 mV or less | 0.25 mV | every corner | met |
-| Trim search on the model and on the transistors (project row) | same code | 1 code apart | ss_hot | missed, pending |
-| Latch resolve time in its own testbench (pumice_latch) | 0.8 ns or less | 1.08 ns | ss_cold | missed, pending |
-| Offset after trim, stretch | 3 mV or less | 3.75 mV | ss_cold, sample 7 | missed (stretch) |
-| Delay at tt, stretch | 1.0 ns or less | 1.19 ns | tt, 0.9 and 1.15 V | missed (stretch) |
+| Trim search on the model and on the transistors (project row) | same code | same code | every corner | met |
+| Latch resolve time in its own testbench (pumice_latch) | 0.8 ns or less | 1.16 ns | ss_cold | missed, pending |
+| Offset after trim, stretch | 3 mV or less | 3.25 mV | ss_cold and ss_hot | missed (stretch) |
+| Delay at tt, stretch | 1.0 ns or less | 1.27 ns | tt, 0.9 and 1.15 V | missed (stretch) |
 
-The LSB is 4.46, 5.30, 6.18 and 6.22 mV at ss_cold, tt, ss_hot and ff_hot. The delay is 1.41 ns at
-worst at ss_hot, the slow and hot corner that the second latch missed, and the regenerative stage
-commits after the drain nodes have fallen 0.35 V (ff_hot) to 0.81 V (ss_cold). The threshold error
-is negative at every corner and largest at 1.4 V and the end codes, from a threshold gain that falls
-to about 0.91 there. The power misses by 32 uW: the clock driver draws about 67 uW into the drawn
-latch's clock wiring and gates, and the two tails 180 uW, which the delay at ss_cold needs. The
-untrimmed offset of the mismatch samples reaches about 28 mV at ff_hot, where the regenerative
-stage's low-threshold inputs conduct from the clock edge; the trim covers it at every corner.
+The LSB is 4.54, 5.39, 6.48 and 6.48 mV at ss_cold, tt, ss_hot and ff_hot. The delay is 1.48 ns at
+worst at ss_hot and 1.78 ns at ss_cold and 1.4 V, about 20 ps inside the limit, and the regenerative
+stage commits after the drain nodes have fallen 0.37 V (ff_hot) to 0.83 V (ss_cold). The threshold
+error is negative at 1.4 V, largest at the end codes, from a threshold gain that falls with the
+common mode, and positive at 0.9 V at the slow corners (up to 4.25 mV at ss_cold, code 7). The power
+misses by 39 uW, most of it the two 50 uA tails, which the delay at ss_cold needs, and the clock
+driver into the drawn latch's clock wiring. The untrimmed offset at ff_hot, where the regenerative
+stage decides from the clock edge, is set mostly by its cross-coupled pair, now 2/0.25 um. The
+decision memory left is the threshold devices' kickback into the string's MIM capacitors.
 doc/design_notes.rst keeps the drawings, the sizing rounds and every attempt on the open rows,
 doc/design_review.rst the faults found in the plan and what held, and signoff/pending lists every
 row and part that is not met or not built, the zero-cross threshold among them. The model's
 trim-yield record (`make trim-yield`, from the CI run above, in the datasheet) trims 1000 model
-parts a corner and leaves none above 5 mV at any corner. The crossings (`make crossings`, run on
-commit 6701b51, table in the design notes) hold the function and the delay at every crossing on the
-schematic and on the extracted core; the memory misses at 0.9 V there too, and on the bare schematic,
-without the drawing's wiring, the reach at ss_cold is 26.7 mV against 30. The threshold errors on
-mismatch samples (`make threshold-mismatch`) have not been run on this latch.
+parts a corner and leaves one part above 5 mV at ss_hot and one at ff_hot. The
+crossings (`make crossings`) and the threshold errors on mismatch samples (`make
+threshold-mismatch`) have not been run on this latch. On the schematic without the drawing's wiring
+the reach at ss_cold is 31.1 mV (`signoff sim` of trim_range on commit 0c1e1fa).
 
 Pins
 ----
