@@ -316,8 +316,8 @@ After the third latch
      - Covered by
      - Held
    * - U1
-     - 2 mV past the trip point after eight cycles 60 mV on the other side: wrong for up to four cycles.
+     - 2 mV past the trip point after eight cycles 60 mV beyond it: wrong up to four cycles.
      - serious
-     - Trim units switched at their gates; a weak XP-XN equaliser in reset.
+     - Trim units switched at their gates; weak XP-XN equaliser in reset.
      - step_errors, step_delay
-     - Yes: none wrong, 1.78 ns.
+     - Yes: none wrong, 1.78 ns, CI of 0c1e1fa.
