@@ -67,10 +67,10 @@ nfet("MTHRESHOLD_N", "XP", "TH_N", "THRESHOLD_TAIL", note="end width ratio 34:19
 nfet("MTHRESHOLD_P", "XN", "TH_P", "THRESHOLD_TAIL", **threshold)
 
 # PRECHARGE
-# The tails run on through reset, so the input still pulls XP and XN apart there, and after a held
-# input the drain nodes were still settling at the next rising CKI. The equalising halves join them.
-# That difference is also the input stage's lead over the regenerative stage at ff_hot, which
-# decides from the clock edge there, so the equaliser is kept weak.
+# The tails run on through reset, so the input still pulls XP and XN apart there, and at ss_cold the
+# drain nodes settle only late in the reset. The equalising halves join them. The same difference is
+# the input stage's lead over the regenerative stage, which decides from the clock edge at ff_hot, so
+# the equaliser is kept weak.
 for net in ("XP", "XN"):
     pfet(f"MRESET_{net}", net, "CKI", "VDD", PRECHARGE_W, 0.15, note="carries a whole tail in reset" if net == "XP" else "")
 pfet("MEQUALISE_P", "XP", "CKI", "XN", EQUALISE_W, 0.15, note="one half beside each precharge pfet")
