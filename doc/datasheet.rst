@@ -281,9 +281,10 @@ These rows are not met on the extracted core, and signoff/pending lists them wit
 The design notes record the attempts on each. The figures come from the CI run of commit 0c1e1fa on
 the extracted core.
 
-- Power: 388.6 uW at tt against 350 uW. The two 50 uA tails draw about 180 uW and the clock driver
-  drives the latch's clock wiring and gates; tails of 45 uA would meet the power only with a delay
-  above 1.8 ns at ss_cold.
+- Power: 388.6 uW at tt against 350 uW. Most of it is the two 50 uA tails (about 180 uW in the
+  split measured on the third latch as first drawn, design notes) and the clock driver into the
+  latch's clock wiring and gates; tails of 45 uA would meet the power only with a delay above 1.8 ns
+  at ss_cold.
 - Threshold error: at 1.4 V every threshold step is short, most at the end trim codes, up to
   5.75 mV at 60 mV (ss_hot, code 15), and at 0.9 V the steps at the slow corners are long, up to
   4.25 mV (ss_cold, code 7), against the project's 3 mV row. The ramp rows, which the threshold
@@ -293,7 +294,8 @@ the extracted core.
   devices' kickback held on TH_P and TH_N by the string's MIM capacitors.
 - Latch-side offset: the regenerative stage decides from the clock edge at ff_hot, so its own
   mismatch reaches the input there; the code-8 trip points of eight fixed-seed draws at ff_hot
-  spread from -12.0 to 27.1 mV (15.1 mV rms, the fixture's trip search, not a CI row). The trim
+  spread from -12.0 to 27.1 mV (15.1 mV rms, the fixture's trip search on the extracted core of
+  commit 0595308, 26 December 2026, not a CI row). The trim
   covers it, but part of such an offset returns at the upper thresholds, and the threshold bench has
   not been run on mismatch samples of this latch.
 - The latch's own resolve time, in its own testbench with a faster clock edge, is 1.16 ns at ss_cold

@@ -583,8 +583,9 @@ Untrimmed offset at ff_hot
    from the clock edge at ff_hot. With the 1 um equalising halves, one of eight trim samples at ff_hot
    ended beyond the reach (31.25 mV after trim) and two of trim_dnl's four samples had no trip point
    at code 0 (``signoff run`` of commit 63d1396 in the work tree, stopped before its end). The
-   fixture's code-8 trip search on fixed-seed draws of the extracted core at ff_hot showed why (each
-   device takes its draw in netlist order, so only runs of one netlist are the same parts):
+   fixture's code-8 trip search on fixed-seed draws of the extracted core at ff_hot showed why (runs
+   of 26 December 2026 on the extracted latches of commits 3074c07, 63d1396 and 0595308; each device
+   takes its draw in netlist order, so only runs of one netlist are the same parts):
 
    .. list-table::
       :header-rows: 1

@@ -42,11 +42,12 @@ Results
 -------
 
 The figures below come from one whole run of `.ci/run` in a clean clone of commit 0c1e1fa with an
-empty HOME on 26 December 2026 (70.1 minutes and 513 CPU minutes on 8 cores; corners tt, ss_cold, ss_hot and ff_hot). It ended with
-pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch SIGNOFF PASS, and the three planted
-faults were caught. pumice_latch and pumice_srlatch are extracted from their layouts (capacitance
-only) and pumice_ladder and pumice_clkdrv are schematics with estimated wire loads, so every
-transistor figure is "extracted core". The model rows compare the model with it.
+empty HOME on 26 December 2026 (70.1 minutes and 513 CPU minutes on 8 cores; corners tt, ss_cold,
+ss_hot and ff_hot). It ended with pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch
+SIGNOFF PASS, and the three planted faults were caught. pumice_latch and pumice_srlatch are
+extracted from their layouts (capacitance only) and pumice_ladder and pumice_clkdrv are schematics
+with estimated wire loads, so every transistor figure is "extracted core". The model rows compare
+the model with it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -83,10 +84,10 @@ doc/design_notes.rst keeps the drawings, the sizing rounds and every attempt on 
 doc/design_review.rst the faults found in the plan and what held, and signoff/pending lists every
 row and part that is not met or not built, the zero-cross threshold among them. The model's
 trim-yield record (`make trim-yield`, from the CI run above, in the datasheet) trims 1000 model
-parts a corner and leaves one part above 5 mV at ss_hot and one at ff_hot. The
-crossings (`make crossings`) and the threshold errors on mismatch samples (`make
-threshold-mismatch`) have not been run on this latch. On the schematic without the drawing's wiring
-the reach at ss_cold is 31.1 mV (`signoff sim` of trim_range on commit 0c1e1fa).
+parts a corner and leaves one part above 5 mV at ss_hot and one at ff_hot. The crossings (`make
+crossings`) and the threshold errors on mismatch samples (`make threshold-mismatch`) have not been
+run on this latch. On the schematic without the drawing's wiring the reach at ss_cold is 31.1 mV
+(`signoff sim` of trim_range on commit 0c1e1fa).
 
 Pins
 ----
