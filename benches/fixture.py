@@ -214,22 +214,24 @@ class Macro:
         self.set(sense=sense_mv)
         return self.run(2)[-1] == 1
 
-    def settled_trip_mv(self, guess_mv, strict=True):
-        """Trip point on the settled ramp about guess_mv, after its warm-up; the Macro must hold settled_ramp().
+    def settled_trip_mv(self, guess_mv, strict=True, hold=SETTLED_WARMUP):
+        """Trip point on the settled ramp about guess_mv after `hold` cycles of warm-up; the Macro must hold
+        settled_ramp(hold).
 
         A ramp that never crosses the trip point is moved by its span and run again. Where OUT toggles
         along the ramp, a strict trip point fails; otherwise the ramp is moved until it holds the whole
         toggling stretch, and the level that best splits its decisions is taken.
         """
-        if SETTLED not in self.patterns:
-            raise ValueError("this Macro holds no settled ramp: pass patterns=settled_ramp()")
-        pattern = self.patterns[SETTLED]
+        name = ramp_name(hold)
+        if name not in self.patterns:
+            raise ValueError(f"this Macro holds no settled ramp after {hold} cycles: pass settled_ramp({hold})")
+        pattern = self.patterns[name]
         centre_mv = guess_mv
         for _ in range(SETTLED_ATTEMPTS):
             self.quiet()
-            self.set(sense=centre_mv, **{SETTLED: 1})
-            decided = self.run(len(pattern))[SETTLED_WARMUP:]
-            levels = [centre_mv + value for value in pattern[SETTLED_WARMUP:]]
+            self.set(sense=centre_mv, **{name: 1})
+            decided = self.run(len(pattern))[hold:]
+            levels = [centre_mv + value for value in pattern[hold:]]
             if all(decided):
                 centre_mv -= 2 * SETTLED_SPAN_MV
             elif not any(decided):
@@ -313,8 +315,12 @@ def triangle(span_mv, rate_mv, settle):
     return Corners([(0, -span_mv), (settle, -span_mv), (settle + half, span_mv), (settle + 2 * half, -span_mv)])
 
 
-def settled_ramp():
-    return {SETTLED: rising_ramp(SETTLED_SPAN_MV, SETTLED_STEP_MV, SETTLED_WARMUP)}
+def settled_ramp(hold=SETTLED_WARMUP):
+    return {ramp_name(hold): rising_ramp(SETTLED_SPAN_MV, SETTLED_STEP_MV, hold)}
+
+
+def ramp_name(hold):
+    return SETTLED if hold == SETTLED_WARMUP else f"{SETTLED}{hold}"
 
 
 def rising_ramp(span_mv, step_mv, warmup):

@@ -5,12 +5,16 @@ import re
 import subprocess
 from pathlib import Path
 
-from fixture import (FIRST_EDGE_NS, PERIOD_NS, ROOT, SEARCH_VCM, LatchBlock, Macro, Tester, environment,
-                     report, settled_ramp)
+from fixture import (FIRST_EDGE_NS, PERIOD_NS, ROOT, SEARCH_VCM, SETTLED_WARMUP, LatchBlock, Macro, Tester,
+                     environment, report, settled_ramp)
 
 from pumice import measure, model, trim
 
 FIT_CODES = (0, 5, 10, 15)
+# The part runs with its code held and its clock on. The macro's trip points after twice the fixture's
+# warm-up must equal those after the warm-up alone (hold_shift_mv), or the ramp starts on a node still
+# settling.
+RUNNING_HOLD = 2 * SETTLED_WARMUP
 OVERDRIVES_MV = (1.0, 3.0, 10.0)
 DELAY_CODE = 8
 DELAY_CYCLES = 5       # the sign alternates, so four edges follow a decision of the other sign
@@ -72,14 +76,19 @@ def noise_mv(folder):
 
 # MACRO
 
-def macro_trips(macro, parameters):
-    """Settled trip points of the macro at all 16 codes, each ramp centred on the model's prediction."""
+def macro_trips(macro, parameters, hold):
+    """Trip points of the macro at all 16 codes after `hold` cycles at the ramp's foot, each ramp centred
+    on the model's prediction, so that both holds see the same levels."""
     macro.set(vcm=SEARCH_VCM, thr=0, cal=0)
     trips = []
     for code in range(16):
         macro.set(code=code)
-        trips.append(macro.settled_trip_mv(model.trip_law_mv(parameters, code), strict=False))
+        trips.append(macro.settled_trip_mv(model.trip_law_mv(parameters, code), strict=False, hold=hold))
     return trips
+
+
+def largest_difference(first, second):
+    return max(abs(one - other) for one, other in zip(first, second))
 
 
 def main():
@@ -107,13 +116,18 @@ def main():
         report(name, value, 6)
 
     # MACRO AND MODEL
-    macro = Macro(patterns=settled_ramp())
-    transistors = macro_trips(macro, parameters)
+    # The model runs with the parameters above, which the model record and the datasheet carry.
+    macro = Macro(patterns={**settled_ramp(), **settled_ramp(RUNNING_HOLD)})
+    settled = macro_trips(macro, parameters, SETTLED_WARMUP)
+    running = macro_trips(macro, parameters, RUNNING_HOLD)
     predicted = model.model_trips_mv(parameters, folder)
-    for code, (trip, modelled) in enumerate(zip(transistors, predicted)):
+    for code, (trip, held, modelled) in enumerate(zip(settled, running, predicted)):
         report(f"trip_code{code:02d}_mv", trip)
+        report(f"running_trip_code{code:02d}_mv", held)
         report(f"model_trip_code{code:02d}_mv", modelled)
-    report("trip_error_mv", max(abs(trip - modelled) for trip, modelled in zip(transistors, predicted)))
+    report("trip_error_mv", largest_difference(settled, predicted))
+    report("running_trip_error_mv", largest_difference(running, predicted))
+    report("hold_shift_mv", largest_difference(running, settled))
 
     # THE SEARCH ON BOTH
     on_macro = trim.search(Tester(macro))
@@ -128,8 +142,10 @@ def main():
     record = {
         "corner": environment("CORNER"),
         "parameters": dataclasses.asdict(parameters),
-        "block": {"codes": FIT_CODES, "trips_mv": fitted, "overdrives_mv": OVERDRIVES_MV, "tcq_ns": delays},
-        "macro": {"trips_mv": transistors, "search": on_macro.steps, "code": on_macro.code},
+        "block": {"codes": FIT_CODES, "trips_mv": fitted, "hold_cycles": SETTLED_WARMUP,
+                  "overdrives_mv": OVERDRIVES_MV, "tcq_ns": delays},
+        "macro": {"trips_mv": running, "hold_cycles": RUNNING_HOLD, "settled_trips_mv": settled,
+                  "settled_hold_cycles": SETTLED_WARMUP, "search": on_macro.steps, "code": on_macro.code},
         "model": {"trips_mv": predicted, "search": on_model.steps, "code": on_model.code},
     }
     (folder / "model_record.json").write_text(json.dumps(record, indent=1) + "\n")

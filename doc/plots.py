@@ -42,7 +42,8 @@ def trip_points(runs, out):
                   label=f"{corner}, extracted")
     axes.set_xlabel("trim code")
     axes.set_ylabel("trip point, mV")
-    axes.set_title("Trip point at THR 0, 1.15 V common mode")
+    hold = model_record(runs, CORNERS[0])["macro"]["hold_cycles"]
+    axes.set_title(f"Trip point at THR 0, 1.15 V common mode, each code held {hold} cycles")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     save(figure, out / "datasheet_trip_points.png")
@@ -137,16 +138,19 @@ def model_table(runs, out, run):
         "     - TCQ_1MV, ns",
         "     - TAU, ns",
         "     - noise, mV rms",
-        "     - trip_error_mv",
+        "     - largest trip difference, mV, code held 16 and 32 cycles",
         "     - code found, macro and model",
     ]
     for corner in CORNERS:
         record = model_record(runs, corner)
         parameters = record["parameters"]
-        error = max(abs(macro - model) for macro, model in zip(record["macro"]["trips_mv"], record["model"]["trips_mv"]))
+        macro, modelled = record["macro"], record["model"]["trips_mv"]
+        settled, running = (max(abs(trip - model) for trip, model in zip(macro[key], modelled))
+                            for key in ("settled_trips_mv", "trips_mv"))
         lines += [f"   * - {corner}", f"     - {parameters['vos_mv']:.2f}", f"     - {parameters['slope_mv']:.2f}",
                   f"     - {parameters['width_units']:.1f}", f"     - {parameters['tcq_1mv_ns']:.3f}",
-                  f"     - {parameters['tau_ns']:.3f}", f"     - {parameters['noise_mv']:.2f}", f"     - {error:.2f}",
+                  f"     - {parameters['tau_ns']:.3f}", f"     - {parameters['noise_mv']:.2f}",
+                  f"     - {settled:.2f} and {running:.2f}",
                   f"     - {record['macro']['code']} and {record['model']['code']}"]
     (out / "datasheet_model.rst").write_text("\n".join(lines) + "\n")
     print(f"wrote {out / 'datasheet_model.rst'}")
