@@ -11,9 +11,9 @@ from fixture import (FIRST_EDGE_NS, PERIOD_NS, ROOT, SEARCH_VCM, SETTLED_WARMUP,
 from pumice import measure, model, trim
 
 FIT_CODES = (0, 5, 10, 15)
-# The part runs with its code held and its clock on. The macro's trip points after twice the fixture's
-# warm-up must equal those after the warm-up alone (hold_shift_mv), or the ramp starts on a node still
-# settling.
+# The part runs with its code held and its clock on, so the block's fit and the macro's comparison hold
+# each code this long. The macro's trip points after the fixture's warm-up alone must equal them
+# (hold_shift_mv), or the ramp starts on a node still settling.
 RUNNING_HOLD = 2 * SETTLED_WARMUP
 OVERDRIVES_MV = (1.0, 3.0, 10.0)
 DELAY_CODE = 8
@@ -25,14 +25,14 @@ NOISE_DECK = ROOT / "benches" / "noise.sp"
 # BLOCK RUNS
 
 def block_trips(block):
-    """Settled trip points at the fit codes, each ramp centred on the straight line through the ends."""
+    """Running trip points at the fit codes, each ramp centred on the straight line through the ends."""
     block.set(vcm=SEARCH_VCM, thr=0, cal=0)
     low, high = block.end_trips_mv()
     lsb = measure.end_lsb(low, high)
     trips = []
     for code in FIT_CODES:
         block.set(code=code)
-        trips.append(block.settled_trip_mv(low + code * lsb, strict=False))
+        trips.append(block.settled_trip_mv(low + code * lsb, strict=False, hold=RUNNING_HOLD))
     return trips
 
 
@@ -97,7 +97,7 @@ def main():
     # LATCH BLOCK: TRIM LAW AND DELAY
     delay_patterns = {f"overdrive{index}": [overdrive * (-1) ** (cycle + 1) for cycle in range(DELAY_CYCLES)]
                       for index, overdrive in enumerate(OVERDRIVES_MV)}
-    block = LatchBlock(patterns={**settled_ramp(), **delay_patterns}, save=("out", "clk"))
+    block = LatchBlock(patterns={**settled_ramp(RUNNING_HOLD), **delay_patterns}, save=("out", "clk"))
     fitted = block_trips(block)
     for code, trip in zip(FIT_CODES, fitted):
         report(f"block_trip_code{code:02d}_mv", trip)
@@ -105,7 +105,8 @@ def main():
     law = model.Parameters(vos_mv=vos, slope_mv=slope, width_units=width)
 
     block.set(code=DELAY_CODE)
-    delays = block_delays(block, block.settled_trip_mv(model.trip_law_mv(law, DELAY_CODE), strict=False))
+    delays = block_delays(block, block.settled_trip_mv(model.trip_law_mv(law, DELAY_CODE), strict=False,
+                                                       hold=RUNNING_HOLD))
     block.close()
     for overdrive, delay in zip(OVERDRIVES_MV, delays):
         report(f"block_tcq_{overdrive:g}mv_ns", delay)
@@ -142,7 +143,7 @@ def main():
     record = {
         "corner": environment("CORNER"),
         "parameters": dataclasses.asdict(parameters),
-        "block": {"codes": FIT_CODES, "trips_mv": fitted, "hold_cycles": SETTLED_WARMUP,
+        "block": {"codes": FIT_CODES, "trips_mv": fitted, "hold_cycles": RUNNING_HOLD,
                   "overdrives_mv": OVERDRIVES_MV, "tcq_ns": delays},
         "macro": {"trips_mv": running, "hold_cycles": RUNNING_HOLD, "settled_trips_mv": settled,
                   "settled_hold_cycles": SETTLED_WARMUP, "search": on_macro.steps, "code": on_macro.code},

@@ -148,9 +148,9 @@ extracted core.
 
 .. figure:: datasheet_trip_points.png
 
-   Trip point against trim code at THR 0 and 1.15 V, CAL clear: the extracted macro (settled trip
-   points on a slow ramp, 0.5 mV steps) and the model fitted to four codes of the latch block
-   runs.
+   Trip point against trim code at THR 0 and 1.15 V, CAL clear: the extracted macro (each code held
+   32 cycles with the clock running, then a slow ramp of 0.5 mV steps) and the model fitted to four
+   codes of the latch block runs.
 
 .. figure:: datasheet_delay.png
 
@@ -244,14 +244,33 @@ noise sample, and sets OUT after a delay that falls with the overdrive:
      - NOISE_MV
 
 The model bench (``model`` in signoff/pumice.toml) makes the parameters at each corner in the same
-run that judges them. It takes settled trip points of the latch block (pumice_latch with the string,
-clock driver and SR latch around it, extracted) at codes 0, 5, 10 and 15 and fits the trim law by
-least squares, times the latch block's OUT edges at 1, 3 and 10 mV of overdrive for the delay law,
-and runs the noise testbench's deck for the noise. It then takes the extracted macro's settled trip
-points at all 16 codes and the model's in Icarus, and prints the largest difference as
-``trip_error_mv``, which must be 1 mV or less. It also runs the trim search on both and prints the
-two codes. The trip points are taken on a ramp of 0.5 mV steps, so each differs from the one it is
-compared with by a multiple of 0.25 mV.
+run that judges them, and the table below gives them. Each trip point is taken as the part runs, on
+a slow ramp of 0.5 mV steps after the code has been held with the clock running. The bench fits the
+trim law by least squares to the trip points of the latch block (pumice_latch with the string,
+clock driver and SR latch around it, extracted) at codes 0, 5, 10 and 15, each held 32 cycles. It
+times the latch block's OUT edges at 1, 3 and 10 mV of overdrive for the delay law, and runs the
+noise testbench's deck for the noise. It then takes the extracted macro's trip points at all 16
+codes twice, after 16 and after 32 cycles at each code, and the model's in Icarus:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Limit
+   * - ``trip_error_mv``
+     - largest difference between the model and the macro held 16 cycles
+     - 1 mV
+   * - ``running_trip_error_mv``
+     - largest difference between the model and the macro held 32 cycles
+     - 1 mV
+   * - ``hold_shift_mv``
+     - largest change of the macro's trip point from 16 to 32 cycles held
+     - 0.5 mV, one ramp step
+
+Both holds use the same ramp levels, so a trip point that lies within about 0.05 mV of a level
+can move by one step between them. The bench also runs the trim search on both and prints the two
+codes. Each model trip point differs from the macro's by a multiple of 0.25 mV.
 
 .. include:: datasheet_model.rst
 

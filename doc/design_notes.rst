@@ -1259,6 +1259,31 @@ Gate-switched trim
    21.4 units and SLOPE of 75.7, 140.1, 105.7 and 91.9 mV at ss_cold, tt, ss_hot and ff_hot, and the
    production search ends at the same code on the model and on the macro at every corner.
 
+Trip points of the running part
+   With the third latch before its trim was switched at the gates, the macro at ss_hot tripped
+   about 1 mV lower at codes 13 to 15 once the code had been held 64 cycles than after the
+   fixture's 16 cycles of warm-up (45.31 against 46.31 mV at code 15). The model was fitted to
+   block trip points and compared with macro trip points that were both taken after 16 cycles, so
+   it agreed with them (0.25 mV) and not with the running part. The slow node was one of the off
+   units' floating sources.
+
+   On the gate-switched trim no trip point moves with the hold. Fixture runs on the extracted core
+   of the CI run of commit 0c1e1fa, 26 December 2026:
+
+   - Codes 0 and 15 at every corner on a ramp of 0.1 mV steps gave the same trip point after 16
+     and after 128 cycles.
+   - All 16 codes at every corner on the bench's ramp of 0.5 mV steps gave the same trip point
+     after 16 and after 96 cycles, but for codes 0 and 2 at ss_cold, which moved one step.
+   - Those two, on a ramp of 0.05 mV steps, gave the same trip point after 16, 32 and 96 cycles
+     (-34.375 and -25.125 mV, to 0.025 mV). Each lies within 0.05 mV of a level of the coarser ramp.
+
+   The model bench now fits the trim law to block trip points after a 32-cycle hold, and compares
+   the model with the macro's trip points after 16 and after 32 cycles (rows model_trip and
+   model_trip_running). The row model_hold allows the two holds one ramp step of difference,
+   because of the level effect above. ``sim model`` at ss_hot with the 32-cycle fit (26 December
+   2026) gave the same parameters as the CI run of commit 0c1e1fa and met both new rows (0.25 and
+   0 mV). It took 13.8 minutes alone on the machine.
+
 Trim yield
    ``make trim-yield`` (its steps run by hand on commit b495109: the model bench at the three
    corners and trim_dnl on 4 mismatch samples a corner) trims 1000 model parts a corner. The
@@ -1537,10 +1562,12 @@ The run of ``.ci/run`` in a clean clone of commit 0c1e1fa (gate-switched trim, e
 SIGNOFF PASS for pumice_srlatch, and caught the three planted faults. Its rows took 59.6 minutes and
 its planted faults 10.3. Summed over each testbench's runs, from the times of their logs, ramp took
 110 minutes, trim 87, trim_dnl 75, threshold 53, model 47, step 44, trim_range 11, delay 10.5,
-memory 10 and power 4. A delay run took about 53 s against 18 s in the run of commit b16313d, so
-the transients of this latch run about three times slower; the cause has not been found. The run is
-over the 30 minutes aimed at, and at 513 CPU minutes a 2-core machine would need over 4 hours, past
-the 120-minute limit.
+memory 10 and power 4. A delay run took about 53 s against 18 s in the run of commit b16313d. The
+latch is not the cause. On 26 December 2026 ``sim delay`` at tt and 1.15 V, alone on the machine,
+took 32.5 s on a build of commit b16313d and 33.4 s on commit 683267a, so the machine itself ran
+slower than on the day of the earlier run, and three runs at once took 44 to 48 s each. The run is
+over the 30 minutes aimed at, and at 513 CPU minutes a 2-core machine of the same speed would need
+over 4 hours, past the 120-minute limit.
 
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested
