@@ -143,7 +143,7 @@ Curves
 ------
 
 The curves come from the model bench at the four corners and the ramp bench at tt and 0.9 V, taken
-from the CI run of commit 0c1e1fa (the runs that ``make datasheet-plots`` repeats), all on the
+from the CI run of commit aafb5a1 (the runs that ``make datasheet-plots`` repeats), all on the
 extracted core.
 
 .. figure:: datasheet_trip_points.png
@@ -199,13 +199,13 @@ in operation.
 .. figure:: datasheet_trim_search.png
 
    The search on one part at tt: the code tried at each step and its count of high decisions,
-   on the extracted macro and on the model (model bench at tt, CI run of commit 0c1e1fa).
+   on the extracted macro and on the model (model bench at tt, CI run of commit aafb5a1).
 
 Trim yield
 ~~~~~~~~~~
 
 The records below come from the steps of ``make trim-yield`` run on the model and trim_dnl runs of
-the CI run of commit 0c1e1fa: the search above, unchanged, on 1000 parts of the real-number model at
+the CI run of commit aafb5a1: the search above, unchanged, on 1000 parts of the real-number model at
 each corner, with the model's parameters and the spreads of the trim_dnl mismatch samples, pooled
 over the corners at 8.9 mV rms. A second record draws the offsets at 7.5 mV rms, the widest spread
 that the reach covers to 4 sigma. No part is rejected in either. One accepted part in 1000 at ss_hot
@@ -284,7 +284,7 @@ Layout
 
 .. figure:: pumice_latch.png
 
-   pumice_latch, 22398 um2 (layout area, CI run of commit 0c1e1fa) as drawn by layout/pumice_latch.tcl:
+   pumice_latch, 22398 um2 (layout area, CI run of commit aafb5a1) as drawn by layout/pumice_latch.tcl:
    the input pairs in interleaved 1 um fingers with dummies, the trim halves beside them with room
    left for a fine array, the tail units about a common centroid below, and the regenerative stage
    above, mirrored about the cell's axis.
@@ -297,7 +297,7 @@ Known limitations
 -----------------
 
 These rows are not met on the extracted core, and signoff/pending lists them with their reasons.
-The design notes record the attempts on each. The figures come from the CI run of commit 0c1e1fa on
+The design notes record the attempts on each. The figures come from the CI run of commit aafb5a1 on
 the extracted core.
 
 - Power: 388.6 uW at tt against 350 uW. Most of it is the two 50 uA tails (about 180 uW in the

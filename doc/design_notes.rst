@@ -1569,6 +1569,13 @@ slower than on the day of the earlier run, and three runs at once took 44 to 48 
 over the 30 minutes aimed at, and at 513 CPU minutes a 2-core machine of the same speed would need
 over 4 hours, past the 120-minute limit.
 
+The run of ``.ci/run`` in a clean clone of commit aafb5a1 (the model bench with the 32-cycle hold)
+with an empty HOME on 26 December 2026 took 88.1 minutes on 8 cores and 626 CPU minutes, ended
+SIGNOFF OPEN for pumice and pumice_latch and SIGNOFF PASS for pumice_srlatch, and caught the three
+planted faults. Its rows took 68.7 minutes and its planted faults 19.2. The model bench took about
+27 minutes a corner, 106 CPU minutes against 47, and the planted fault on trim bit 2 reran it at
+every corner. The other testbenches took about what they took in the run of commit 0c1e1fa.
+
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested
 measurements of the ``pumice`` package.

@@ -321,3 +321,9 @@ After the third latch
      - Trim units switched at their gates; weak XP-XN equaliser in reset.
      - step_errors, step_delay
      - Yes: none wrong, 1.78 ns, CI of 0c1e1fa.
+   * - U2
+     - Model 1 mV above the running macro at ss_hot, codes 13 to 15, unseen after 16 warm-up cycles.
+     - moderate
+     - Fit and comparison after 32 held cycles. Gate-switched trim removed the slow node.
+     - model_trip_running, model_hold
+     - Yes: 0.25 and 0 mV, CI of aafb5a1.

@@ -41,8 +41,8 @@ in Magic, and every bench of the macro simulates them as extracted.
 Results
 -------
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit 0c1e1fa with an
-empty HOME on 26 December 2026 (70.1 minutes and 513 CPU minutes on 8 cores; corners tt, ss_cold,
+The figures below come from one whole run of `.ci/run` in a clean clone of commit aafb5a1 with an
+empty HOME on 26 December 2026 (88.1 minutes and 626 CPU minutes on 8 cores; corners tt, ss_cold,
 ss_hot and ff_hot). It ended with pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch
 SIGNOFF PASS, and the three planted faults were caught. pumice_latch and pumice_srlatch are
 extracted from their layouts (capacitance only) and pumice_ladder and pumice_clkdrv are schematics
@@ -66,6 +66,8 @@ the model with it.
 | Input-referred noise, estimate from .noise | 1.2 mV rms or less | 0.82 mV | ff_hot | met |
 | Power at 250 MHz | 350 uW or less | 388.6 uW | tt | missed, pending |
 | Model against transistors, trip point at 16 codes | 1 mV or less | 0.25 mV | every corner | met |
+| Model against transistors, each code held 32 cycles (project row) | 1 mV or less | 0.25 mV | every corner | met |
+| Trip point change from 16 to 32 cycles held (project row) | one 0.5 mV ramp step or less | 0 | every corner | met |
 | Trim search on the model and on the transistors (project row) | same code | same code | every corner | met |
 | Latch resolve time in its own testbench (pumice_latch) | 0.8 ns or less | 1.16 ns | ss_cold | missed, pending |
 | Offset after trim, stretch | 3 mV or less | 3.25 mV | ss_cold and ss_hot | missed (stretch) |
@@ -107,8 +109,10 @@ Pins
 The threshold string is filtered by two MIM capacitors on each of TH_P and TH_N. After the clock
 starts, kickback moves the bias and threshold nodes for several cycles, and at the end trim codes it
 holds TH_P and TH_N apart by a few mV. The testbenches therefore take the reach, the trimmed offset
-and every threshold point as settled trip points, on a slow ramp after 16 cycles. After a THR
-change, the function testbench judges decisions 20 mV from the threshold from the sixth cycle on.
+and every threshold point as settled trip points, on a slow ramp after 16 cycles. The model
+testbench shows that 16 cycles are enough, because the macro's 16 trip points after 32 cycles at
+each code are the same at every corner. After a THR change, the function testbench judges
+decisions 20 mV from the threshold from the sixth cycle on.
 
 Trim procedure
 --------------
@@ -136,12 +140,12 @@ make test       # the model's Icarus testbench, then the tests of the trim proce
 ```
 
 `make typical` prints each figure and leaves its decks and logs under build/signoff/. It has not
-been timed since the model bench joined it, whose run at tt took about 8 minutes in the CI run of
-commit e364433. It exits non-zero while a row misses at tt, which the threshold rows now do.
-The whole sign-off over corners and mismatch is `.ci/run`, which builds the netlists and layouts,
-runs `make test`, then `signoff run` on every configuration in signoff/ (pumice.toml for the macro,
-pumice_latch.toml and pumice_srlatch.toml for the drawn cells: DRC, LVS, extraction and each cell's
-own row). Longer runs stay outside CI: `make crossings` (the crossings of the specification's
+been timed since the model bench joined it, whose run at tt took 27 minutes in the CI run of commit
+aafb5a1, beside seven other runs. It exits non-zero while a row misses at tt, which the threshold
+rows now do. The whole sign-off over corners and mismatch is `.ci/run`, which builds the netlists
+and layouts, runs `make test`, then `signoff run` on every configuration in signoff/ (pumice.toml
+for the macro, pumice_latch.toml and pumice_srlatch.toml for the drawn cells: DRC, LVS, extraction
+and each cell's own row). Longer runs stay outside CI: `make crossings` (the crossings of the specification's
 ranges), `make threshold-mismatch`, `make trim-yield` (the trim search on 1000 model parts a corner)
 and `make datasheet-plots` (the datasheet's curves). Icarus Verilog runs the model, and the
 datasheet's curves and the trim-yield figure need matplotlib, which `make test` installs.
