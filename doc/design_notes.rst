@@ -1262,10 +1262,11 @@ Gate-switched trim
 Trip points of the running part
    With the third latch before its trim was switched at the gates, the macro at ss_hot tripped
    about 1 mV lower at codes 13 to 15 once the code had been held 64 cycles than after the
-   fixture's 16 cycles of warm-up (45.31 against 46.31 mV at code 15). The model was fitted to
-   block trip points and compared with macro trip points that were both taken after 16 cycles, so
-   it agreed with them (0.25 mV) and not with the running part. The slow node was one of the off
-   units' floating sources.
+   fixture's 16 cycles of warm-up (45.31 against 46.31 mV at code 15, the same ramp on the extracted
+   core of that latch). The model was fitted to block trip points and compared with macro trip
+   points that were both taken after 16 cycles, so it agreed with them (0.25 mV) and not with the
+   running part. The likely slow node, an off unit's floating source, is gone with the gate
+   switches.
 
    On the gate-switched trim no trip point moves with the hold. Fixture runs on the extracted core
    of the CI run of commit 0c1e1fa, 26 December 2026:
@@ -1280,9 +1281,9 @@ Trip points of the running part
    The model bench now fits the trim law to block trip points after a 32-cycle hold, and compares
    the model with the macro's trip points after 16 and after 32 cycles (rows model_trip and
    model_trip_running). The row model_hold allows the two holds one ramp step of difference,
-   because of the level effect above. ``sim model`` at ss_hot with the 32-cycle fit (26 December
-   2026) gave the same parameters as the CI run of commit 0c1e1fa and met both new rows (0.25 and
-   0 mV). It took 13.8 minutes alone on the machine.
+   because of the level effect above. The CI run of commit aafb5a1 gave the same parameters as
+   that of commit 0c1e1fa at every corner, with running_trip_error_mv of 0.25 mV and hold_shift_mv
+   of 0 at every corner. ``sim model`` at ss_hot took 13.8 minutes alone on the machine.
 
 Trim yield
    ``make trim-yield`` (its steps run by hand on commit b495109: the model bench at the three
