@@ -139,6 +139,11 @@ several runs at tt (mismatch samples or common modes) give their median as the t
 
 .. include:: datasheet_table.rst
 
+The specification takes the trim range on the schematic. Without the drawing's wiring the lesser
+reach of codes 0 and 15 is 31.1 mV at ss_cold, 39.3 mV at tt, 45.9 mV at ss_hot and 49.1 mV at
+ff_hot (``signoff sim --schematic`` of trim_range on commit f85be81, not a CI row); the table gives
+the extracted core's.
+
 Curves
 ------
 
@@ -195,6 +200,17 @@ a tester object, as follows.
 
 The code is written to the TRIM pins (or a fuse or register outside the macro) and CAL is held low
 in operation.
+
+The offset after trim holds only at the supply and temperature at which the search ran, because the
+trim step changes with both, most with temperature. At the tt process it grows from 5.4 mV at 1.8 V
+and 27 C to 6.5 mV at 1.98 V and 125 C, so there a held code trips further out than at a search at
+1.8 V, 27 C and 1.15 V, the more the further the code lies from the middle: codes 0 and 15 by 8.5 mV
+at 0.9 V and 8.0 mV at 1.15 V, code 8 by 0.5 mV. Between 1.62 and 1.98 V at 27 C the end codes' trip
+points differ by up to 2.5 mV at 0.9 and 1.4 V. (These are the fixture's settled trip points at
+codes 0, 8 and 15, 0.9 to 1.4 V, in 0.5 mV ramp steps, on the extracted core of commit aafb5a1, 26
+December 2026, not a CI row.) A code found at 1.8 V and 27 C and then held leaves a part at code 0
+or 15 more than 5 mV off at 1.98 V and 125 C and 0.9 to 1.15 V, past the offset after trim on which
+the ramp's 8 mV guard counts, so the search is run at the supply and temperature of use.
 
 .. figure:: datasheet_trim_search.png
 
@@ -305,9 +321,9 @@ the extracted core.
   latch's clock wiring and gates; tails of 45 uA would meet the power only with a delay above 1.8 ns
   at ss_cold.
 - Threshold error: at 1.4 V every threshold step is short, most at the end trim codes, up to
-  5.75 mV at 60 mV (ss_hot, code 15), and at 0.9 V the steps at the slow corners are long, up to
-  4.25 mV (ss_cold, code 7), against the project's 3 mV row. The ramp rows, which the threshold
-  error feeds, make no wrong decision at any corner.
+  5.75 mV at 60 mV (ss_hot, code 15). At 0.9 V the steps can be long: at code 7 at every corner and
+  at code 15 at the slow corners, up to 4.25 mV (ss_cold, code 7), against the project's 3 mV row.
+  The ramp rows, which the threshold error feeds, make no wrong decision at any corner.
 - Decision memory: the trip point after a high decision lies 0.28 mV below the one after a low
   decision at ss_hot and 0.9 V, against the project's 0.25 mV row. Most of it is the threshold
   devices' kickback held on TH_P and TH_N by the string's MIM capacitors.

@@ -454,8 +454,8 @@ Drawn third latch
    into the stage, 25.5 fF in all.
 
 Threshold gain
-   Every threshold error of the third latch is negative and grows with the threshold: at ss_hot and
-   1.4 V the gain is about 0.95 at code 7 and 0.91 at codes 0 and 15, and at ss_cold it is near one
+   At 1.4 V every threshold error of the third latch is negative and grows with the threshold: at ss_hot
+   and 1.4 V the gain is about 0.95 at code 7 and 0.91 at codes 0 and 15, and at ss_cold it is near one
    (``sim threshold`` at those points, schematic with drawing loads). A DC balance of the input stage
    alone (ngspice .dc of pumice_latch in reset at ss_hot, 1.4 V, the drain nodes at balance when XP
    equals XN) gives -1.3 mV at code 7 and -3.1 mV at code 0 at 60 mV, about half of the transient

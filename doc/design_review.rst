@@ -245,7 +245,7 @@ commit 040b197 on the extracted core.
        L = 2 um), made of the same 1 um fingers as the units, on equal tails, the sense pair as wide
        as the threshold side at the middle code to the nearest finger.
      - threshold_error and threshold_undecided at every corner.
-     - No. The threshold error is negative everywhere and reaches 6.25 mV at ss_hot and 1.4 V (5.25 mV at ss_cold and 4.75 mV at tt, 1.4 V), from a threshold gain near 0.95 at code 7 and 0.91 at the end codes. It is pending with four attempts.
+     - No. At 1.4 V the threshold error is negative at every corner and code, up to 5.75 mV at ss_hot (code 15); at 0.9 V the step at code 7 is long at every corner, up to 4.25 mV at ss_cold (CI of aafb5a1). It is pending with four attempts.
    * - T4
      - The step between codes 7 and 8 (30 units) had a sigma of about 0.22 LSB and the LSB reached
        7.01 mV at ff_hot, so 34 of 1000 model parts kept more than 5 mV after trim.
@@ -327,3 +327,9 @@ After the third latch
      - Fit and comparison after 32 held cycles. Gate-switched trim removed the slow node.
      - model_trip_running, model_hold
      - Yes: 0.25 and 0 mV, CI of aafb5a1.
+   * - U3
+     - A code found at 1.8 V and 27 C, held at 1.98 V and 125 C: end codes 8 mV off.
+     - serious
+     - The search runs at the supply and temperature of use.
+     - offset_trimmed, searching at each corner
+     - Yes there: 3.25 mV, CI of aafb5a1.

@@ -76,20 +76,21 @@ the model with it.
 The LSB is 4.54, 5.39, 6.48 and 6.48 mV at ss_cold, tt, ss_hot and ff_hot. The delay is 1.48 ns at
 worst at ss_hot and 1.78 ns at ss_cold and 1.4 V, about 20 ps inside the limit, and the regenerative
 stage commits after the drain nodes have fallen 0.37 V (ff_hot) to 0.83 V (ss_cold). The threshold
-error is negative at 1.4 V, largest at the end codes, from a threshold gain that falls with the
-common mode, and positive at 0.9 V at the slow corners (up to 4.25 mV at ss_cold, code 7). The power
-misses by 39 uW, most of it the two 50 uA tails, which the delay at ss_cold needs, and the clock
-driver into the drawn latch's clock wiring. The untrimmed offset at ff_hot, where the regenerative
-stage decides from the clock edge, is set mostly by its cross-coupled pair, now 2/0.25 um. The
-decision memory left is the threshold devices' kickback into the string's MIM capacitors.
+error is negative at 1.4 V at every corner and code, largest at the end codes, from a threshold gain
+that falls with the common mode. At 0.9 V the steps can be long: at code 7 at every corner and at
+code 15 at the slow corners, up to 4.25 mV at ss_cold, code 7. The power misses by 39 uW, most of
+it the two 50 uA tails, which the delay at ss_cold needs, and the clock driver into the drawn
+latch's clock wiring. The untrimmed offset at ff_hot, where the regenerative stage decides from the
+clock edge, is set mostly by its cross-coupled pair, now 2/0.25 um. The decision memory left is the threshold devices' kickback into the string's MIM capacitors.
 doc/design_notes.rst keeps the drawings, the sizing rounds and every attempt on the open rows,
 doc/design_review.rst the faults found in the plan and what held, and signoff/pending lists every
 row and part that is not met or not built, the zero-cross threshold among them. The model's
 trim-yield record (`make trim-yield`, from the CI run above, in the datasheet) trims 1000 model
 parts a corner and leaves one part above 5 mV at ss_hot and one at ff_hot. The crossings (`make
 crossings`) and the threshold errors on mismatch samples (`make threshold-mismatch`) have not been
-run on this latch. On the schematic without the drawing's wiring the reach at ss_cold is 31.1 mV
-(`signoff sim` of trim_range on commit 0c1e1fa).
+run on this latch. On the schematic without the drawing's wiring the reach is 31.1 mV at ss_cold
+and 39.3 to 49.1 mV at the other corners (`signoff sim --schematic` of trim_range on commit
+f85be81).
 
 Pins
 ----
@@ -121,7 +122,9 @@ Trim procedure
 from the MSB down it sets the bit, waits 4 cycles, takes 15 decisions and keeps the bit on 8 or more
 high. It then clears CAL. A code that ends at 0 is checked again with CAL set and rejected on a low
 majority, and a code that ends at 15 is checked with CAL clear and rejected on a high majority.
-The search takes 76 cycles (304 ns) and an end check 19 more.
+The search takes 76 cycles (304 ns) and an end check 19 more. The trim step changes with temperature
+and supply, so the offset after trim holds only at the supply and temperature of the search, which
+is run at those of use (datasheet, Trim procedure).
 
 Using it
 --------
