@@ -171,8 +171,8 @@ extracted core.
 Trim procedure
 --------------
 
-The code is found at wafer or final test by ``pumice.trim.search``, which drives the part through
-a tester object, as follows.
+The code is found by ``pumice.trim.search``, which drives the part through a tester object, at the
+supply and temperature of use (see the end of this section), as follows.
 
 1. Short SNS_P to SNS_N at 1.15 V, select THR = 0 and set CAL. CAL moves one unit onto the
    lowering side of the threshold pair, so the trip point falls by half a trim step.
@@ -198,8 +198,8 @@ a tester object, as follows.
      - 95
      - 380 ns
 
-The code is written to the TRIM pins (or a fuse or register outside the macro) and CAL is held low
-in operation.
+The code is written to the TRIM pins (or a register outside the macro) and CAL is held low in
+operation.
 
 The offset after trim holds only at the supply and temperature at which the search ran, because the
 trim step changes with both, most with temperature. At the tt process it grows from 5.4 mV at 1.8 V
