@@ -454,14 +454,14 @@ Drawn third latch
    into the stage, 25.5 fF in all.
 
 Threshold gain
-   At 1.4 V every threshold error of the third latch is negative and grows with the threshold: at ss_hot
-   and 1.4 V the gain is about 0.95 at code 7 and 0.91 at codes 0 and 15, and at ss_cold it is near one
-   (``sim threshold`` at those points, schematic with drawing loads). A DC balance of the input stage
-   alone (ngspice .dc of pumice_latch in reset at ss_hot, 1.4 V, the drain nodes at balance when XP
-   equals XN) gives -1.3 mV at code 7 and -3.1 mV at code 0 at 60 mV, about half of the transient
-   error. Part of it is the idle CAL unit, which takes 1/52 of the threshold tail into VDD, and part
-   is the end-code bend at the 34:19 end ratio. Four attempts, each at ss_hot and 1.4 V with the
-   pfet-input stage:
+   At 1.4 V every threshold error of the third latch is negative and grows with the threshold: at
+   ss_hot and 1.4 V the gain is about 0.95 at code 7 and 0.91 at codes 0 and 15, and at ss_cold it
+   is near one (``sim threshold`` at those points, schematic with drawing loads). A DC balance of
+   the input stage alone (ngspice .dc of pumice_latch in reset at ss_hot, 1.4 V, the drain nodes at
+   balance when XP equals XN) gives -1.3 mV at code 7 and -3.1 mV at code 0 at 60 mV, about half of
+   the transient error. Part of it is the idle CAL unit, which takes 1/52 of the threshold tail into
+   VDD, and part is the end-code bend at the 34:19 end ratio. Four attempts, each at ss_hot and
+   1.4 V with the pfet-input stage:
 
    .. list-table::
       :header-rows: 1
@@ -1321,9 +1321,9 @@ Trim at one supply and temperature
    The datasheet gave the search as a test-time step, so a code found at 1.8 V and 27 C would be
    held for life. The trim step grows with temperature (at the tt process, 5.4 mV at 1.8 V and 27 C,
    6.5 mV at 1.98 V and 125 C), so at 1.98 V and 125 C the end codes trip about 8 mV further out and
-   pass the 5 mV offset after trim. The fix is in the use, not the circuit: the search runs at the supply and
-   temperature of use, as the specification's offset row does at each corner; the datasheet's Trim
-   procedure gives the figures and their run.
+   pass the 5 mV offset after trim. The fix is in the use, not the circuit: the search runs at the
+   supply and temperature of use, as the specification's offset row does at each corner; the
+   datasheet's Trim procedure gives the figures and their run.
 
 Icarus
    Two facts of Icarus Verilog 13 met while the model was written: ``$isunknown`` of pins

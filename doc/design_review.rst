@@ -332,4 +332,4 @@ After the third latch
      - serious
      - The search runs at the supply and temperature of use.
      - offset_trimmed, searching at each corner
-     - Yes there: 3.25 mV, CI of aafb5a1.
+     - Yes, with the code searched at each corner: 3.25 mV, CI of aafb5a1.

@@ -81,7 +81,8 @@ that falls with the common mode. At 0.9 V the steps can be long: at code 7 at ev
 code 15 at the slow corners, up to 4.25 mV at ss_cold, code 7. The power misses by 39 uW, most of
 it the two 50 uA tails, which the delay at ss_cold needs, and the clock driver into the drawn
 latch's clock wiring. The untrimmed offset at ff_hot, where the regenerative stage decides from the
-clock edge, is set mostly by its cross-coupled pair, now 2/0.25 um. The decision memory left is the threshold devices' kickback into the string's MIM capacitors.
+clock edge, is set mostly by its cross-coupled pair, now 2/0.25 um. The decision memory left is the
+threshold devices' kickback into the string's MIM capacitors.
 doc/design_notes.rst keeps the drawings, the sizing rounds and every attempt on the open rows,
 doc/design_review.rst the faults found in the plan and what held, and signoff/pending lists every
 row and part that is not met or not built, the zero-cross threshold among them. The model's
@@ -148,10 +149,10 @@ aafb5a1, beside seven other runs. It exits non-zero while a row misses at tt, wh
 rows now do. The whole sign-off over corners and mismatch is `.ci/run`, which builds the netlists
 and layouts, runs `make test`, then `signoff run` on every configuration in signoff/ (pumice.toml
 for the macro, pumice_latch.toml and pumice_srlatch.toml for the drawn cells: DRC, LVS, extraction
-and each cell's own row). Longer runs stay outside CI: `make crossings` (the crossings of the specification's
-ranges), `make threshold-mismatch`, `make trim-yield` (the trim search on 1000 model parts a corner)
-and `make datasheet-plots` (the datasheet's curves). Icarus Verilog runs the model, and the
-datasheet's curves and the trim-yield figure need matplotlib, which `make test` installs.
+and each cell's own row). Longer runs stay outside CI: `make crossings` (the crossings of the
+specification's ranges), `make threshold-mismatch`, `make trim-yield` (the trim search on 1000 model
+parts a corner) and `make datasheet-plots` (the datasheet's curves). Icarus Verilog runs the model,
+and the datasheet's curves and the trim-yield figure need matplotlib, which `make test` installs.
 
 Layout
 ------
