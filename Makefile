@@ -15,7 +15,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	trim-yield datasheet-plots datasheet-table clean
 
 PYTHON ?= python3
-BENCHES := function trim_range trim trim_dnl delay step memory ramp threshold noise power model
+BENCHES := function trim_range trim trim_dnl delay step memory ramp trim_running threshold noise power model
 
 all: netlist
 

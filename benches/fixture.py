@@ -283,6 +283,108 @@ class LatchBlock(Macro):
         ]
 
 
+class RunningMacro(Macro):
+    """The Macro with its code and CAL pins driven by kit buffers, as a tester's register drives them, so
+    that a code changed while the clock runs reaches the pins with real edges."""
+
+    def _device_under_test(self):
+        buffers = [f"XBUF_{pin} {pin} vss vss vddx vddx {pin}_pin sky130_fd_sc_hd__buf_2"
+                   for pin in ("code3", "code2", "code1", "code0", "cal")]
+        # the buffers follow the macro so that its devices take the same mismatch draws as in the Macro
+        return ["XDUT vdd vss clk sns_p sns_n vref ibias thr1 thr0 code3_pin code2_pin code1_pin code0_pin "
+                "cal_pin out pumice", *buffers]
+
+
+class RunningTester:
+    """The production tester on a running part: one transient from the operating point at code 0 with
+    CAL set, and every later code and CAL setting made while the clock runs.
+
+    A setting takes effect INPUT_CHANGE_NS before the clock edge of its step's first cycle, so that
+    step's first decisions are taken while the code still settles. The tester reads the last decision
+    of a step at the next edge, so the next step starts one cycle later.
+    """
+
+    def __init__(self, macro, vcm=SEARCH_VCM, warmup=SETTLED_WARMUP, max_step=MAX_STEP):
+        self.macro = macro
+        self.vcm = vcm
+        self.warmup = warmup
+        self.max_step = max_step
+        self.cycle = None  # the next step's first cycle
+
+    def start(self, cycles):
+        """Operating point and warm-up; `cycles` bounds the whole transient."""
+        macro = self.macro
+        macro.quiet()
+        macro.set(vcm=self.vcm, sense=0, thr=0, code=0, cal=1)
+        if macro.reset_due:
+            macro.session.command("reset")
+            macro.reset_due = False
+        self.limit = self.warmup + cycles
+        self.cycle = self.warmup
+        self._stop_at(self._change_ns(self.cycle))
+        macro.session.run(f"tran {self.max_step} {FIRST_EDGE_NS + (self.limit + 1) * PERIOD_NS}n")
+        self._check_reached(self._change_ns(self.cycle))
+
+    def _change_ns(self, cycle):
+        return FIRST_EDGE_NS + cycle * PERIOD_NS - INPUT_CHANGE_NS
+
+    def _sample_ns(self, cycle):
+        return FIRST_EDGE_NS + (cycle + 1) * PERIOD_NS - SAMPLE_NS
+
+    def _stop_at(self, time_ns):
+        self.macro.session.command("delete all")
+        self.macro.session.command(f"stop when time > {time_ns:.4f}n")
+
+    def _check_reached(self, time_ns):
+        reached = self.macro.session.vector("time")[-1]
+        if reached < time_ns * 1e-9:
+            raise SimulationError(f"the transient stopped at {reached:g} s, before {time_ns:g} ns")
+
+    def _resume_to(self, time_ns):
+        self._stop_at(time_ns)
+        self.macro.session.command("resume")
+        self._check_reached(time_ns)
+
+    def decisions(self, code, cal, settle, count):
+        if self.cycle is None:
+            raise RuntimeError("the running tester has not been started")
+        first = self.cycle
+        last = first + settle + count - 1
+        if last + 1 > self.limit:
+            raise RuntimeError(f"the search ran past the {self.limit} cycles of its transient")
+        macro = self.macro
+        if macro.session.vector("time")[-1] < self._change_ns(first) * 1e-9:
+            self._resume_to(self._change_ns(first))
+        macro.set(code=code, cal=cal)
+        self._resume_to(self._sample_ns(last))
+        self.cycle = last + 2
+        time = macro.session.vector("time")
+        out = macro.session.vector("out")
+        instants = [self._sample_ns(cycle) * 1e-9 for cycle in range(first + settle, last + 1)]
+        return measure.decisions(time, out, instants, macro.vdd)
+
+    def finish(self):
+        self.macro.session.command("delete all")
+        self.cycle = None
+
+
+def running_search(macro, search, cycles, vcm=SEARCH_VCM):
+    """search(tester) on the running part; a transient that stops on a too small timestep is run again
+    from its start at the finer step."""
+    for max_step in (MAX_STEP, FINE_STEP):
+        tester = RunningTester(macro, vcm=vcm, max_step=max_step)
+        try:
+            tester.start(cycles)
+            return search(tester)
+        except SimulationError as problem:
+            if "timestep too small" not in str(problem).lower() or max_step == FINE_STEP:
+                raise
+            print(f"# timestep too small at {max_step} steps, the running search run again at {FINE_STEP}",
+                  flush=True)
+        finally:
+            tester.finish()
+
+
 class Corners:
     """A continuous input through its corner points (cycle, mV), straight between them.
 
