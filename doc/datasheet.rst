@@ -176,7 +176,7 @@ supply and temperature of use (see the end of this section), as follows.
 
 1. Short SNS_P to SNS_N at 1.15 V, select THR = 0 and set CAL. CAL moves one unit onto the
    lowering side of the threshold pair, so the trip point falls by half a trim step.
-2. For each bit from TRIM3 down to TRIM0, set the bit, wait 4 cycles, take 15 decisions, and keep
+2. For each bit from TRIM3 down to TRIM0, set the bit, wait 32 cycles, take 15 decisions, and keep
    the bit if 8 or more are high.
 3. Clear CAL. A code of 0 is checked again with CAL set and the part is rejected on a low
    majority. A code of 15 is checked with CAL clear and the part is rejected on a high majority,
@@ -188,15 +188,27 @@ supply and temperature of use (see the end of this section), as follows.
    * - Test time
      - Clock cycles
      - At 250 MHz
-   * - search, 4 bits of 4 + 15 cycles
-     - 76
-     - 304 ns
+   * - search, 4 bits of 32 + 15 cycles
+     - 188
+     - 752 ns
    * - end check, codes 0 and 15 only
-     - 19
-     - 76 ns
+     - 47
+     - 188 ns
    * - longest
-     - 95
-     - 380 ns
+     - 235
+     - 940 ns
+
+A tester that reads a step's last decision at the next clock edge and only then sets the next code,
+as the testbench's does, adds one cycle a step.
+
+The wait is set by the threshold's recovery. Setting a bit charges its unit gates from TH_P or TH_N
+through the pass devices, and the string then restores the threshold nodes. On the nominal part at
+ss_cold, after the MSB is set, TH_P less TH_N is still 8.5 mV from its final value 4 cycles later,
+0.96 mV after 16 and 0.04 mV after 32 (about 21 ns of time constant), against 0.52 mV after 4
+cycles and under 0.01 mV after 16 at ff_hot. A lower threshold reads as more high decisions, so a
+search that votes too soon keeps a bit on a part just below it and ends a code high. (A running
+transient on the extracted core of commit 25772af, 27 December 2026, not a CI row.) Row
+ramp_running runs the search in one transient with the clock never stopped, as a tester does.
 
 The code is written to the TRIM pins (or a register outside the macro) and CAL is held low in
 operation.

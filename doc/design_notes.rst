@@ -1325,6 +1325,25 @@ Trim at one supply and temperature
    supply and temperature of use, as the specification's offset row does at each corner; the
    datasheet's Trim procedure gives the figures and their run.
 
+Trim search on a running part
+   Setting a bit charges its unit gates from TH_P or TH_N through the pass devices, and the string
+   then restores the threshold nodes. Every testbench searched from the operating point at each
+   code, where the threshold has already settled, so none saw it. Run in one transient with the
+   clock never stopped (benches/trim_running.py), the search voted 4 cycles after each bit, while
+   TH_P less TH_N at ss_cold still lay 8.5 mV below its final value on the nominal part. A lower
+   threshold reads as more high decisions, so parts just below the MSB kept it: at ss_cold 7 of 8
+   fixed-seed samples ended at code 8 where the search from the operating point found 7, and
+   three made 1 to 2 wrong decisions on the 0.9 V ramp (``signoff sim`` of trim_running, commit
+   25772af). After the MSB is set, the threshold recovers with a time constant of about 21 ns at
+   ss_cold, 0.96 mV off after 16 cycles and 0.04 mV after 32, against about 8, 7 and 4 ns at tt,
+   ss_hot and ff_hot (nominal part, fixture run on the extracted core of commit 25772af). The search
+   now waits 32 cycles after each code change, and the latch and the string are unchanged.
+   With the wait, every one of eight fixed-seed samples at each corner ended at the code that the
+   search from the operating point found, and no ramp decision 8 mV or more from the threshold was
+   wrong at 0.9 or 1.4 V (``signoff sim`` of trim_running at all four corners, commit 25772af with
+   the 32-cycle wait). The THR 3 trip points at 0.9 V lay at most 6.5 mV above the threshold, at
+   ss_cold and ss_hot.
+
 Icarus
    Two facts of Icarus Verilog 13 met while the model was written: ``$isunknown`` of pins
    concatenated in place returned 1 with every bit known, so the model gathers its control pins on

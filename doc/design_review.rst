@@ -188,7 +188,7 @@ there showed.
        22 fF of wiring on each drain node. Three drawings and the SR latch change are in the
        design notes.
 
-Also found sound by the reviewers: the budget sums, the 76-cycle search, keeping a bit on a high
+Also found sound by the reviewers: the budget sums, the search length, keeping a bit on a high
 majority, the string current at the hot, low-resistance corner, the SR latch holding with the clock
 stopped, precharge leaving no memory after a large step, and the absence of stability and start-up
 rows (the tails are biased from IBIAS and nothing is self-biased).
@@ -297,10 +297,9 @@ commit 040b197 on the extracted core.
 
 Also found sound at this reading: the budget sums, the LSB law against the second latch's figures, the
 delay outside the latch at ss_hot, the tail headroom at 0.9 V and ss_cold, CAL with 16 conducting
-units, and the search length of 76 + 19 cycles. The plan's estimate of the fixed power lines (IBIAS
-18 uW, string 24 uW) holds, but its 40 uW for the clock driver does not: the extracted macro's clock
-driver draws 66.6 uW with the drawn latch's CKI wiring (design notes, Power, delay and the precharge
-devices).
+units, and the search length. The plan's estimate of the fixed power lines (IBIAS 18 uW, string
+24 uW) holds, but its 40 uW for the clock driver does not: the extracted macro's clock driver draws
+66.6 uW with the drawn latch's CKI wiring (design notes, Power, delay and the precharge devices).
 
 After the third latch
 ---------------------
@@ -333,3 +332,9 @@ After the third latch
      - The search runs at the supply and temperature of use.
      - offset_trimmed, searching at each corner
      - Yes, with the code searched at each corner: 3.25 mV, CI of aafb5a1.
+   * - U4
+     - Search on a running part, ss_cold: votes 4 cycles after a bit, threshold 8.5 mV off; 7 of 8 samples end a code high.
+     - serious
+     - Wait 32 cycles after each code change.
+     - ramp_running, search_running
+     - Yes, 32 samples: signoff sim.

@@ -10,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from pumice import trim  # noqa: E402
+
 CORNERS = ("ss_cold", "tt", "ss_hot", "ff_hot")
 COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
 SIZE = (6.4, 3.8)
@@ -111,7 +114,7 @@ def search(runs, out, corner="tt"):
             for index, (code, highs) in enumerate(steps, start=1):
                 axes.annotate(f"{highs}/15", (index, code), textcoords="offset points", xytext=(6, 4), fontsize=7)
     axes.set_xticks(range(1, len(record["macro"]["search"]) + 1))
-    axes.set_xlabel("search step (19 cycles each)")
+    axes.set_xlabel(f"search step ({trim.SETTLE_CYCLES + trim.VOTES} cycles each)")
     axes.set_ylabel("code tried")
     axes.set_ylim(-0.5, 15.5)
     axes.set_title(f"Trim search on one part, {corner}: code {record['macro']['code']} found")

@@ -6,11 +6,13 @@ from typing import Protocol
 
 import numpy as np
 
-SETTLE_CYCLES = 4
+# Setting a bit recharges its unit gates from TH_P and TH_N, which then recover through the string with
+# a time constant of about 21 ns at ss_cold, so the votes wait until the threshold is within 0.05 mV.
+SETTLE_CYCLES = 32
 VOTES = 15
 MAJORITY = 8
-SEARCH_CYCLES = 76
-END_CHECK_CYCLES = 19
+SEARCH_CYCLES = 188
+END_CHECK_CYCLES = 47
 
 CODE_BITS = (8, 4, 2, 1)
 LOWEST_CODE = 0

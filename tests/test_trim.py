@@ -64,8 +64,8 @@ class VoteTester:
 # NORMAL SEARCH
 
 def test_constants_agree():
-    assert SEARCH_CYCLES == 4 * (SETTLE_CYCLES + VOTES) == 76
-    assert END_CHECK_CYCLES == SETTLE_CYCLES + VOTES == 19
+    assert SEARCH_CYCLES == 4 * (SETTLE_CYCLES + VOTES) == 188
+    assert END_CHECK_CYCLES == SETTLE_CYCLES + VOTES == 47
     assert MAJORITY == 8 and VOTES == 15
 
 
@@ -120,7 +120,7 @@ def test_majority_at_code_15_end_check(highs, accepted):
 def test_cycles_without_end_check():
     part = linear_part(1.0)
     result = search(part)
-    assert result.cycles == part.cycles == 76
+    assert result.cycles == part.cycles == 188
     assert len(result.steps) == 4
 
 
@@ -128,7 +128,7 @@ def test_cycles_without_end_check():
 def test_cycles_with_end_check(offset):
     part = linear_part(offset)
     result = search(part)
-    assert result.cycles == part.cycles == 95
+    assert result.cycles == part.cycles == 235
     assert len(result.steps) == 5
 
 
