@@ -1344,6 +1344,15 @@ Trim search on a running part
    the 32-cycle wait). The THR 3 trip points at 0.9 V lay at most 6.5 mV above the threshold, at
    ss_cold and ss_hot.
 
+   The wait moved the model's votes onto other draws of its seeded noise, and row model_search
+   missed at ss_cold and ss_hot in the CI run of commit 9f211ae: the model ended at code 7 and the
+   macro at 8. For the nominal part the trip point at code 8 with CAL set is its systematic offset,
+   -0.10 to -0.53 mV on the model, inside the model's 0.52 to 0.82 mV of noise, so the noise
+   decides the MSB on the model (4, 8, 7 and 8 of 15 high at ss_cold, tt, ss_hot and ff_hot) while
+   the noiseless transient votes 15 of 15 at every corner. The same seed gives the same sequence at
+   every corner, so one unlucky stretch of draws lowered all four counts. The row passed before only
+   on other draws of that sequence, and it is on signoff/pending.
+
 Icarus
    Two facts of Icarus Verilog 13 met while the model was written: ``$isunknown`` of pins
    concatenated in place returned 1 with every bit known, so the model gathers its control pins on
