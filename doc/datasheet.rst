@@ -148,7 +148,7 @@ Curves
 ------
 
 The curves come from the model bench at the four corners and the ramp bench at tt and 0.9 V, taken
-from the CI run of commit aafb5a1 (the runs that ``make datasheet-plots`` repeats), all on the
+from the CI run of commit 3d8d8ee (the runs that ``make datasheet-plots`` repeats), all on the
 extracted core.
 
 .. figure:: datasheet_trip_points.png
@@ -227,19 +227,19 @@ the ramp's 8 mV guard counts, so the search is run at the supply and temperature
 .. figure:: datasheet_trim_search.png
 
    The search on one part at tt: the code tried at each step and its count of high decisions,
-   on the extracted macro and on the model (model bench at tt, CI run of commit aafb5a1).
+   on the extracted macro and on the model (model bench at tt, CI run of commit 3d8d8ee).
 
 Trim yield
 ~~~~~~~~~~
 
 The records below come from the steps of ``make trim-yield`` run on the model and trim_dnl runs of
-the CI run of commit aafb5a1: the search above, unchanged, on 1000 parts of the real-number model at
+the CI run of commit 3d8d8ee: the search above, unchanged, on 1000 parts of the real-number model at
 each corner, with the model's parameters and the spreads of the trim_dnl mismatch samples, pooled
 over the corners at 8.9 mV rms. A second record draws the offsets at 7.5 mV rms, the widest spread
-that the reach covers to 4 sigma. No part is rejected in either. One accepted part in 1000 at ss_hot
-and one at ff_hot keep more than 5 mV of residual offset at 1.15 V with the measured spreads (5.34 mV
-at worst, ff_hot), and two at each of those corners at 7.5 mV rms, where the LSB is 6.48 to 6.52 mV.
-These are model figures at one common mode.
+that the reach covers to 4 sigma. No part is rejected in either, and no accepted part keeps more
+than 5 mV of residual offset at 1.15 V. The largest residual is 4.79 mV with the measured spreads
+and 4.83 mV at 7.5 mV rms, both at ff_hot, where the LSB is 6.52 mV. These are model figures at one
+common mode.
 
 Measured spreads:
 
@@ -325,7 +325,7 @@ Known limitations
 -----------------
 
 These rows are not met on the extracted core, and signoff/pending lists them with their reasons.
-The design notes record the attempts on each. The figures come from the CI run of commit aafb5a1 on
+The design notes record the attempts on each. The figures come from the CI run of commit 3d8d8ee on
 the extracted core.
 
 - Power: 388.6 uW at tt against 350 uW. Most of it is the two 50 uA tails (about 180 uW in the
@@ -345,6 +345,10 @@ the extracted core.
   commit 0595308, 26 December 2026, not a CI row). The trim
   covers it, but part of such an offset returns at the upper thresholds, and the threshold bench has
   not been run on mismatch samples of this latch.
+- Trim search on the model: for the nominal part the trip point at code 8 with CAL set is its
+  systematic offset, -0.10 to -0.53 mV on the model, inside the model's 0.52 to 0.82 mV of noise,
+  so the model's noise draws decide the MSB. The model's search ended at code 7 where the noiseless
+  transient's ended at 8, at ss_cold and ss_hot, against the project's row of the same code.
 - The latch's own resolve time, in its own testbench with a faster clock edge, is 1.16 ns at ss_cold
   and 0.90 ns at ss_hot against its 0.8 ns budget; the macro's delay row is met there.
 - The delay at ss_cold and 1.4 V is 1.78 ns, about 20 ps inside the limit.

@@ -1226,7 +1226,7 @@ Agreement
    law bends less at the end codes than weak inversion would give, and SLOPE is 63.5, 73.9 and
    82.8 mV. The trip points are taken on a ramp of 0.5 mV steps, so the differences come in
    multiples of 0.25 mV. The production search ended at code 8 on the macro and on the model at
-   every corner, and the project's row model_search holds that.
+   every corner, and the project's row model_search was added to hold that.
 
 Fitted width without a bend
    On trip points that lie on a straight line the least-squares width grows without end (the law
@@ -1347,11 +1347,14 @@ Trim search on a running part
    The wait moved the model's votes onto other draws of its seeded noise, and row model_search
    missed at ss_cold and ss_hot in the CI run of commit 9f211ae: the model ended at code 7 and the
    macro at 8. For the nominal part the trip point at code 8 with CAL set is its systematic offset,
-   -0.10 to -0.53 mV on the model, inside the model's 0.52 to 0.82 mV of noise, so the noise
-   decides the MSB on the model (4, 8, 7 and 8 of 15 high at ss_cold, tt, ss_hot and ff_hot) while
-   the noiseless transient votes 15 of 15 at every corner. The same seed gives the same sequence at
+   -0.10 to -0.53 mV on the model, inside the model's 0.52 to 0.82 mV of noise, so the noise decides
+   the MSB on the model (4, 8, 7 and 8 of 15 high at ss_cold, tt, ss_hot and ff_hot) while the
+   noiseless transient votes 15 of 15 at every corner. The same seed gives the same sequence at
    every corner, so one unlucky stretch of draws lowered all four counts. The row passed before only
-   on other draws of that sequence, and it is on signoff/pending.
+   on other draws of that sequence, and it is on signoff/pending. The trim-yield record moved with
+   the draws as well. Its 1000 model parts a corner now keep no residual above 5 mV (4.79 mV at
+   worst, ff_hot), where the record with the 4-cycle wait had one part above it at ss_hot and one at
+   ff_hot (5.34 mV at worst). The circuit and the model's parameters are the same in both.
 
 Icarus
    Two facts of Icarus Verilog 13 met while the model was written: ``$isunknown`` of pins
@@ -1612,6 +1615,17 @@ SIGNOFF OPEN for pumice and pumice_latch and SIGNOFF PASS for pumice_srlatch, an
 planted faults. Its rows took 68.7 minutes and its planted faults 19.2. The model bench took about
 27 minutes a corner, 106 CPU minutes against 47, and the planted fault on trim bit 2 reran it at
 every corner. The other testbenches took about what they took in the run of commit 0c1e1fa.
+
+The run of commit 9f211ae, the first with the 32-cycle wait and the trim_running testbench, took
+64.0 minutes on 8 cores and 460 CPU minutes, and failed only because model_search was not yet on
+signoff/pending. Read from the times of their files, trim_running took 158 CPU minutes over its 32
+runs, ramp 65, trim 60, model 45, trim_dnl 30 and threshold 22. ramp and trim took less than in the
+run of commit 0c1e1fa (110 and 87), which the run of commit aafb5a1 matched, in spite of the longer
+wait; the cause was not looked into. The run of commit 3d8d8ee, identical in its circuits and
+testbenches, took 73.9 minutes and 531 CPU minutes with other work beside it on the machine, gave
+the same value for every row, ended SIGNOFF OPEN for pumice and pumice_latch and SIGNOFF PASS for
+pumice_srlatch, and caught the three planted faults. Its rows took 61.8 minutes and its planted
+faults 11.9.
 
 Two testbench forms differ from the plan. delay and power are command testbenches on the fixture
 rather than decks, because the delay bench needs a trip search first and both use the tested

@@ -337,4 +337,4 @@ After the third latch
      - serious
      - Wait 32 cycles after each code change.
      - ramp_running, search_running
-     - Yes, 32 samples: signoff sim.
+     - Yes, 32 samples: CI of 3d8d8ee.

@@ -41,8 +41,8 @@ in Magic, and every bench of the macro simulates them as extracted.
 Results
 -------
 
-The figures below come from one whole run of `.ci/run` in a clean clone of commit aafb5a1 with an
-empty HOME on 26 December 2026 (88.1 minutes and 626 CPU minutes on 8 cores; corners tt, ss_cold,
+The figures below come from one whole run of `.ci/run` in a clean clone of commit 3d8d8ee with an
+empty HOME on 27 December 2026 (73.9 minutes and 531 CPU minutes on 8 cores; corners tt, ss_cold,
 ss_hot and ff_hot). It ended with pumice SIGNOFF OPEN, pumice_latch SIGNOFF OPEN and pumice_srlatch
 SIGNOFF PASS, and the three planted faults were caught. pumice_latch and pumice_srlatch are
 extracted from their layouts (capacitance only) and pumice_ladder and pumice_clkdrv are schematics
@@ -60,6 +60,8 @@ the model with it.
 | Ramp after trim, 8 mV or more from the threshold | 0 wrong decisions | 0 | every corner, 0.9 and 1.4 V | met |
 | Ramp after trim, 28 mV of part offset (project row) | 0 wrong decisions | 0 | every corner, 0.9 and 1.4 V, both signs | met |
 | Ramp after trim, 3 mismatch samples (project row) | 0 wrong decisions | 0 | ss_cold, 0.9 V, samples 1 to 3 | met |
+| Ramp after the search on a running part, 8 mismatch samples (project row) | 0 wrong decisions | 0 | every corner, 0.9 and 1.4 V | met |
+| Search on a running part against the search from the operating point, 8 mismatch samples (project row) | same code | same code | every corner | met |
 | Threshold error, codes 0, 7, 15, 0.9 and 1.4 V (project row) | 3 mV or less | 5.75 mV | ss_hot, code 15, THR 3, 1.4 V | missed, pending |
 | Threshold points with no single trip point (project row) | 0 | 0 | every corner | met |
 | Decision memory at the middle code, 0.9 and 1.4 V (project row) | 0.25 mV or less | 0.28 mV | ss_hot, 0.9 V | missed, pending |
@@ -68,7 +70,7 @@ the model with it.
 | Model against transistors, trip point at 16 codes | 1 mV or less | 0.25 mV | every corner | met |
 | Model against transistors, each code held 32 cycles (project row) | 1 mV or less | 0.25 mV | every corner | met |
 | Trip point change from 16 to 32 cycles held (project row) | one 0.5 mV ramp step or less | 0 | every corner | met |
-| Trim search on the model and on the transistors (project row) | same code | same code | every corner | met |
+| Trim search on the model and on the transistors (project row) | same code | 7 on the model, 8 on the transistors | ss_cold and ss_hot | missed, pending |
 | Latch resolve time in its own testbench (pumice_latch) | 0.8 ns or less | 1.16 ns | ss_cold | missed, pending |
 | Offset after trim, stretch | 3 mV or less | 3.25 mV | ss_cold and ss_hot | missed (stretch) |
 | Delay at tt, stretch | 1.0 ns or less | 1.27 ns | tt, 0.9 and 1.15 V | missed (stretch) |
@@ -82,12 +84,15 @@ code 15 at the slow corners, up to 4.25 mV at ss_cold, code 7. The power misses 
 it the two 50 uA tails, which the delay at ss_cold needs, and the clock driver into the drawn
 latch's clock wiring. The untrimmed offset at ff_hot, where the regenerative stage decides from the
 clock edge, is set mostly by its cross-coupled pair, now 2/0.25 um. The decision memory left is the
-threshold devices' kickback into the string's MIM capacitors.
+threshold devices' kickback into the string's MIM capacitors. The trim search waits 32 cycles after
+each code change, and on a running part it ends at the same code as a search from the operating
+point on every sample. On the model the nominal part's MSB lies inside the model's seeded noise,
+which ended the model's search a code below the transistors' at ss_cold and ss_hot.
 doc/design_notes.rst keeps the drawings, the sizing rounds and every attempt on the open rows,
 doc/design_review.rst the faults found in the plan and what held, and signoff/pending lists every
 row and part that is not met or not built, the zero-cross threshold among them. The model's
 trim-yield record (`make trim-yield`, from the CI run above, in the datasheet) trims 1000 model
-parts a corner and leaves one part above 5 mV at ss_hot and one at ff_hot. The crossings (`make
+parts a corner and leaves no part above 5 mV (4.79 mV at worst, ff_hot). The crossings (`make
 crossings`) and the threshold errors on mismatch samples (`make threshold-mismatch`) have not been
 run on this latch. On the schematic without the drawing's wiring the reach is 31.1 mV at ss_cold
 and 39.3 to 49.1 mV at the other corners (`signoff sim --schematic` of trim_range on commit
