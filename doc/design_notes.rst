@@ -1350,11 +1350,11 @@ Trim search on a running part
    -0.10 to -0.53 mV on the model, inside the model's 0.52 to 0.82 mV of noise, so the noise decides
    the MSB on the model (4, 8, 7 and 8 of 15 high at ss_cold, tt, ss_hot and ff_hot) while the
    noiseless transient votes 15 of 15 at every corner. The same seed gives the same sequence at
-   every corner, so one unlucky stretch of draws lowered all four counts. The row passed before only
-   on other draws of that sequence, and it is on signoff/pending. The trim-yield record moved with
-   the draws as well. Its 1000 model parts a corner now keep no residual above 5 mV (4.79 mV at
-   worst, ff_hot), where the record with the 4-cycle wait had one part above it at ss_hot and one at
-   ff_hot (5.34 mV at worst). The circuit and the model's parameters are the same in both.
+   every corner, so the four counts share one stretch of draws. The row passed before on other draws
+   of that sequence, and it is on signoff/pending. The trim-yield record moved with the draws as
+   well. Its 1000 model parts a corner now keep no residual above 5 mV (4.79 mV at worst, ff_hot),
+   where the record with the 4-cycle wait had one part above it at ss_hot and one at ff_hot (5.34 mV
+   at worst). The circuit and the model's parameters are the same in both.
 
 Icarus
    Two facts of Icarus Verilog 13 met while the model was written: ``$isunknown`` of pins
