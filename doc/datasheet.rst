@@ -213,16 +213,18 @@ ramp_running runs the search in one transient with the clock never stopped, as a
 The code is written to the TRIM pins (or a register outside the macro) and CAL is held low in
 operation.
 
-The offset after trim holds only at the supply and temperature at which the search ran, because the
-trim step changes with both, most with temperature. At the tt process it grows from 5.4 mV at 1.8 V
-and 27 C to 6.5 mV at 1.98 V and 125 C, so there a held code trips further out than at a search at
-1.8 V, 27 C and 1.15 V, the more the further the code lies from the middle: codes 0 and 15 by 8.5 mV
-at 0.9 V and 8.0 mV at 1.15 V, code 8 by 0.5 mV. Between 1.62 and 1.98 V at 27 C the end codes' trip
-points differ by up to 2.5 mV at 0.9 and 1.4 V. (These are the fixture's settled trip points at
-codes 0, 8 and 15, 0.9 to 1.4 V, in 0.5 mV ramp steps, on the extracted core of commit aafb5a1, 26
-December 2026, not a CI row.) A code found at 1.8 V and 27 C and then held leaves a part at code 0
-or 15 more than 5 mV off at 1.98 V and 125 C and 0.9 to 1.15 V, past the offset after trim on which
-the ramp's 8 mV guard counts, so the search is run at the supply and temperature of use.
+The offset after trim holds only at the supply and temperature at which the search ran. The trim
+step changes with both, most with temperature: at the tt process it grows from 5.4 mV at 1.8 V and
+27 C to 6.5 mV at 1.98 V and 125 C. Its share of the move, on the nominal part, is that a held code
+trips further out there than at a search at 1.8 V, 27 C and 1.15 V, the more the further the code
+lies from the middle: codes 0 and 15 by 8.5 mV at 0.9 V and 8.0 mV at 1.15 V, code 8 by 0.5 mV.
+Between 1.62 and 1.98 V at 27 C the nominal part's end codes' trip points differ by up to 2.5 mV at
+0.9 and 1.4 V. (These are the fixture's settled trip points of the nominal part at codes 0, 8 and
+15, 0.9 to 1.4 V, in 0.5 mV ramp steps, on the extracted core of commit aafb5a1, 26 December 2026,
+not a CI row.) A part's own offset also moves with supply and temperature, so a code found at 1.8 V
+and 27 C and then held can leave a part at any code more than 5 mV off at 1.98 V and 125 C, past the
+offset after trim on which the ramp's 8 mV guard counts. The search is therefore run at the supply
+and temperature of use.
 
 .. figure:: datasheet_trim_search.png
 

@@ -1320,10 +1320,11 @@ Trim yield of the third latch
 Trim at one supply and temperature
    The datasheet gave the search as a test-time step, so a code found at 1.8 V and 27 C would be
    held for life. The trim step grows with temperature (at the tt process, 5.4 mV at 1.8 V and 27 C,
-   6.5 mV at 1.98 V and 125 C), so at 1.98 V and 125 C the end codes trip about 8 mV further out and
-   pass the 5 mV offset after trim. The fix is in the use, not the circuit: the search runs at the
-   supply and temperature of use, as the specification's offset row does at each corner; the
-   datasheet's Trim procedure gives the figures and their run.
+   6.5 mV at 1.98 V and 125 C), so at 1.98 V and 125 C the nominal part's end codes trip about 8 mV
+   further out and pass the 5 mV offset after trim. A part's own offset also moves with supply and
+   temperature, so a held code can leave a part at any code past it. The fix is in the use, not the
+   circuit: the search runs at the supply and temperature of use, as the specification's offset row
+   does at each corner; the datasheet's Trim procedure gives the figures and their run.
 
 Trim search on a running part
    Setting a bit charges its unit gates from TH_P or TH_N through the pass devices, and the string

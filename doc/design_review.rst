@@ -327,7 +327,7 @@ After the third latch
      - model_trip_running, model_hold
      - Yes: 0.25 and 0 mV, CI of aafb5a1.
    * - U3
-     - A code found at 1.8 V and 27 C, held at 1.98 V and 125 C: end codes 8 mV off.
+     - A code found at 1.8 V and 27 C, held at 1.98 V and 125 C: nominal part's end codes 8 mV off.
      - serious
      - The search runs at the supply and temperature of use.
      - offset_trimmed, searching at each corner
@@ -338,3 +338,9 @@ After the third latch
      - Wait 32 cycles after each code change.
      - ramp_running, search_running
      - Yes, 32 samples: CI of 3d8d8ee.
+   * - U5
+     - Datasheet blamed a held code's move on the trim step alone; a part's own offset moves too, at any code.
+     - moderate
+     - Datasheet and README give both causes.
+     - No bench holds a code; offset_trimmed searches per corner.
+     - Documents only.

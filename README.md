@@ -130,9 +130,9 @@ more high. It then clears CAL. A code that ends at 0 is checked again with CAL s
 low majority, and a code that ends at 15 is checked with CAL clear and rejected on a high majority.
 The wait lets TH_P and TH_N recover from recharging the bit's unit gates, about 21 ns of time
 constant at ss_cold (nominal part, extracted core, a fixture run of commit 25772af). The search
-takes 188 cycles (752 ns) and an end check 47 more. The trim step changes with temperature and
-supply, so the offset after trim holds only at the supply and temperature of the search, which is
-run at those of use (datasheet, Trim procedure).
+takes 188 cycles (752 ns) and an end check 47 more. The trim step and the part's own offset change
+with temperature and supply, so the offset after trim holds only at the supply and temperature of
+the search, which is run at those of use (datasheet, Trim procedure).
 
 Using it
 --------
